@@ -1,0 +1,81 @@
+function: whole circuit on the reference load through electrodes at 1 MHz
+.include $ROOT/circuits/comparator_pair.spice
+.include $ROOT/circuits/wold_phase.spice
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/trim_search.inc
+
+* Excitation
+* Drive 100 uA peak into sense_p, through the sense resistor and the load, back to vcm.
+iexcitation vcm_return sense_p dc 0 sin(0 100u 1meg 0 0 0)
+rload_top sense_n load_top 1m
+rload_series load_top load_mid 200
+rload_shunt load_mid vcm_return 5k
+cload_shunt load_mid vcm_return 45n
+
+* Sensing electrodes
+relectrode_p_series load_top electrode_p 500
+relectrode_p_leak electrode_p zin_p 100k
+celectrode_p electrode_p zin_p 10n
+relectrode_n_series vcm_return electrode_n 500
+relectrode_n_leak electrode_n zin_n 100k
+celectrode_n electrode_n zin_n 10n
+
+* Sequence
+* Release rst a quarter period after a rising sense crossing, so the reset level
+* is read before the window opens at the next one. Window 1 takes the reference
+* (sel high), window 2 the XOR pulses.
+vrst rst_level 0 pwl(0 1 6.25u 1 6.251u 0 24u 0 24.001u 1 25.25u 1 25.251u 0)
+vsel sel_level 0 pwl(0 1 24.1u 1 24.101u 0)
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vint) v(mag_p) v(mag_n) v(done) v(sense_p) v(sense_n) v(zin_p) v(zin_n)
+tran 1n 43u
+
+* Window checks
+meas tran done_before_reference find v(done) at=6.5u
+meas tran done_after_reference find v(done) at=23.5u
+meas tran done_before_xor find v(done) at=25.5u
+meas tran done_after_xor find v(done) at=42.5u
+let window_faults = (done_before_reference > 0.6) + (done_after_reference < 0.6) + (done_before_xor > 0.6) + (done_after_xor < 0.6)
+echo "window_faults = $&window_faults"
+if window_faults > 0
+  echo "error: a window did not open and close as sequenced"
+  quit 1
+end
+
+* Integrator reads
+meas tran vint_reference_start find v(vint) at=6.5u
+meas tran vint_reference_end find v(vint) at=23.5u
+meas tran vint_xor_start find v(vint) at=25.5u
+meas tran vint_xor_end find v(vint) at=42.5u
+let vref = vint_reference_end - vint_reference_start
+let vxor = vint_xor_end - vint_xor_start
+let phase_deg = 90*vxor/vref
+echo "vref_v = $&vref"
+echo "vxor_v = $&vxor"
+echo "phase_deg = $&phase_deg"
+
+* Magnitude over window 2's whole periods
+meas tran vdc avg v(mag_p,mag_n) from=26u to=42u
+let magnitude_ohm = pi*vdc/(2*4*100e-6)
+echo "vdc_v = $&vdc"
+echo "magnitude_ohm = $&magnitude_ohm"
+
+* Reference load
+let omega = 2*pi*1e6
+let zcap = 1/j(omega*45e-9)
+let zload = 200 + 5e3*zcap/(5e3 + zcap)
+let load_phase_deg = -180/pi*ph(zload)
+let load_magnitude_ohm = mag(zload)
+echo "load_phase_deg = $&load_phase_deg"
+echo "load_magnitude_ohm = $&load_magnitude_ohm"
+
+* Errors
+let phase_error_deg = abs(phase_deg - load_phase_deg)
+let magnitude_error_pct = abs(100*(magnitude_ohm - load_magnitude_ohm)/load_magnitude_ohm)
+echo "phase_error_deg = $&phase_error_deg"
+echo "magnitude_error_pct = $&magnitude_error_pct"
+.endc
+.end

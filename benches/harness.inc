@@ -1,0 +1,78 @@
+* Whole-circuit harness
+* Shared by the phase and function decks: supply, bias current, logic pins,
+* output loads and the macro itself. The deck adds the analog drive and the
+* rst and sel sequences as 0 or 1 sources vrst (node rst_level) and vsel
+* (node sel_level).
+
+* Supply from a ramp
+vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vground vss 0 0
+vcorner corner_supply 0 {vdd}
+rcorner corner_supply 0 1meg
+
+* Bias current into the pin
+iibias 0 ibias dc 10u
+
+* Logic pins
+* Scale each 0 or 1 source to the supply, so a pin never rises above vdd.
+vtest test_level 0 dc 0
+btest test_drive 0 v = v(test_level)*v(vdd)
+rtest test_drive test 100
+brst rst_drive 0 v = v(rst_level)*v(vdd)
+rrst rst_drive rst 100
+bsel sel_drive 0 v = v(sel_level)*v(vdd)
+rsel sel_drive sel 100
+
+* Trim pins
+vtrim_u5 tu5_level 0 dc 1
+vtrim_u4 tu4_level 0 dc 0
+vtrim_u3 tu3_level 0 dc 0
+vtrim_u2 tu2_level 0 dc 0
+vtrim_u1 tu1_level 0 dc 0
+vtrim_u0 tu0_level 0 dc 0
+vtrim_s5 ts5_level 0 dc 1
+vtrim_s4 ts4_level 0 dc 0
+vtrim_s3 ts3_level 0 dc 0
+vtrim_s2 ts2_level 0 dc 0
+vtrim_s1 ts1_level 0 dc 0
+vtrim_s0 ts0_level 0 dc 0
+btu5 trim_u5 0 v = v(tu5_level)*v(vdd)
+btu4 trim_u4 0 v = v(tu4_level)*v(vdd)
+btu3 trim_u3 0 v = v(tu3_level)*v(vdd)
+btu2 trim_u2 0 v = v(tu2_level)*v(vdd)
+btu1 trim_u1 0 v = v(tu1_level)*v(vdd)
+btu0 trim_u0 0 v = v(tu0_level)*v(vdd)
+bts5 trim_s5 0 v = v(ts5_level)*v(vdd)
+bts4 trim_s4 0 v = v(ts4_level)*v(vdd)
+bts3 trim_s3 0 v = v(ts3_level)*v(vdd)
+bts2 trim_s2 0 v = v(ts2_level)*v(vdd)
+bts1 trim_s1 0 v = v(ts1_level)*v(vdd)
+bts0 trim_s0 0 v = v(ts0_level)*v(vdd)
+
+* Range code 20 for 1 MHz
+brange4 range4 0 v = v(vdd)
+brange3 range3 0 v = 0
+brange2 range2 0 v = v(vdd)
+brange1 range1 0 v = 0
+brange0 range0 0 v = 0
+
+* Macro
+xdut vdd vss ibias zin_p zin_n sense_p sense_n vcm
++ trim_u5 trim_u4 trim_u3 trim_u2 trim_u1 trim_u0
++ trim_s5 trim_s4 trim_s3 trim_s2 trim_s1 trim_s0
++ test range4 range3 range2 range1 range0 rst sel vint done
++ mag_p mag_n magref_p magref_n cmp_u cmp_s wold_phase
+
+* Output loads
+cload_vint vint vss 1p
+cload_mag_p mag_p vss 1p
+cload_mag_n mag_n vss 1p
+cload_magref_p magref_p vss 1p
+cload_magref_n magref_n vss 1p
+xload_done done done_read vdd vss sg13g2_inv_1
+xload_cmp_u cmp_u cmp_u_read vdd vss sg13g2_inv_1
+xload_cmp_s cmp_s cmp_s_read vdd vss sg13g2_inv_1
+
+* Excitation common mode
+* Return the excitation at a copy of vcm, as the system's driver does.
+evcm vcm_return 0 vcm 0 1

@@ -1,0 +1,31 @@
+* Bias generator
+.subckt bias ibias vcm cm_ia nbias pbias vdd vss
+
+* Reference diode
+* Take the 10 uA into ibias on the NMOS unit that every block mirrors.
+xrin ibias nbias vss rppd w=2u l=2u b=0                     ; 300 ohm, isolates the pin from the line
+xnref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1       ; NMOS unit, 0.29 to 0.41 V at 10 uA
+
+* PMOS reference
+xnpref pbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1      ; 1:1 copy of ibias
+xppref pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1     ; PMOS unit, 0.41 to 0.54 V at 10 uA
+
+* Mid-supply reference
+* Keep vcm at 20 kohm Thevenin, so the 1 uA that the stage inputs draw in test moves it by 20 mV at most.
+xrvcm_top vdd vcm vss rppd w=1u l=155u b=0                  ; 40 kohm, 15 uA from 1.2 V
+xrvcm_bot vcm vss vss rppd w=1u l=155u b=0                  ; 40 kohm, matched to the top
+xcvcm vcm vss cap_cmim w=10u l=10u                          ; 150 fF, filters supply noise
+
+* Stage output common mode
+* Inject a 10 uA copy of ibias into a 10 kohm Thevenin divider, so cm_ia = VDD/2 + 0.1 V.
+xrcm_top vdd cm_ia vss rppd w=1u l=77.6u b=0                ; 20 kohm
+xrcm_bot cm_ia vss vss rppd w=1u l=77.6u b=0                ; 20 kohm
+xpcm cm_ia pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1       ; 10 uA, keeps 0.44 V of Vsd at ss_cold
+xccm cm_ia vss cap_cmim w=10u l=10u                         ; 150 fF
+
+* Wire estimates
+cw_nbias nbias vss 50f    ; estimate, lines to five blocks
+cw_pbias pbias vss 50f    ; estimate, lines to five blocks
+cw_vcm vcm vss 30f        ; estimate
+cw_cm_ia cm_ia vss 30f    ; estimate
+.ends bias
