@@ -1,6 +1,7 @@
 function: whole circuit on the reference load through electrodes at 1 MHz
 .include $ROOT/circuits/comparator_pair.spice
 .include $ROOT/circuits/wold_phase.spice
+.param range_code=20
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/trim_search.inc
 
@@ -31,7 +32,7 @@ vsel sel_level 0 pwl(0 1 24.1u 1 24.101u 0)
 .control
 set num_threads=1
 save v(vint) v(mag_p) v(mag_n) v(done) v(sense_p) v(sense_n) v(zin_p) v(zin_n)
-tran 1n 43u
+tran 5n 43u
 
 * Window checks
 meas tran done_before_reference find v(done) at=6.5u

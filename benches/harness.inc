@@ -2,7 +2,7 @@
 * Shared by the phase and function decks: supply, bias current, logic pins,
 * output loads and the macro itself. The deck adds the analog drive and the
 * rst and sel sequences as 0 or 1 sources vrst (node rst_level) and vsel
-* (node sel_level).
+* (node sel_level), and the parameter range_code.
 
 * Supply from a ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -49,12 +49,12 @@ bts2 trim_s2 0 v = v(ts2_level)*v(vdd)
 bts1 trim_s1 0 v = v(ts1_level)*v(vdd)
 bts0 trim_s0 0 v = v(ts0_level)*v(vdd)
 
-* Range code 20 for 1 MHz
-brange4 range4 0 v = v(vdd)
-brange3 range3 0 v = 0
-brange2 range2 0 v = v(vdd)
-brange1 range1 0 v = 0
-brange0 range0 0 v = 0
+* Range code
+brange4 range4 0 v = v(vdd)*floor(range_code/16)
+brange3 range3 0 v = v(vdd)*(floor(range_code/8) - 2*floor(range_code/16))
+brange2 range2 0 v = v(vdd)*(floor(range_code/4) - 2*floor(range_code/8))
+brange1 range1 0 v = v(vdd)*(floor(range_code/2) - 2*floor(range_code/4))
+brange0 range0 0 v = v(vdd)*(range_code - 2*floor(range_code/2))
 
 * Macro
 xdut vdd vss ibias zin_p zin_n sense_p sense_n vcm
@@ -69,9 +69,9 @@ cload_mag_p mag_p vss 1p
 cload_mag_n mag_n vss 1p
 cload_magref_p magref_p vss 1p
 cload_magref_n magref_n vss 1p
-xload_done done done_read vdd vss sg13g2_inv_1
-xload_cmp_u cmp_u cmp_u_read vdd vss sg13g2_inv_1
-xload_cmp_s cmp_s cmp_s_read vdd vss sg13g2_inv_1
+xload_done done_read done vdd vss sg13g2_inv_1
+xload_cmp_u cmp_u_read cmp_u vdd vss sg13g2_inv_1
+xload_cmp_s cmp_s_read cmp_s vdd vss sg13g2_inv_1
 
 * Excitation common mode
 * Return the excitation at a copy of vcm, as the system's driver does.

@@ -1,6 +1,7 @@
 headroom: least Vds - Vdsat over the saturated devices of the whole circuit
 .include $ROOT/circuits/comparator_pair.spice
 .include $ROOT/circuits/wold_phase.spice
+.param range_code=20
 .include $ROOT/benches/harness.inc
 
 * Operating point in operation
@@ -19,7 +20,7 @@ set num_threads=1
 set width=400
 op
 echo "device table begins"
-show all : ids vds vdss
+show all : ids vds vdss vgs
 echo "device table ends"
 .endc
 .end

@@ -1,14 +1,17 @@
 noise: channel input noise and the phase jitter of one measurement
 .include $ROOT/circuits/comparator_pair.spice
 .include $ROOT/circuits/wold_phase.spice
+.param range_code=20
 .include $ROOT/benches/harness.inc
 
 * Unknown channel source through 2 x 100 ohm
-vunknown unknown_p unknown_n dc 0 ac 1
+* Hold 2 mV on both channels, so the comparators sit at a rail. At balance
+* they would amplify their own noise onto the rectifiers' gates.
+vunknown unknown_p unknown_n dc 2m ac 1
 runknown_return unknown_n vcm_return 1m
 rsource_p unknown_p zin_p 100
 rsource_n zin_n vcm_return 100
-rsense_short sense_p sense_n 1m
+vsense_dc sense_p sense_n dc 2m
 rsense_return sense_n vcm_return 1m
 vrst rst_level 0 dc 1
 vsel sel_level 0 dc 0
@@ -19,14 +22,23 @@ vsel sel_level 0 dc 0
 .control
 set num_threads=1
 * Take the noise at the stage output, as the comparator's input sees it.
-noise v(xdut.amp_u_p, xdut.amp_u_n) vunknown dec 20 1k 100meg
+noise v(xdut.amp_u_p, xdut.amp_u_n) vunknown dec 20 10k 100meg
 setplot noise2
-let output_rms = sqrt(onoise_total)
+* ngspice gives the integrated noise as an rms value already.
+let output_rms = onoise_total
 setplot noise1
-let gain_db = db(mag(onoise_spectrum)) - db(mag(inoise_spectrum))
-meas noise gain_at_1meg find gain_db at=1meg
-let gain_at_1meg_v = 10^(gain_at_1meg/20)
+* Read the gain at the 41st point, which is 1 MHz on 20 points a decade from 10 kHz.
+let frequency_check = real(frequency[40])
+echo "gain_frequency_hz = $&frequency_check"
+if abs(frequency_check - 1e6) > 1
+  echo "error: the noise grid has no point at 1 MHz"
+  quit 1
+end
+let gain_reading = onoise_spectrum[40]/inoise_spectrum[40]
+set gain_value = "$&gain_reading"
 setplot noise2
+let gain_at_1meg_v = $gain_value
+echo "gain_at_1meg = $&gain_at_1meg_v"
 let input_noise_uv = 1e6*output_rms/gain_at_1meg_v
 echo "input_noise_uv = $&input_noise_uv"
 

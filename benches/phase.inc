@@ -5,6 +5,7 @@
 * in window 3. Window 1 is the shared reference.
 .include $ROOT/circuits/comparator_pair.spice
 .include $ROOT/circuits/wold_phase.spice
+.param range_code=20
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/trim_search.inc
 
@@ -28,7 +29,7 @@ vsel sel_level 0 pwl(0 1 24.1u 1 24.101u 0)
 .control
 set num_threads=1
 save v(vint) v(done) vsupply#branch v(vdd)
-tran 1n 62u
+tran 5n 62u
 
 * Window checks
 meas tran done_before_reference find v(done) at=6.5u

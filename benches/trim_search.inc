@@ -6,11 +6,15 @@
 .control
 
 * Keep the corner's conditions
+* Carry readings across analyses as variables, because each op starts a new
+* plot and the search's own vectors live in the const plot.
 op
-let corner_supply_v = v(corner_supply)
-set corner_supply_value = "$&corner_supply_v"
+let reading = v(corner_supply)
+set corner_supply_value = "$&reading"
+let reading = v(xdut.nbias)
+set nbias_corner_value = "$&reading"
 set corner_temp = $temp
-let nbias_corner_v = v(xdut.nbias)
+setplot const
 
 * Move to the trim condition
 option temp=27
@@ -18,8 +22,9 @@ alter vsupply dc = 1.2
 alter vtest dc = 1
 
 * Search both channels at once
-* A step keeps its bit while the comparator still reads high, so the search
-* ends on the high side of zero and the half-step cell centres it in operation.
+* A step keeps its bit only while the comparator still reads low, because a
+* higher code pulls it high. The search ends on the low side of zero and the
+* half-step cell centres it in operation.
 * The seventh pass has no bit left and only applies the held codes.
 let code_u = 0
 let code_s = 0
@@ -66,24 +71,30 @@ repeat 7
   let rest = rest - 1*level
   alter vtrim_s0 dc = $&level
   op
-  let sign_u = v(cmp_u)
-  let sign_s = v(cmp_s)
-  if sign_u > 0.6
+  let reading = v(cmp_u)
+  set sign_u_value = "$&reading"
+  let reading = v(cmp_s)
+  set sign_s_value = "$&reading"
+  let reading = v(xdut.nbias)
+  set nbias_trim_value = "$&reading"
+  setplot const
+  let sign_u = $sign_u_value
+  let sign_s = $sign_s_value
+  if sign_u < 0.6
     let code_u = try_u
   end
-  if sign_s > 0.6
+  if sign_s < 0.6
     let code_s = try_s
   end
   echo "search step $&bit: cmp_u $&sign_u V, cmp_s $&sign_s V, codes $&code_u $&code_s"
   let bit = floor(bit/2)
 end
-let nbias_trim_v = v(xdut.nbias)
 echo "code_u = $&code_u"
 echo "code_s = $&code_s"
 
 * Show the temperature change
-echo "nbias_trim_v = $&nbias_trim_v"
-echo "nbias_corner_v = $&nbias_corner_v"
+echo "nbias_trim_v = $nbias_trim_value"
+echo "nbias_corner_v = $nbias_corner_value"
 
 * Return to the corner
 option temp=$corner_temp

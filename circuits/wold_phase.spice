@@ -27,12 +27,13 @@ xcomparators amp_u_p amp_u_n amp_s_p amp_s_n u ub u_clean s sb s_clean
 + test nbias pbias vdd vss comparator_pair
 
 * Sign outputs
+* Note the kit cells' port order, output first.
 * Buffer ub, sb and u_clean too, so both polarities of both channels carry the same load.
-xbuf_u u cmp_u vdd vss sg13g2_buf_1
-xbuf_s s cmp_s vdd vss sg13g2_buf_1
-xbuf_ub ub sign_ub vdd vss sg13g2_buf_1
-xbuf_sb sb sign_sb vdd vss sg13g2_buf_1
-xbuf_u_clean u_clean sign_u_clean vdd vss sg13g2_buf_1
+xbuf_u cmp_u u vdd vss sg13g2_buf_1
+xbuf_s cmp_s s vdd vss sg13g2_buf_1
+xbuf_ub sign_ub ub vdd vss sg13g2_buf_1
+xbuf_sb sign_sb sb vdd vss sg13g2_buf_1
+xbuf_u_clean sign_u_clean u_clean vdd vss sg13g2_buf_1
 
 * Phase detector
 xxor u ub s sb x xb vdd vss xor_pair

@@ -1,0 +1,133 @@
+Back end phase from XOR and reference windows
+
+* Supply ramp, one ammeter per block, bias current
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+vsupplyxor vdd vdd_xor 0
+vsupplysequencer vdd vdd_sequencer 0
+vsupplyintegrator vdd vdd_integrator 0
+ibias vdd ibias pwl(0 0 1u 10u)
+xbias ibias vcm cm_ia nbias pbias vdd vss bias
+
+* Comparator outputs at 1 MHz, u lagging s by 19.4 deg (53.889 ns)
+* Ideal 100 ps edges drive 1 kohm into a kit inverter for each line, so
+* every line has a gate's own edge and drive. clean is a copy of s.
+.param period=1u lag={19.4/360*1u} start=0.25u edge=100p
+* Delay the complementary sources by 1 ps, because two sources that break
+* at the same instant stop ngspice with a too small timestep at ss_cold.
+vsourcesb sourcesb 0 pulse(0 {vdd} {start+1p} {edge} {edge} {period/2-edge} {period})
+vsources sources 0 pulse({vdd} 0 {start} {edge} {edge} {period/2-edge} {period})
+vsourceub sourceub 0 pulse(0 {vdd} {start+lag+1p} {edge} {edge} {period/2-edge} {period})
+vsourceu sourceu 0 pulse({vdd} 0 {start+lag} {edge} {edge} {period/2-edge} {period})
+rdrives sourcesb drives 1k
+rdrivesb sources drivesb 1k
+rdriveu sourceub driveu 1k
+rdriveub sourceu driveub 1k
+rdriveclean sourcesb driveclean 1k
+xdrivers s drives vdd vss sg13g2_inv_2
+xdriversb sb drivesb vdd vss sg13g2_inv_2
+xdriveru u driveu vdd vss sg13g2_inv_2
+xdriverub ub driveub vdd vss sg13g2_inv_2
+xdriverclean clean driveclean vdd vss sg13g2_inv_2
+
+* Control, XOR window after the first reset, reference after the second
+* rst falls 0.25 us before a clean edge; sel changes during the second reset.
+* The windows read differences, so the reset need not settle fully.
+vcontrolrst controlrst 0 pwl(0 0 1u {vdd} 3u {vdd} 3.0001u 0 20.2u 0 20.2001u {vdd} 22u {vdd} 22.0001u 0)
+vcontrolsel controlsel 0 pwl(0 0 21u 0 21.0001u {vdd})
+rrst controlrst rst 1k
+rsel controlsel sel 1k
+crst rst 0 5f
+csel sel 0 5f
+
+* Range code 20 for 1 MHz
+vhigh high 0 pwl(0 0 1u {vdd})
+rr4 high r4 1k
+rr3 r3 vss 1k
+rr2 high r2 1k
+rr1 r1 vss 1k
+rr0 r0 vss 1k
+
+* Back end
+xxor s sb u ub x xb vdd_xor vss xor_pair
+xsequencer clean s x rst sel gated gatedb done vdd_sequencer vss sequencer
+xintegrator gated gatedb rst r4 r3 r2 r1 r0 vint nbias pbias vdd_integrator vss integrator
+
+* Balance the loads, u gets a copy of the select input that s drives and xb
+* a copy of the one that x drives
+xloadu loadu u u sel vdd vss sg13g2_mux2_1
+xloadxb loadxb xb xb sel vdd vss sg13g2_mux2_1
+
+* Use gear at reltol 1e-4, because trapezoidal integration stops with a
+* too small timestep at ss_cold and gear at reltol 1e-3 shifts the phase
+* by 0.04 deg.
+.option method=gear reltol=1e-4
+.save v(vdd) v(vint) v(done) v(gated) v(gatedb) v(x) v(s) v(u) v(clean)
++ i(vsupplyxor) i(vsupplysequencer) i(vsupplyintegrator)
+.control
+set num_threads=1
+tran 10n 39.1u
+
+* Preset every reading, so a measure that fails leaves a value the checks refuse
+let xor_start = -1
+let xor_end = -1
+let xor_done = -1
+let reference_start = -1
+let reference_end = -1
+let reference_done = -1
+let reference_open = 2
+let xor_open = 2
+let supply = -1
+
+* Read the reset level just after each reset and the output after done
+meas tran xor_start find v(vint) at=3.2u
+meas tran xor_end find v(vint) at=20u
+meas tran xor_done find v(done) at=20u
+meas tran reference_start find v(vint) at=22.2u
+meas tran reference_end find v(vint) at=39u
+meas tran reference_done find v(done) at=39u
+meas tran reference_open find v(done) at=22.2u
+meas tran xor_open find v(done) at=3.2u
+meas tran supply find v(vdd) at=2u
+
+* Supply power in the XOR window, 4 to 18 us
+meas tran current_xor avg i(vsupplyxor) from=4u to=18u
+meas tran current_sequencer avg i(vsupplysequencer) from=4u to=18u
+meas tran current_integrator avg i(vsupplyintegrator) from=4u to=18u
+
+if (supply < 1) | (xor_start < 0) | (xor_end < 0) | (reference_start < 0) | (reference_end < 0)
+  echo a reading failed, the transient did not reach the end
+  quit 1
+end
+let vxor = xor_end - xor_start
+let vref = reference_end - reference_start
+echo reset levels $&xor_start V and $&reference_start V
+
+* Refuse a run whose windows did not open, close or integrate
+let limit = 0.5*supply
+if (xor_done < limit) | (reference_done < limit) | (xor_open > limit) | (reference_open > limit)
+  echo a window did not close, or done was high before it opened
+  quit 1
+end
+if (vref < 0.1) | (vref > 0.8) | (vxor < 0.01)
+  echo integrator output out of range
+  quit 1
+end
+
+let phase = 90*vxor/vref
+let error = abs(phase - 19.4)
+let error_signed = phase - 19.4
+let power_xor = current_xor*supply*1e6
+let power_sequencer = current_sequencer*supply*1e6
+let power_integrator = current_integrator*supply*1e6
+echo vref_v = $&vref
+echo vxor_v = $&vxor
+echo phase_deg = $&phase
+echo error_deg = $&error
+echo error_signed_deg = $&error_signed
+echo power_xor_uw = $&power_xor
+echo power_sequencer_uw = $&power_sequencer
+echo power_integrator_uw = $&power_integrator
+quit 0
+.endc
+.end

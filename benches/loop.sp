@@ -1,0 +1,153 @@
+Instrumentation stage loop gain
+
+* Supply and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 10u
+xbias ibias vcm cm_ia nbias pbias vdd vss bias
+
+* Inputs at vcm through the source resistance
+* The input sources serve the open-loop and noise runs only.
+v_in_p source_p vcm dc 0 ac 0
+v_in_n source_n vcm dc 0 ac 0
+r_source_p source_p in_p 100
+r_source_n source_n in_n 100
+
+* Stage split at its outputs
+* Include the stage's file by hand, because the deck places its two halves and
+* never the ia cell itself.
+.include $ROOT/circuits/ia.spice
+* Inject in series (v_break) and in shunt (i_break) at each output, for
+* Tian's method. The loads stay on the network side of the break.
+xamplifier sum_p sum_n amp_p amp_n cm_sense cm_ia nbias pbias vdd vss ia_amplifier
+xnetwork in_p in_n out_p out_n sum_p sum_n cm_sense vss ia_network
+v_break_p amp_p out_p dc 0 ac 0
+v_break_n amp_n out_n dc 0 ac 0
+i_break_p vss amp_p dc 0 ac 0
+i_break_n vss amp_n dc 0 ac 0
+
+* Real loads, trim at mid-scale, rectifier held straight
+xcomparator out_p out_n compare compare_b clean vdd vss vss vss vss vss vss
++ nbias pbias vdd vss comparator
+xrectifier out_p out_n vdd vss rectified_p rectified_n vdd vss rectifier
+
+.option method=gear reltol=1e-4 sparse
+.control
+set num_threads=1
+op
+let outcm=(v(out_p)+v(out_n))/2
+let cmerror=abs(outcm-v(cm_ia))
+echo output_cm = $&outcm
+if cmerror > 0.1
+  echo operating point failed, output CM $&outcm against cm_ia $&v(cm_ia)
+  quit 1
+end
+
+* Differential loop, voltage then current injection
+alter v_break_p acmag=1
+alter v_break_n acmag=1
+alter @v_break_n[acphase]=180
+ac dec 40 1k 10g
+let dm_v1=(v(amp_p)-v(amp_n))/2
+let dm_i1=(i(v_break_p)-i(v_break_n))/2
+alter v_break_p acmag=0
+alter v_break_n acmag=0
+alter i_break_p acmag=1
+alter i_break_n acmag=1
+alter @i_break_n[acphase]=180
+ac dec 40 1k 10g
+let dm_v2=(v(amp_p)-v(amp_n))/2
+let dm_i2=(i(v_break_p)-i(v_break_n))/2
+* Combine the two runs into Tian's return ratio
+let dm_loop=-1/(1-1/(2*(ac1.dm_i1*dm_v2-ac1.dm_v1*dm_i2)+ac1.dm_v1+dm_i2))
+let dm_db=db(dm_loop)
+let dm_phase=180/pi*cph(dm_loop)
+let dm_crossover=-1
+meas ac dm_crossover when dm_db=0 fall=1
+if dm_crossover < 0
+  echo no dm crossover found
+  quit 1
+end
+meas ac dm_phase_at find dm_phase at=dm_crossover
+let dm_dc_db=dm_db[0]
+let dm_dc_phase=dm_phase[0]
+
+* Refuse a loop that is not negative feedback at low frequency
+if abs(dm_dc_phase) > 20
+  echo differential loop phase at 1 kHz is $&dm_dc_phase degrees
+  quit 1
+end
+let dm_margin=180+dm_phase_at
+echo dm_loop_gain_db = $&dm_dc_db
+echo dm_crossover_hz = $&dm_crossover
+echo dm_phase_margin_deg = $&dm_margin
+
+* Common-mode loop, voltage then current injection
+alter i_break_p acmag=0
+alter i_break_n acmag=0
+alter v_break_p acmag=1
+alter v_break_n acmag=1
+alter @v_break_n[acphase]=0
+ac dec 40 1k 10g
+let cm_v1=(v(amp_p)+v(amp_n))/2
+let cm_i1=(i(v_break_p)+i(v_break_n))/2
+alter v_break_p acmag=0
+alter v_break_n acmag=0
+alter i_break_p acmag=1
+alter i_break_n acmag=1
+alter @i_break_n[acphase]=0
+ac dec 40 1k 10g
+let cm_v2=(v(amp_p)+v(amp_n))/2
+let cm_i2=(i(v_break_p)+i(v_break_n))/2
+let cm_loop=-1/(1-1/(2*(ac3.cm_i1*cm_v2-ac3.cm_v1*cm_i2)+ac3.cm_v1+cm_i2))
+let cm_db=db(cm_loop)
+let cm_phase=180/pi*cph(cm_loop)
+let cm_crossover=-1
+meas ac cm_crossover when cm_db=0 fall=1
+if cm_crossover < 0
+  echo no cm crossover found
+  quit 1
+end
+meas ac cm_phase_at find cm_phase at=cm_crossover
+let cm_dc_db=cm_db[0]
+let cm_dc_phase=cm_phase[0]
+
+* Refuse a loop that is not negative feedback at low frequency
+if abs(cm_dc_phase) > 20
+  echo common-mode loop phase at 1 kHz is $&cm_dc_phase degrees
+  quit 1
+end
+let cm_margin=180+cm_phase_at
+echo cm_loop_gain_db = $&cm_dc_db
+echo cm_crossover_hz = $&cm_crossover
+echo cm_phase_margin_deg = $&cm_margin
+
+* Open-loop gain with the real load, from the closed stage's own nodes
+alter i_break_p acmag=0
+alter i_break_n acmag=0
+alter v_in_p acmag=0.5
+alter v_in_n acmag=0.5
+alter @v_in_n[acphase]=180
+ac dec 40 1k 10g
+let open_loop=(v(out_p)-v(out_n))/(v(sum_n)-v(sum_p))
+let open_loop_db=db(open_loop)
+let gain_bandwidth=-1
+meas ac gain_bandwidth when open_loop_db=0 fall=1
+if gain_bandwidth < 0
+  echo no unity-gain frequency found
+  quit 1
+end
+let open_loop_dc_db=open_loop_db[0]
+echo open_loop_gain_db = $&open_loop_dc_db
+echo gain_bandwidth_hz = $&gain_bandwidth
+
+* Input-referred noise at 1 MHz, sparse solver
+alter v_in_n acmag=0
+alter v_in_p acmag=1
+noise v(out_p,out_n) v_in_p lin 2 1meg 1.001meg
+setplot previous
+let input_noise=inoise_spectrum[0]*1e9
+echo input_noise_nv = $&input_noise
+quit 0
+.endc
+.end
