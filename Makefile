@@ -5,7 +5,9 @@ CONFIG := signoff/wold_phase.toml
 PYTHON ?= python3
 VENV := build/venv
 
-.PHONY: sim test signoff unit window-50k clean
+LONG := benches/long.toml
+
+.PHONY: sim test signoff unit window-50k phase back-end clean
 
 # Main job: the whole circuit on the reference load at tt
 sim:
@@ -30,9 +32,22 @@ $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pytest
 
-# Window length at 50 kHz with seeded noise (recorded in doc)
+# Long runs outside CI, recorded in doc/long_runs.md
 window-50k:
-	$(PYTHON) scripts/window_50k.py
+	@mkdir -p build
+	@echo "window-50k: sense channel and sequencer at 50 kHz, seeded noise from .noise"
+	signoff sim $(LONG) window_50k --corner tt | tee build/window_50k.txt
+
+phase:
+	@mkdir -p build
+	@echo "phase: phase_small and phase_equal at tt"
+	signoff sim $(LONG) phase_small --corner tt | tee build/phase_small.txt
+	signoff sim $(LONG) phase_equal --corner tt --samples 0 | tee build/phase_equal.txt
+
+back-end:
+	@mkdir -p build
+	@echo "back-end: xor_pair, sequencer and integrator from ideal-edged drives"
+	for corner in tt ss_cold ff_hot; do signoff sim $(LONG) back_end --corner $$corner | tee -a build/back_end.txt; done
 
 clean:
 	rm -rf build
