@@ -32,7 +32,7 @@ $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pytest
 
-# Long runs outside CI, recorded in doc/long_runs.md
+# Long runs outside CI, recorded in the document Long runs
 window-50k:
 	@mkdir -p build
 	@echo "window-50k: sense channel and sequencer at 50 kHz, seeded noise from .noise"

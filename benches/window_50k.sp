@@ -31,7 +31,7 @@ vunit_noise unit_noise 0 dc 0 trrandom(2 50n 0 1 0)
 vnoise_scale noise_scale 0 dc 0
 bnoise vcm_return sense_p i = v(noise_scale)*v(unit_noise)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 

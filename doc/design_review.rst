@@ -44,7 +44,8 @@ that covers it now. A row whose test is not built yet says so.
        The window opens and closes on the same clean edge, and the integrator
        still takes the raw s and x.
      - make window-50k, a 50 kHz window-length run with seeded noise sized
-       from the noise bench, recorded in this folder
+       from .noise, recorded in the long runs. The run stops at a clean edge
+       in the simulator and has no figure yet, so the case stays open.
    * - DR4
      - The tester trims with the inputs tied to vcm, where the stage's own
        offset sees a DC gain of 4.96. With the electrodes' 100.5 kohm in
@@ -54,8 +55,8 @@ that covers it now. A row whose test is not built yet says so.
      - A field trim repeats the search in place with the electrodes connected
        and the excitation off. The model places the stage offset ahead of its
        source-dependent DC gain.
-     - offset bench prints electrode_shift_mv. The model rows are not built
-       yet.
+     - offset bench prints electrode_shift_mv (-0.98 to 1.55 mV over 30
+       samples at tt). The model rows are not built yet.
    * - DR5
      - The 40/20 mV case was budgeted against 2.5 deg, but the function and
        model rows hold the same case to 1.5 deg. Residuals of 0.4 mV of
@@ -81,14 +82,17 @@ that covers it now. A row whose test is not built yet says so.
      - medium
      - cm_ia = VDD/2 + 0.1 V from a divider. Comparator pairs of L 0.5 to
        1 um in moderate inversion with about 0.3 V of load drop.
-     - headroom bench, row headroom at every corner (50 mV)
+     - headroom bench, row headroom at every corner (50 mV). The row misses
+       for now, because its criterion counts the limiting comparator stages'
+       on devices, and stands in the pending list
    * - DR8
      - The phase budget left out noise and the sense channel's duty cycle,
        which together bring the 1 MHz sum to 1.0 to 1.3 deg.
      - medium
      - The budget carries noise at 3 sigma from .noise and a reference
        duty-cycle line.
-     - noise bench, rows input_noise and phase_jitter, reported
+     - noise bench, rows input_noise and phase_jitter, reported (0.15 mV
+       rms and 0.054 deg rms at tt, an estimate from .noise)
    * - DR9
      - The 1 Mohm, 5 pF low-pass passes a ripple of 20 to 32% of Vdc at
        50 kHz, and the plan did not say which Vdc the magnitude uses.

@@ -16,7 +16,29 @@ This first version is the whole circuit on transistors, as hand-written SPICE. N
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic with estimated wire loads, through `signoff sim signoff/wold_phase.toml BENCH --corner CORNER` (the runs named in the last column) or through the CI run of `signoff run`. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C).
+
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | FUNCTION_PHASE | schematic | function at tt |
+| function_magnitude | at most 5% | FUNCTION_MAGNITUDE | schematic | function at tt |
+| offset_trimmed, channel input after trim | at most 0.4 mV | 0.176 mV worst of 8 samples at tt | schematic | offset at tt, 8 samples |
+| offset_untrimmed_sigma | at most 2.2 mV | 1.16 mV | schematic | offset at tt, 30 samples |
+| trim_step, mean and major carry | 0.28 to 0.35 mV | 0.317 and 0.320 mV at tt | schematic | offset at tt |
+| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 4.010 tt, 4.003 ss_cold, 4.003 ff_hot | schematic | gain at each corner |
+| ia_dm_phase_margin | at least 45 deg | 93.3 tt, 91.9 ss_cold, 97.0 ff_hot | schematic | loop at each corner |
+| ia_cm_phase_margin | at least 45 deg | 61.4 tt, 63.1 ss_cold, 61.3 ff_hot | schematic | loop at each corner |
+| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.18 tt, 0.22 ss_cold, 0.41 ff_hot | schematic | comparator_delay at each corner, with the trim drawn as 63 separate units |
+| integrator_hold, code 1 at 0.6 V | at most 30 pA | 0.05 tt, 0.05 ss_cold, 9.6 ff_hot | schematic | integrator_hold at each corner |
+| headroom, least Vds - Vdsat | at least 50 mV | -258 mV at tt, unmet | schematic | headroom at tt |
+| input_noise, reported | none | 0.15 mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at tt |
+| phase_jitter, one measurement at 40 mV, reported | none | 0.054 deg rms | schematic, .noise estimate | noise at tt |
+| phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run | | outside CI, see below |
+| phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI, see below |
+| power at tt | at most 2.5 mW | not run; the blocks' own runs add to about 1.4 mW | schematic | block benches |
+| model, agreement, trim_search, logic rows | | not built | | |
+
+The headroom row misses because its criterion cannot yet tell the on devices of the limiting comparator stages, which leave saturation by design, from a current source that has collapsed. The instrumentation stage's own least margin is 61 to 80 mV over the corners. The phase decks simulate 62 us of the whole circuit, about half an hour of CPU a run, and their 15 runs at corners and samples do not fit CI. You run them with `make phase`, and the document Long runs keeps their results. Every row that is not met stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -63,8 +85,23 @@ Before use, trim each channel. Hold test high, which ties each channel's inputs 
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `scripts/` | The headroom measurement that the headroom bench runs |
 | `tests/` | Tests of the project's own measurement code, and the planted fault |
-| `doc/` | The design review table, the long runs, and a note for each design failure met |
+| `doc/` | The design review table, the long runs, and a note for each design failure met (`doc/failures/`) |
 
 ## Run time
 
-RUN_TIME_TABLE
+The CPU minutes below were measured on this machine with one ngspice thread a run. Sign-off runs one bench at a time and spreads a bench's corners and samples over the cores.
+
+| Bench | Runs in CI | CPU a run | Measured on |
+|---|---|---|---|
+| offset | 3 corners x 8 samples, 30 at tt | 3 to 4.5 min | the 30-sample run at tt and the CI run |
+| gain | 3 | 5 s | signoff sim at each corner |
+| loop | 3 | 15 to 30 s | signoff sim at each corner |
+| comparator_delay | 3 | about 1 min | signoff sim at each corner |
+| integrator_hold | 3 | 2 s | signoff sim at each corner |
+| headroom | 3 | under 1 min | signoff sim at tt |
+| noise | 3 | under 1 min | signoff sim at tt |
+| function | 1 (tt) | FUNCTION_MINUTES | signoff sim at tt |
+| planted fault (gain) | 3 | 5 s | a patched copy at tt |
+| phase_equal, phase_small | outside CI | about 33 min (62 us at the 32 s/us of an 8 us run) | estimate from a shortened deck |
+
+CI_TOTAL The time goes to the offset bench's 54 runs, each of which sweeps both channels' thresholds in eight phases, and to the function bench, which simulates 43 us of the whole circuit in one run of about half an hour that nothing else can share. The phase decks would add fifteen runs of about half an hour each, which is why they run outside CI for now.

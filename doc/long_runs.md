@@ -14,6 +14,12 @@ These runs are too long for CI. You start each one with a make target, and its r
 
 The ss_cold error comes mostly from gatedb trailing gated by 100 ps on the rising edge and 34 ps on the falling edge.
 
-WINDOW_SECTION
+## Window length at 50 kHz with noise
 
-PHASE_SECTION
+`make window-50k` runs the sense channel and the sequencer at 50 kHz for one window, with a seeded Gaussian noise current across the sense resistor. The deck sizes the noise from its own .noise run first: 0.36 nA rms in parallel with the excitation, which is 0.14 mV rms at the channel input. It then measures the window's length in periods and counts the raw and clean rising edges inside it.
+
+The run at tt has not produced its figures yet. It stopped with a too small time step at 30.3 us, at the first s_clean edge after rst fell, with the clean inverter's output named as the troubled node. The window-length check of the design review therefore stays open.
+
+## Phase decks
+
+`make phase` runs phase_small and phase_equal at tt. Each simulates 62 us of the whole circuit, about half an hour of CPU. Neither has completed on this version of the circuit yet, so their rows have no figure.
