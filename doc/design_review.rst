@@ -64,8 +64,9 @@ that covers it now. A row whose test is not built yet says so.
      - medium
      - The 40/20 case is budgeted against 1.5 deg. The overdrive-dependent
        delay difference is held to 1.1 ns at ss_cold.
-     - comparator_delay bench, row comparator_delay at every corner; the
-       phase_small and function rows
+     - comparator_delay bench, row comparator_delay at every corner (0.18 to
+       0.41 ns); the phase_small and function rows, open while the
+       whole-circuit transient stops at a clean edge
    * - DR6
      - With the trim LSB a mirror of the tail, the step follows the overdrive
        and grows about 14% from 27 to 85 C, reaching the 0.35 mV limit at
@@ -98,7 +99,8 @@ that covers it now. A row whose test is not built yet says so.
        50 kHz, and the plan did not say which Vdc the magnitude uses.
      - medium
      - Vdc is the mean of mag_p - mag_n over the window's whole periods.
-     - function bench, row function_magnitude
+     - function bench, row function_magnitude, open while the whole-circuit
+       transient stops at a clean edge
    * - DR10
      - With the plan's own estimates, CI takes about 48 minutes on 8 cores,
        and the 8-minute phase deck was a guess.

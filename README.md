@@ -20,8 +20,8 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | FUNCTION_PHASE | schematic | function at tt |
-| function_magnitude | at most 5% | FUNCTION_MAGNITUDE | schematic | function at tt |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | not measured: the transient stops at 20.7 us | schematic | function at tt |
+| function_magnitude | at most 5% | not measured: the same stop | schematic | function at tt |
 | offset_trimmed, channel input after trim | at most 0.4 mV | 0.176 mV worst of 8 samples at tt | schematic | offset at tt, 8 samples |
 | offset_untrimmed_sigma | at most 2.2 mV | 1.16 mV | schematic | offset at tt, 30 samples |
 | trim_step, mean and major carry | 0.28 to 0.35 mV | 0.317 and 0.320 mV at tt | schematic | offset at tt |
@@ -38,7 +38,7 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | power at tt | at most 2.5 mW | not run; the blocks' own runs add to about 1.4 mW | schematic | block benches |
 | model, agreement, trim_search, logic rows | | not built | | |
 
-The headroom row misses because its criterion cannot yet tell the on devices of the limiting comparator stages, which leave saturation by design, from a current source that has collapsed. The instrumentation stage's own least margin is 61 to 80 mV over the corners. The phase decks simulate 62 us of the whole circuit, about half an hour of CPU a run, and their 15 runs at corners and samples do not fit CI. You run them with `make phase`, and the document Long runs keeps their results. Every row that is not met stands in `signoff/pending` with its reason.
+The function deck does not finish yet. Its transient stops with a too small time step at 20.7 us, at an edge of s_clean after the sequencer is released, and the same happens to the phase decks and the 50 kHz window run at other clean edges. Capacitance on the Schmitt trigger's inner nodes moved the first stop from 6.7 us, and the cause of the later ones is not found yet. The headroom row misses because its criterion cannot yet tell the on devices of the limiting comparator stages, which leave saturation by design, from a current source that has collapsed. The instrumentation stage's own least margin is 61 to 80 mV over the corners. The phase decks simulate 62 us of the whole circuit, about half an hour of CPU a run, and their 15 runs at corners and samples do not fit CI. You run them with `make phase`, and the document Long runs keeps their results. Every row that is not met stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -100,7 +100,7 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | integrator_hold | 3 | 2 s | signoff sim at each corner |
 | headroom | 3 | under 1 min | signoff sim at tt |
 | noise | 3 | under 1 min | signoff sim at tt |
-| function | 1 (tt) | FUNCTION_MINUTES | signoff sim at tt |
+| function | 1 (tt) | about 20 min until it stops at 20.7 us | signoff sim at tt |
 | planted fault (gain) | 3 | 5 s | a patched copy at tt |
 | phase_equal, phase_small | outside CI | about 33 min (62 us at the 32 s/us of an 8 us run) | estimate from a shortened deck |
 
