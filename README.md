@@ -28,11 +28,11 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 4.010 tt, 4.003 ss_cold, 4.003 ff_hot | schematic | gain at each corner |
 | ia_dm_phase_margin | at least 45 deg | 93.3 tt, 91.9 ss_cold, 97.0 ff_hot | schematic | loop at each corner |
 | ia_cm_phase_margin | at least 45 deg | 61.4 tt, 63.1 ss_cold, 61.3 ff_hot | schematic | loop at each corner |
-| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.18 tt, 0.22 ss_cold, 0.41 ff_hot | schematic | comparator_delay at each corner, with the trim drawn as 63 separate units |
-| integrator_hold, code 1 at 0.6 V | at most 30 pA | 0.05 tt, 0.05 ss_cold, 9.6 ff_hot | schematic | integrator_hold at each corner |
-| headroom, least Vds - Vdsat | at least 50 mV | -258 mV at tt, unmet | schematic | headroom at tt |
-| input_noise, reported | none | 0.15 mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at tt |
-| phase_jitter, one measurement at 40 mV, reported | none | 0.054 deg rms | schematic, .noise estimate | noise at tt |
+| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.18 tt, 0.21 ss_cold, 0.41 ff_hot | schematic | comparator_delay at each corner |
+| integrator_hold, code 1 at 0.6 V | at most 30 pA | 0.045 tt, 0.054 ss_cold, 9.6 ff_hot | schematic | integrator_hold at each corner |
+| headroom, least Vds - Vdsat | at least 50 mV | -258 tt, -217 ss_cold, -294 ff_hot, unmet | schematic | headroom at each corner |
+| input_noise, reported | none | 0.15 tt, 0.14 ss_cold, 0.18 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at each corner |
+| phase_jitter, one measurement at 40 mV, reported | none | 0.054 tt, 0.049 ss_cold, 0.064 ff_hot deg rms | schematic, .noise estimate | noise at each corner |
 | phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run | | outside CI, see below |
 | phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI, see below |
 | power at tt | at most 2.5 mW | not run; the blocks' own runs add to about 1.4 mW | schematic | block benches |
