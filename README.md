@@ -100,8 +100,8 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | integrator_hold | 3 | 2 s | signoff sim at each corner |
 | headroom | 3 | under 1 min | signoff sim at tt |
 | noise | 3 | under 1 min | signoff sim at tt |
-| function | 1 (tt) | about 20 min until it stops at 20.7 us | signoff sim at tt |
+| function | 1 (tt) | about 17 min until it stops at 20.7 us | the CI run |
 | planted fault (gain) | 3 | 5 s | a patched copy at tt |
 | phase_equal, phase_small | outside CI | about 33 min (62 us at the 32 s/us of an 8 us run) | estimate from a shortened deck |
 
-CI_TOTAL The time goes to the offset bench's 54 runs, each of which sweeps both channels' thresholds in eight phases, and to the function bench, which simulates 43 us of the whole circuit in one run of about half an hour that nothing else can share. The phase decks would add fifteen runs of about half an hour each, which is why they run outside CI for now.
+The CI run of this version took 38 minutes on 8 cores and 177 CPU minutes, measured on a fresh clone with an empty HOME. The time goes to the offset bench's 54 runs, each of which sweeps both channels' thresholds in eight phases, and to the function bench, which simulates 43 us of the whole circuit in one run of about half an hour that nothing else can share. The phase decks would add fifteen runs of about half an hour each, which is why they run outside CI for now.
