@@ -104,4 +104,4 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | planted fault (gain) | 3 | 5 s | a patched copy at tt |
 | phase_equal, phase_small | outside CI | about 33 min (62 us at the 32 s/us of an 8 us run) | estimate from a shortened deck |
 
-The CI run of this version took 38 minutes on 8 cores and 177 CPU minutes, measured on a fresh clone with an empty HOME. The time goes to the offset bench's 54 runs, each of which sweeps both channels' thresholds in eight phases, and to the function bench, which simulates 43 us of the whole circuit in one run of about half an hour that nothing else can share. The phase decks would add fifteen runs of about half an hour each, which is why they run outside CI for now.
+The CI run of this version took 38 minutes on 8 cores and 177 CPU minutes, measured on a fresh clone with an empty HOME. The time goes to the offset bench's 54 runs, each of which sweeps both channels' thresholds in eight phases, and to the function bench, a single run of the whole circuit that nothing else can share. The phase decks would add fifteen runs of about half an hour each, which is why they run outside CI for now.
