@@ -12,7 +12,7 @@ These runs are too long for CI. You start each one with a make target, and its r
 | ss_cold | 0.338 | 0.0730 | 19.444 | 0.044 | 332 |
 | ff_hot | 0.460 | 0.0992 | 19.394 | 0.006 | 308 |
 
-The ss_cold error comes mostly from gatedb trailing gated by 100 ps on the rising edge and 34 ps on the falling edge.
+These runs were made with `signoff sim` on the back_end deck before the trim array of the comparator changed, which the deck does not contain. The ss_cold and ff_hot runs used a two-diode stand-in for the bias block, and the tt run matched the real block to every printed digit. The ss_cold error comes mostly from gatedb trailing gated by 100 ps on the rising edge and 34 ps on the falling edge.
 
 ## Window length at 50 kHz with noise
 
