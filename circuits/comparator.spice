@@ -99,7 +99,7 @@ xsw5_g5n_lp g5n bit5_b step_lo vdd sg13_lv_pmos w=0.3u l=0.13u
 * Trim cells
 * Each bit is a stage-1 pair of 2^bit unit fingers at the same current density.
 * Draw a bit as one device of 2^bit fingers, because its current error is then one
-* draw of the bit's whole area, as for 2^bit separate units, at a tenth of the CPU.
+* draw of the bit's whole area, as for 2^bit separate units, with less than half the devices.
 xu5_p o1n g5p su5 vss sg13_lv_nmos w=4.80u l=2u ng=32   ; 32 unit fingers
 xu5_n o1p g5n su5 vss sg13_lv_nmos w=4.80u l=2u ng=32
 xu5_t su5 tail_ref vss vss sg13_lv_nmos w=24.00u l=4u ng=32   ; 32 x 0.476 uA
