@@ -25,8 +25,9 @@ rsource_n unknown_n zin_n 100
 vrst rst_level 0 pwl(0 1 6.25u 1 6.251u 0 24u 0 24.001u 1 25.25u 1 25.251u 0 43u 0 43.001u 1 44.25u 1 44.251u 0)
 vsel sel_level 0 pwl(0 1 24.1u 1 24.101u 0)
 
-* Shunt every node with 10 Gohm, which keeps Newton from stalling at the
-* sequencer's clean edges and adds 60 pA at 0.6 V, 1e-4 of the integrator's current.
+* Shunt every node with 10 Gohm, which carries the deck past some of the clean
+* edges where the step collapses (not all of them yet) and adds 60 pA at 0.6 V,
+* 1e-4 of the integrator's current.
 .option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1

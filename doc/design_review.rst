@@ -56,7 +56,7 @@ that covers it now. A row whose test is not built yet says so.
        and the excitation off. The model places the stage offset ahead of its
        source-dependent DC gain.
      - offset bench prints electrode_shift_mv (-0.98 to 1.55 mV over 30
-       samples at tt). The model rows are not built yet.
+       samples at tt, on the schematic, signoff sim offset). The model rows are not built yet.
    * - DR5
      - The 40/20 mV case was budgeted against 2.5 deg, but the function and
        model rows hold the same case to 1.5 deg. Residuals of 0.4 mV of
@@ -65,7 +65,7 @@ that covers it now. A row whose test is not built yet says so.
      - The 40/20 case is budgeted against 1.5 deg. The overdrive-dependent
        delay difference is held to 1.1 ns at ss_cold.
      - comparator_delay bench, row comparator_delay at every corner (0.18 to
-       0.41 ns); the phase_small and function rows, open while the
+       0.41 ns on the schematic, CI run); the phase_small and function rows, open while the
        whole-circuit transient stops at a clean edge
    * - DR6
      - With the trim LSB a mirror of the tail, the step follows the overdrive
@@ -93,7 +93,8 @@ that covers it now. A row whose test is not built yet says so.
      - The budget carries noise at 3 sigma from .noise and a reference
        duty-cycle line.
      - noise bench, rows input_noise and phase_jitter, reported (0.15 mV
-       rms and 0.054 deg rms at tt, an estimate from .noise)
+       rms and 0.054 deg rms at tt, on the schematic, an estimate from
+       .noise)
    * - DR9
      - The 1 Mohm, 5 pF low-pass passes a ripple of 20 to 32% of Vdc at
        50 kHz, and the plan did not say which Vdc the magnitude uses.
