@@ -33,13 +33,13 @@ rlarge_n large_n large_in_n 3k
 xlarge large_in_p large_in_n large_out large_outb large_clean t5 t4 t3 t2 t1 t0 test nbias pbias vdd_dut vss comparator
 
 * Next-stage loads
-* Each comparator drives an XOR pair and a rectifier's gates, and clean drives a buffer.
+* Each comparator drives an XOR pair and a rectifier's gates, and clean drives a buffer's input.
 xxor_small small_out small_outb vss vdd small_x small_xb vdd vss xor_pair
 xrect_small small_in_p small_in_n small_out small_outb small_mag_p small_mag_n vdd vss rectifier
-xbuf_small small_clean small_clean_buf vdd vss sg13g2_buf_1
+xbuf_small small_clean_buf small_clean vdd vss sg13g2_buf_1
 xxor_large large_out large_outb vss vdd large_x large_xb vdd vss xor_pair
 xrect_large large_in_p large_in_n large_out large_outb large_mag_p large_mag_n vdd vss rectifier
-xbuf_large large_clean large_clean_buf vdd vss sg13g2_buf_1
+xbuf_large large_clean_buf large_clean vdd vss sg13g2_buf_1
 
 .option method=gear reltol=1e-4
 .save v(small_in_p) v(small_in_n) v(large_in_p) v(large_in_n) v(small_out) v(large_out) v(small_clean) v(vdd) i(vdut)

@@ -184,24 +184,31 @@ xoutb2_p outb outb_m vdd vdd sg13_lv_pmos w=2u l=0.13u
 xoutb2_n outb outb_m vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Clean copy
-* Filter out through a slow starved inverter and a Schmitt trigger. Chatter
-* shorter than about 200 ns only wanders the ramp, so one edge comes out per
-* crossing, late by the same amount on both edges.
-xdel_ps del_pt pbias vdd vdd sg13_lv_pmos w=0.9u l=1u    ; 0.75 uA charge
-xdel_p ramp out_m del_pt vdd sg13_lv_pmos w=0.3u l=0.13u
-xdel_n ramp out_m del_nb vss sg13_lv_nmos w=0.3u l=0.13u
-xdel_ns del_nb nbias vss vss sg13_lv_nmos w=0.3u l=1u     ; 0.75 uA discharge, 0.15 um starves at ss_cold
-xdel_c ramp vss cap_cmim w=12u l=12u                      ; 216 fF, about 200 ns, under 400 ns at ss_cold
+* Take it from stage 2 through a pair with a cross-coupled load, whose
+* hysteresis rejects noise chatter near the 50 kHz crossings. Its tail current
+* and a real capacitance bound the regeneration, because an unbounded snap
+* stops the simulator.
+xh_a ha o2n hs vss sg13_lv_nmos w=1u l=0.5u               ; pair of stage 2's size, loads o2 like stage 3
+xh_b hb o2p hs vss sg13_lv_nmos w=1u l=0.5u
+xh_tail hs nbias vss vss sg13_lv_nmos w=2u l=1u           ; 5 uA bounds the snap
+xh_da ha ha vdd vdd sg13_lv_pmos w=1u l=0.5u              ; diode loads
+xh_db hb hb vdd vdd sg13_lv_pmos w=1u l=0.5u
+xh_xa ha hb vdd vdd sg13_lv_pmos w=1.8u l=0.5u            ; 1.8 times the diode, about ten noise sigmas wide
+xh_xb hb ha vdd vdd sg13_lv_pmos w=1.8u l=0.5u
+xh_ca ha vdd cap_cmim w=4u l=4u                           ; 24 fF slows the snap to about 0.2 V/ns
+xh_cb hb vdd cap_cmim w=4u l=4u
 
-* Schmitt trigger
-xst_p1 st_pm ramp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xst_p2 st_out ramp st_pm vdd sg13_lv_pmos w=0.6u l=0.13u
-xst_n2 st_out ramp st_nm vss sg13_lv_nmos w=0.3u l=0.13u
-xst_n1 st_nm ramp vss vss sg13_lv_nmos w=0.3u l=0.13u
-xst_pf st_pm st_out vss vdd sg13_lv_pmos w=0.15u l=0.13u   ; weak, narrow hysteresis
-xst_nf st_nm st_out vdd vss sg13_lv_nmos w=0.15u l=0.13u
-xcl_p clean st_out vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcl_n clean st_out vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Rail output
+* Mirror each diode's current to one node, so the output swings rail to rail
+* at any supply without a second pair's headroom.
+xh_ma hm ha vdd vdd sg13_lv_pmos w=1u l=0.5u
+xh_md hm hm vss vss sg13_lv_nmos w=0.5u l=0.5u
+xh_mn hout hm vss vss sg13_lv_nmos w=0.5u l=0.5u
+xh_mb hout hb vdd vdd sg13_lv_pmos w=1u l=0.5u
+xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcl1_n clean_m hout vss vss sg13_lv_nmos w=0.15u l=0.13u
+xcl_p clean clean_m vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcl_n clean clean_m vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Wire loads, estimates
 cw_o1p o1p vss 8f
@@ -221,10 +228,8 @@ cw_yn yn vss 2f
 cw_out out vss 5f
 cw_outb outb vss 5f
 cw_clean clean vss 3f
-* Give the Schmitt trigger's inner nodes their wiring, because with none the
-* regeneration at the trip point collapses the simulator's time step.
-cw_st_pm st_pm vss 2f
-cw_st_nm st_nm vss 2f
-cw_st_out st_out vss 2f
+cw_ha ha vss 2f
+cw_hb hb vss 2f
+cw_hout hout vss 2f
 
 .ends comparator
