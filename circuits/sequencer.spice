@@ -34,13 +34,15 @@ xdonenext done_next last done vdd vss sg13g2_or2_1
 * select, x while sel is low and s while it is high
 xselect selected x s sel vdd vss sg13g2_mux2_1
 
-* gate and output buffers
-* Drive gated through the nand and an inverter and gatedb through the nand
-* and a buffer. gatedb trails by one stage on both edges, which moves the
-* start and the end of a pulse alike, and every pulse passes the same cells.
+* gate and steering drive
+* Drive gated and gatedb from cross-coupled nors, so they are never high
+* together. The steering side that turns on then always switches before the
+* other turns off, and the integrator's tail never floats at a pulse edge.
+* Each edge of the capacitor side passes two gates after gate_n.
 xgate gate_n window selected vdd vss sg13g2_nand2_1
-xgatedinv gated gate_n vdd vss sg13g2_inv_2                      ; drive 2 for the line to the steering pair
-xgatedbbuf gatedb gate_n vdd vss sg13g2_buf_2                    ; drive 2, the same line load
+xpulse pulse gate_n vdd vss sg13g2_inv_1
+xgated gated gate_n gatedb vdd vss sg13g2_nor2_2                 ; drive 2 for the line to the steering pair
+xgatedb gatedb pulse gated vdd vss sg13g2_nor2_2                 ; drive 2, the same line load
 
 * estimated wire loads
 cwireclean clean vss 5f                                          ; estimate
