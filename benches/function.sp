@@ -1,4 +1,4 @@
-function: whole circuit on the reference load through electrodes at 1 MHz
+Function: whole circuit on the reference load through electrodes at 1 MHz
 .include $ROOT/circuits/comparator_pair.spice
 .include $ROOT/circuits/wold_phase.spice
 .param range_code=20
@@ -7,7 +7,7 @@ function: whole circuit on the reference load through electrodes at 1 MHz
 
 * Excitation
 * Drive 100 uA peak into sense_p, through the sense resistor and the load, back to vcm.
-iexcitation vcm_return sense_p dc 0 sin(0 100u 1meg 0 0 0)
+bexcitation vcm_return sense_p i = (1 - v(trim_mode))*100u*sin(2*pi*1e6*time)
 rload_top sense_n load_top 1m
 rload_series load_top load_mid 200
 rload_shunt load_mid vcm_return 5k
@@ -28,32 +28,51 @@ celectrode_n electrode_n zin_n 10n
 vrst rst_level 0 pwl(0 1 6.25u 1 6.251u 0 24u 0 24.001u 1 25.25u 1 25.251u 0)
 vsel sel_level 0 pwl(0 1 24.1u 1 24.101u 0)
 
-* Shunt every node with 10 Gohm, which carries the deck past some of the clean
-* edges where the step collapses (not all of them yet) and adds 60 pA at 0.6 V,
-* 1e-4 of the integrator's current.
-.option method=gear reltol=1e-4 rshunt=1e10
+* Set chgtol below the kit flops' internal charge swings of about 1 fC,
+* because at the default of 10 fC their latches can flip inside one time step.
+.option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
-save v(vint) v(mag_p) v(mag_n) v(done) v(sense_p) v(sense_n) v(zin_p) v(zin_n)
+save v(vint) v(mag_p) v(mag_n) v(done) v(xdut.nbias) v(vdd)
 tran 5n 43u
+let magnitude_difference = v(mag_p) - v(mag_n)
 
-* Window checks
+* Measurements
+* Preset each result, because a failed meas keeps its old value.
+foreach name done_before_reference done_after_reference done_before_xor done_after_xor vint_reference_start vint_reference_end vint_xor_start vint_xor_end vdc nbias_corner_v
+  let $name = 1e99
+end
 meas tran done_before_reference find v(done) at=6.5u
 meas tran done_after_reference find v(done) at=23.5u
 meas tran done_before_xor find v(done) at=25.5u
 meas tran done_after_xor find v(done) at=42.5u
-let window_faults = (done_before_reference > 0.6) + (done_after_reference < 0.6) + (done_before_xor > 0.6) + (done_after_xor < 0.6)
-echo "window_faults = $&window_faults"
-if window_faults > 0
-  echo "error: a window did not open and close as sequenced"
-  quit 1
-end
-
-* Integrator reads
 meas tran vint_reference_start find v(vint) at=6.5u
 meas tran vint_reference_end find v(vint) at=23.5u
 meas tran vint_xor_start find v(vint) at=25.5u
 meas tran vint_xor_end find v(vint) at=42.5u
+meas tran vdc avg magnitude_difference from=26u to=42u
+meas tran nbias_corner_v find v(xdut.nbias) at=5u
+foreach name done_before_reference done_after_reference done_before_xor done_after_xor vint_reference_start vint_reference_end vint_xor_start vint_xor_end vdc nbias_corner_v
+  if $name ge 1e98
+    echo "error: $name could not be measured"
+    quit 1
+  end
+end
+echo "nbias_corner_v = $&nbias_corner_v"
+
+* Window checks
+* Preset the count to a fault, because an expression that can't be evaluated
+* leaves it unchanged.
+let window_faults = 1
+let logic_high = v(vdd)[length(time) - 1]/2
+let window_faults = (done_before_reference gt logic_high) + (done_after_reference lt logic_high) + (done_before_xor gt logic_high) + (done_after_xor lt logic_high)
+echo "window_faults = $&window_faults"
+if window_faults ne 0
+  echo "error: a window did not open and close as sequenced"
+  quit 1
+end
+
+* Phase
 let vref = vint_reference_end - vint_reference_start
 let vxor = vint_xor_end - vint_xor_start
 let phase_deg = 90*vxor/vref
@@ -62,7 +81,6 @@ echo "vxor_v = $&vxor"
 echo "phase_deg = $&phase_deg"
 
 * Magnitude over window 2's whole periods
-meas tran vdc avg v(mag_p,mag_n) from=26u to=42u
 let magnitude_ohm = pi*vdc/(2*4*100e-6)
 echo "vdc_v = $&vdc"
 echo "magnitude_ohm = $&magnitude_ohm"
@@ -81,5 +99,6 @@ let phase_error_deg = abs(phase_deg - load_phase_deg)
 let magnitude_error_pct = abs(100*(magnitude_ohm - load_magnitude_ohm)/load_magnitude_ohm)
 echo "phase_error_deg = $&phase_error_deg"
 echo "magnitude_error_pct = $&magnitude_error_pct"
+rusage all
 .endc
 .end

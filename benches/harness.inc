@@ -1,8 +1,8 @@
 * Whole-circuit harness
 * Shared by the phase and function decks: supply, bias current, logic pins,
-* output loads and the macro itself. The deck adds the analog drive and the
-* rst and sel sequences as 0 or 1 sources vrst (node rst_level) and vsel
-* (node sel_level), and the parameter range_code.
+* output loads and the macro itself. The deck adds the analog drive, gated off
+* by trim_mode, the rst and sel sequences as 0 or 1 sources vrst (node
+* rst_level) and vsel (node sel_level), and the parameter range_code.
 
 * Supply from a ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -13,12 +13,15 @@ rcorner corner_supply 0 1meg
 * Bias current into the pin
 iibias 0 ibias dc 10u
 
+* Tester mode
+* trim_mode is 1 while the tester trims: test and rst high, excitation off.
+vtrim_mode trim_mode 0 dc 0
+
 * Logic pins
 * Scale each 0 or 1 source to the supply, so a pin never rises above vdd.
-vtest test_level 0 dc 0
-btest test_drive 0 v = v(test_level)*v(vdd)
+btest test_drive 0 v = v(trim_mode)*v(vdd)
 rtest test_drive test 100
-brst rst_drive 0 v = v(rst_level)*v(vdd)
+brst rst_drive 0 v = max(v(rst_level), v(trim_mode))*v(vdd)
 rrst rst_drive rst 100
 bsel sel_drive 0 v = v(sel_level)*v(vdd)
 rsel sel_drive sel 100

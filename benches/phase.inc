@@ -10,14 +10,14 @@
 .include $ROOT/benches/trim_search.inc
 
 * Sense excitation
-iexcitation vcm_return sense_p dc 0 sin(0 100u 1meg 0 0 0)
+bexcitation vcm_return sense_p i = (1 - v(trim_mode))*100u*sin(2*pi*1e6*time)
 rsense_return sense_n vcm_return 1m
 
 * Unknown source through 2 x 100 ohm
 * Step the lag during the reset before window 3.
 .param lag_first=1.0 lag_second=19.4
-bunknown_p unknown_p 0 v = v(vcm_return) + 0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 43.1u ? lag_first : lag_second))
-bunknown_n unknown_n 0 v = v(vcm_return) - 0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 43.1u ? lag_first : lag_second))
+bunknown_p unknown_p 0 v = v(vcm_return) + (1 - v(trim_mode))*0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 43.1u ? lag_first : lag_second))
+bunknown_n unknown_n 0 v = v(vcm_return) - (1 - v(trim_mode))*0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 43.1u ? lag_first : lag_second))
 rsource_p unknown_p zin_p 100
 rsource_n unknown_n zin_n 100
 
@@ -25,36 +25,55 @@ rsource_n unknown_n zin_n 100
 vrst rst_level 0 pwl(0 1 6.25u 1 6.251u 0 24u 0 24.001u 1 25.25u 1 25.251u 0 43u 0 43.001u 1 44.25u 1 44.251u 0)
 vsel sel_level 0 pwl(0 1 24.1u 1 24.101u 0)
 
-* Shunt every node with 10 Gohm, which carries the deck past some of the clean
-* edges where the step collapses (not all of them yet) and adds 60 pA at 0.6 V,
-* 1e-4 of the integrator's current.
-.option method=gear reltol=1e-4 rshunt=1e10
+* Set chgtol below the kit flops' internal charge swings of about 1 fC,
+* because at the default of 10 fC their latches can flip inside one time step.
+.option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
-save v(vint) v(done) vsupply#branch v(vdd)
+save v(vint) v(done) vsupply#branch v(vdd) v(xdut.nbias)
 tran 5n 62u
+let supply_power = -v(vdd)*vsupply#branch
 
-* Window checks
+* Measurements
+* Preset each result, because a failed meas keeps its old value.
+foreach name done_before_reference done_after_reference done_before_first done_after_first done_before_second done_after_second vint_reference_start vint_reference_end vint_first_start vint_first_end vint_second_start vint_second_end power_w nbias_corner_v
+  let $name = 1e99
+end
 meas tran done_before_reference find v(done) at=6.5u
 meas tran done_after_reference find v(done) at=23.5u
 meas tran done_before_first find v(done) at=25.5u
 meas tran done_after_first find v(done) at=42.5u
 meas tran done_before_second find v(done) at=44.5u
 meas tran done_after_second find v(done) at=61.5u
-let window_faults = (done_before_reference > 0.6) + (done_after_reference < 0.6) + (done_before_first > 0.6) + (done_after_first < 0.6) + (done_before_second > 0.6) + (done_after_second < 0.6)
-echo "window_faults = $&window_faults"
-if window_faults > 0
-  echo "error: a window did not open and close as sequenced"
-  quit 1
-end
-
-* Integrator reads
 meas tran vint_reference_start find v(vint) at=6.5u
 meas tran vint_reference_end find v(vint) at=23.5u
 meas tran vint_first_start find v(vint) at=25.5u
 meas tran vint_first_end find v(vint) at=42.5u
 meas tran vint_second_start find v(vint) at=44.5u
 meas tran vint_second_end find v(vint) at=61.5u
+meas tran power_w avg supply_power from=7u to=61u
+meas tran nbias_corner_v find v(xdut.nbias) at=5u
+foreach name done_before_reference done_after_reference done_before_first done_after_first done_before_second done_after_second vint_reference_start vint_reference_end vint_first_start vint_first_end vint_second_start vint_second_end power_w nbias_corner_v
+  if $name ge 1e98
+    echo "error: $name could not be measured"
+    quit 1
+  end
+end
+echo "nbias_corner_v = $&nbias_corner_v"
+
+* Window checks
+* Preset the count to a fault, because an expression that can't be evaluated
+* leaves it unchanged.
+let window_faults = 1
+let logic_high = v(vdd)[length(time) - 1]/2
+let window_faults = (done_before_reference gt logic_high) + (done_after_reference lt logic_high) + (done_before_first gt logic_high) + (done_after_first lt logic_high) + (done_before_second gt logic_high) + (done_after_second lt logic_high)
+echo "window_faults = $&window_faults"
+if window_faults ne 0
+  echo "error: a window did not open and close as sequenced"
+  quit 1
+end
+
+* Phase
 let vref = vint_reference_end - vint_reference_start
 let phase_first_deg = 90*(vint_first_end - vint_first_start)/vref
 let phase_second_deg = 90*(vint_second_end - vint_second_start)/vref
@@ -69,8 +88,7 @@ echo "error_deg = $&error_first_deg"
 echo "error_deg = $&error_second_deg"
 
 * Supply power over the windows
-let supply_power = -v(vdd)*vsupply#branch
-meas tran power_w avg supply_power from=7u to=61u
 let power_mw = 1e3*power_w
 echo "power_mw = $&power_mw"
+rusage all
 .endc

@@ -27,11 +27,18 @@ rsense_return sense_n vcm_return 1m
 
 * Seeded noise across the sense resistor
 * Scale a unit Gaussian sequence by a source that the deck sets from .noise.
-vunit_noise unit_noise 0 dc 0 trrandom(2 50n 0 1 0)
+* Smooth the held sequence with a 25 ns time constant, because its steps,
+* amplified by the comparator at a crossing, stop the simulator. The smoothed
+* sequence keeps 0.7385 of its rms, which the scale restores.
+vunit_noise unit_held 0 dc 0 trrandom(2 50n 0 1 0)
+rnoise_smooth unit_held unit_noise 25k
+cnoise_smooth unit_noise 0 1p
 vnoise_scale noise_scale 0 dc 0
-bnoise vcm_return sense_p i = v(noise_scale)*v(unit_noise)
+bnoise vcm_return sense_p i = v(noise_scale)*v(unit_noise)/0.7385
 
-.option method=gear reltol=1e-4 rshunt=1e10
+* Set chgtol below the kit flops' internal charge swings of about 1 fC,
+* because at the default of 10 fC their latches can flip inside one time step.
+.option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
 
@@ -50,31 +57,33 @@ echo "noise_at_input_uv = $&noise_at_input_uv"
 alter vnoise_scale dc = $noise_current_value
 
 * Count one window
-save v(s) v(s_clean) v(xsequencer.window) v(done)
+save v(s) v(s_clean) v(xsequencer.window) v(done) v(vdd)
 tran 50n 365u
-meas tran window_open when v(xsequencer.window)=0.6 rise=1
-meas tran window_close when v(xsequencer.window)=0.6 fall=1
+let half = v(vdd)[length(time) - 1]/2
+let window_open = -1
+let window_close = -1
+meas tran window_open when v(xsequencer.window)=half rise=1
+meas tran window_close when v(xsequencer.window)=half fall=1
+if (window_open lt 0) | (window_close lt 0)
+  echo "error: the window did not open and close"
+  quit 1
+end
 let window_periods = (window_close - window_open)*50e3
 echo "window_periods = $&window_periods"
 
 * Count raw and clean rising edges inside the window
-let raw_edges = 0
-let clean_edges = 0
-let k = 1
-repeat 60
-  let edge_time = -1
-  meas tran edge_time when v(s)=0.6 rise=$&k
-  if (edge_time > window_open) & (edge_time <= window_close)
-    let raw_edges = raw_edges + 1
-  end
-  let edge_time = -1
-  meas tran edge_time when v(s_clean)=0.6 rise=$&k
-  if (edge_time > window_open) & (edge_time <= window_close)
-    let clean_edges = clean_edges + 1
-  end
-  let k = k + 1
-end
+* Count them on the saved points, because a meas for an edge that is not
+* there fails.
+let count = length(time)
+let inside = (time gt window_open) & (time le window_close)
+let raw_high = v(s) gt half
+let clean_high = v(s_clean) gt half
+let raw_rises = raw_high[1,count-1]*(1 - raw_high[0,count-2])*inside[1,count-1]
+let clean_rises = clean_high[1,count-1]*(1 - clean_high[0,count-2])*inside[1,count-1]
+let raw_edges = floor(mean(raw_rises)*(count - 1) + 0.5)
+let clean_edges = floor(mean(clean_rises)*(count - 1) + 0.5)
 echo "raw_rising_edges = $&raw_edges"
 echo "clean_rising_edges = $&clean_edges"
+rusage all
 .endc
 .end
