@@ -17,6 +17,9 @@ SWITCH_V = 0.025
 
 PARAMETERS = ("ids", "vds", "vdss", "vgs")
 
+# ngspice prints this when the operating point failed and fell back to a transient
+FALLBACK = "Transient op started"
+
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -28,6 +31,8 @@ def parse_table(text):
     """
     if "device table begins" not in text or "device table ends" not in text:
         raise ValueError("no device table in the log")
+    if FALLBACK in text.split("device table begins", 1)[0]:
+        raise ValueError("the operating point did not converge and fell back to a transient op")
     body = text.split("device table begins", 1)[1].split("device table ends", 1)[0]
     devices = {}
     names = None

@@ -50,6 +50,12 @@ def test_missing_table_fails():
         headroom.parse_table("Circuit: no table here\n")
 
 
+def test_fallen_back_operating_point_fails():
+    text = CASE.read_text().replace("device table begins", "Note: Transient op started\ndevice table begins", 1)
+    with pytest.raises(ValueError):
+        headroom.parse_table(text)
+
+
 def test_garbled_value_fails():
     garbled = CASE.read_text().replace("0.300", "0.3x0")
     with pytest.raises(ValueError):
