@@ -40,12 +40,14 @@ that covers it now. A row whose test is not built yet says so.
        of noise a comparator without hysteresis toggles one to two extra times
        a crossing, and the counter closes the window early.
      - high
-     - The counter is clocked by s_clean, a copy with hysteresis or blanking.
+     - The counter is clocked by s_clean, a copy with hysteresis.
        The window opens and closes on the same clean edge, and the integrator
        still takes the raw s and x.
      - make window-50k, a 50 kHz window-length run with seeded noise sized
-       from .noise, recorded in the long runs. The run stops at a clean edge
-       in the simulator and has no figure yet, so the case stays open.
+       from .noise, recorded in the long runs: 16 periods at tt on the
+       schematic. The raw comparator did not chatter in that run, so the
+       hysteresis (1.6 to 2.6 mV at the channel input) is shown by its own
+       measurement, not by rejected chatter.
    * - DR4
      - The tester trims with the inputs tied to vcm, where the stage's own
        offset sees a DC gain of 4.96. With the electrodes' 100.5 kohm in
@@ -65,8 +67,9 @@ that covers it now. A row whose test is not built yet says so.
      - The 40/20 case is budgeted against 1.5 deg. The overdrive-dependent
        delay difference is held to 1.1 ns at ss_cold.
      - comparator_delay bench, row comparator_delay at every corner (0.18 to
-       0.41 ns on the schematic, CI run); the phase_small and function rows, open while the
-       whole-circuit transient stops at a clean edge
+       0.41 ns on the schematic, CI run); the function row at tt (1.33 deg on
+       the schematic, CI run); the phase_small row, whose deck runs outside
+       CI for now
    * - DR6
      - With the trim LSB a mirror of the tail, the step follows the overdrive
        and grows about 14% from 27 to 85 C, reaching the 0.35 mV limit at
@@ -100,8 +103,7 @@ that covers it now. A row whose test is not built yet says so.
        50 kHz, and the plan did not say which Vdc the magnitude uses.
      - medium
      - Vdc is the mean of mag_p - mag_n over the window's whole periods.
-     - function bench, row function_magnitude, open while the whole-circuit
-       transient stops at a clean edge
+     - function bench, row function_magnitude at tt
    * - DR10
      - With the plan's own estimates, CI takes about 48 minutes on 8 cores,
        and the 8-minute phase deck was a guess.
@@ -109,3 +111,51 @@ that covers it now. A row whose test is not built yet says so.
      - Each bench's minutes are measured and kept in the README. Planted
        faults aim at the short benches.
      - the README's run-time table
+
+A second round reviewed the first transistor-level cut, its runs and the
+revised plan. The rows below are those whose fix is in the design now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - The whole-circuit transient stopped with a too small time step at
+       s_clean edges, at 20.7 us in the function deck, so the function rows
+       had no figure. The clean path's Schmitt trigger snapped with nothing
+       to bound it, and the kit flops' latches flipped inside one time step
+       because their 1 fC swings sit below ngspice's default chgtol. The
+       integrator's steering pair also broke before it made at each pulse
+       start, so its tail node flew.
+     - high
+     - s_clean comes from a pair with a cross-coupled load on stage 2, whose
+       tail current and 24 fF on each load node bound the regeneration. The
+       decks set chgtol to 1e-15. Cross-coupled nors drive the steering pair,
+       so the side that turns on always switches first.
+     - function bench at tt in CI
+   * - DR23
+     - The window check of the function and phase decks used `>` and `<`,
+       which redirect output in ngspice's control language, so it never ran
+       and an unclosed window passed. The magnitude's meas named
+       v(mag_p,mag_n), which it cannot read, so the magnitude was never
+       measured.
+     - high
+     - The decks compare with gt and lt, measure a let vector, preset every
+       result and stop with an error when one is still unset.
+     - function bench at tt in CI; the phase decks
+   * - DR26
+     - The decks ran the six-step search as operating points. At ss_cold
+       every other op of the whole circuit failed and fell back to a
+       transient op, after which the comparators read low, so the search
+       landed on code 42 where the offset bench finds 31.
+     - high
+     - The search is a transient in trim mode that applies each code, waits
+       0.5 us and reads both signs. The decks print the codes.
+     - function bench prints code_u and code_s (31 and 31 at tt and at
+       ss_cold without mismatch, on the schematic)
+

@@ -16,29 +16,33 @@ This first version is the whole circuit on transistors, as hand-written SPICE. N
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads, through `signoff sim signoff/wold_phase.toml BENCH --corner CORNER` (the runs named in the last column) or through the CI run of `signoff run`. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C).
+Every figure comes from the schematic with estimated wire loads, through the CI run of `signoff run` or through `signoff sim signoff/wold_phase.toml BENCH --corner CORNER` (the runs named in the last column). The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C).
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | not measured: the transient stops at 20.7 us | schematic | function at tt |
-| function_magnitude | at most 5% | not measured: the same stop | schematic | function at tt |
-| offset_trimmed, channel input after trim | at most 0.4 mV | 0.176 mV worst of 8 samples at tt | schematic | offset at tt, 8 samples |
-| offset_untrimmed_sigma | at most 2.2 mV | 1.16 mV | schematic | offset at tt, 30 samples |
-| trim_step, mean and major carry | 0.28 to 0.35 mV | 0.317 and 0.320 mV at tt | schematic | offset at tt |
-| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 4.010 tt, 4.003 ss_cold, 4.003 ff_hot | schematic | gain at each corner |
-| ia_dm_phase_margin | at least 45 deg | 93.3 tt, 91.9 ss_cold, 97.0 ff_hot | schematic | loop at each corner |
-| ia_cm_phase_margin | at least 45 deg | 61.4 tt, 63.1 ss_cold, 61.3 ff_hot | schematic | loop at each corner |
-| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.18 tt, 0.21 ss_cold, 0.41 ff_hot | schematic | comparator_delay at each corner |
-| integrator_hold, code 1 at 0.6 V | at most 30 pA | 0.045 tt, 0.054 ss_cold, 9.6 ff_hot | schematic | integrator_hold at each corner |
-| headroom, least Vds - Vdsat | at least 50 mV | -258 tt, -217 ss_cold, -294 ff_hot, unmet | schematic | headroom at each corner |
-| input_noise, reported | none | 0.15 tt, 0.14 ss_cold, 0.18 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at each corner |
-| phase_jitter, one measurement at 40 mV, reported | none | 0.054 tt, 0.049 ss_cold, 0.064 ff_hot deg rms | schematic, .noise estimate | noise at each corner |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 1.33 at tt (reads 2.34 deg for the load's 1.01 deg) | schematic | CI run |
+| function_magnitude | at most 5% | 1.11% at tt (197.8 ohm for 200.0 ohm) | schematic | CI run |
+| function rows at the other corners, not gated | | 1.25 deg and 0.27% at ff_hot; ss_cold stops at 30.03 us | schematic | function at ff_hot and ss_cold |
+| offset_trimmed, channel input after trim | at most 0.4 mV | 0.251 mV worst of the corners' 8 samples | schematic | CI run |
+| offset_untrimmed_sigma | at most 2.2 mV | 1.16 mV | schematic | CI run, 30 samples at tt |
+| offset_drift, reported | none | -0.16 to 0.30 mV | schematic | CI run |
+| trim_step, mean and major carry | 0.28 to 0.35 mV | 0.314 to 0.320 mV | schematic | CI run |
+| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 4.003 to 4.010 | schematic | CI run |
+| ia_dm_phase_margin | at least 45 deg | 91.9 to 97.0 | schematic | CI run |
+| ia_cm_phase_margin | at least 45 deg | 61.3 to 63.1 | schematic | CI run |
+| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.18 tt, 0.23 ss_cold, 0.41 ff_hot | schematic | CI run |
+| integrator_hold, code 1 at 0.6 V | at most 30 pA | 0.045 tt to 9.6 ff_hot | schematic | CI run |
+| headroom, least Vds - Vdsat | at least 50 mV | not measured, the operating point falls back to a transient op | schematic | CI run |
+| input_noise, reported | none | 0.14 to 0.18 mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | CI run |
+| phase_jitter, one measurement at 40 mV, reported | none | 0.049 to 0.064 deg rms | schematic, .noise estimate | CI run |
 | phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run | | outside CI, see below |
 | phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI, see below |
 | power at tt | at most 2.5 mW | not run; the blocks' own runs add to about 1.4 mW | schematic | block benches |
 | model, agreement, trim_search, logic rows | | not built | | |
 
-The function deck does not finish yet. Its transient stops with a too small time step at 20.7 us, at an edge of s_clean after the sequencer is released, and the same happens to the phase decks and the 50 kHz window run at other clean edges. Capacitance on the Schmitt trigger's inner nodes moved the first stop from 6.7 us, and the cause of the later ones is not found yet. The headroom row misses because its criterion cannot yet tell the on devices of the limiting comparator stages, which leave saturation by design, from a current source that has collapsed. The instrumentation stage's own least margin is 61 to 80 mV over the corners. The phase decks simulate 62 us of the whole circuit, about half an hour of CPU a run, and their 15 runs at corners and samples do not fit CI. You run them with `make phase`, and the document Long runs keeps their results. Every row that is not met stands in `signoff/pending` with its reason.
+The whole-circuit transient now runs through. Three causes had stopped it at clean edges: the clean path's Schmitt trigger, whose snap nothing bounded, the kit flops' latches, whose 1 fC swings sat below ngspice's charge tolerance, and the integrator's steering pair, which broke before it made. s_clean now comes from a hysteretic pair with a tail current and load capacitance, the decks set chgtol to 1e-15, and cross-coupled nors drive the steering pair. The trim search of the whole-circuit decks is a transient that applies each code and reads both signs, and it finds codes 31 and 31 at tt, ss_cold and ff_hot without mismatch. The document Long runs and the note on the transient stops give what is still open: the function deck stops at ss_cold, reltol 1e-3 stops at tt, and the deck costs about 50 CPU seconds per simulated microsecond.
+
+Four of the offset bench's 49 runs in CI reach one of their operating points only through ngspice's transient fallback, because the clean pair is bistable while the comparator sits at balance. Their figures lie within the spread of the other samples. The headroom bench takes one operating point of the whole circuit, which now falls back in the same way, and its script refuses such a table, so the row stays open with the measurement at balance that replaces it. The phase decks simulate 62 us of the whole circuit, about an hour of CPU a run, and their 15 runs at corners and samples do not fit CI. You run them with `make phase`. Every row that is not met stands in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -55,7 +59,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in 
 
 You reset the integrator by holding rst high, choose the window with sel and the range code with range[4:0] (code = round(f / 50 kHz)). A window opens at the first clean rising edge of the sense comparator after rst falls and closes 16 such edges later, when done rises. Run one window with sel high for Vref and one with sel low for Vxor, each from its own rst, and read vint after done and just after rst falls. Vref is about 0.4 V above the 0.2 V reset level at every range code.
 
-Before use, trim each channel. Hold test high, which ties each channel's inputs to vcm and turns off the half-step cells, and run a six-step search on cmp_u and cmp_s at 27 C and 1.2 V: set each bit from the MSB down and keep it only while the comparator reads low. Then hold the codes and release test. The benches run this search on the transistors before they measure.
+Before use, trim each channel. Turn the excitation off, hold rst and test high, which ties each channel's inputs to vcm and turns off the half-step cells, and run a six-step search on cmp_u and cmp_s at 27 C and 1.2 V. Set each bit from the MSB down, wait 0.5 us and keep the bit only while the comparator reads low. Then hold the codes and release test. The whole-circuit benches run this search as a transient on the transistors and print the codes before they measure.
+
+The window counter is clocked by s_clean, a copy of the sense comparator taken from its second stage through a pair with hysteresis of 1.6 to 2.6 mV at the channel input. Noise near the slow crossings at 50 kHz therefore gives one clean edge a period.
 
 ## Pins
 
@@ -89,19 +95,20 @@ Before use, trim each channel. Hold test high, which ties each channel's inputs 
 
 ## Run time
 
-The CPU minutes below were measured on this machine with one ngspice thread a run. Sign-off runs one bench at a time and spreads a bench's corners and samples over the cores.
+The CPU minutes below were measured on this machine with one ngspice thread a run. Sign-off runs one bench at a time and spreads a bench's corners and samples over the cores. The budget is the CPU time a run that the plan allows.
 
-| Bench | Runs in CI | CPU a run | Measured on |
-|---|---|---|---|
-| offset | 3 corners x 8 samples, 30 at tt | 3 to 4.5 min | the 30-sample run at tt and the CI run |
-| gain | 3 | 5 s | signoff sim at each corner |
-| loop | 3 | 15 to 30 s | signoff sim at each corner |
-| comparator_delay | 3 | about 1 min | signoff sim at each corner |
-| integrator_hold | 3 | 2 s | signoff sim at each corner |
-| headroom | 3 | under 1 min | signoff sim at tt |
-| noise | 3 | under 1 min | signoff sim at tt |
-| function | 1 (tt) | about 17 min until it stops at 20.7 us | the CI run |
-| planted fault (gain) | 3 | 5 s | a patched copy at tt |
-| phase_equal, phase_small | outside CI | about 33 min (62 us at the 32 s/us of an 8 us run) | estimate from a shortened deck |
+| Bench | Runs in CI | CPU a run | Budget | Measured on |
+|---|---|---|---|---|
+| offset | 3 corners x 8 samples, 30 at tt | about 2.6 min on average | 1 min, missed | the CI run's CPU less the other benches' |
+| gain | 3 | 5 s | 0.5 min | signoff sim at each corner |
+| loop | 3 | 15 to 30 s | 0.5 min | signoff sim at each corner |
+| comparator_delay | 3 | about 1 min | | signoff sim at each corner |
+| integrator_hold | 3 | 2 s | | signoff sim at each corner |
+| headroom | 3 | under 1 min | | signoff sim at tt |
+| noise | 3 | under 1 min | | signoff sim at tt |
+| function | 1 (tt) | 36 min, of which 2 min is the trim search | 8 min, missed | the CI run |
+| planted fault (gain) | 3 | 5 s | | the CI run |
+| phase_equal, phase_small | outside CI | about 55 min (62 us at the function deck's rate) | 8 and 12 min | estimate |
+| window_50k | outside CI | 32 min | | make window-50k at tt |
 
-The CI run of this version took 38 minutes on 8 cores and 177 CPU minutes, measured on a fresh clone with an empty HOME. The time goes to the offset bench's 54 runs, each of which sweeps both channels' thresholds in eight phases, and to the function bench, a single run of the whole circuit that nothing else can share. The phase decks would add fifteen runs of about half an hour each, which is why they run outside CI for now.
+The CI run of this version took 56 minutes on 8 cores and 175 CPU minutes, measured on a fresh clone with an empty HOME. The time goes to the offset bench's 49 runs and to the function bench, a single run of the whole circuit that nothing else can share, which alone takes the last 36 minutes. The function deck runs at reltol 1e-4 with about 1150 accepted and 500 rejected time points a simulated microsecond, 3.5 Newton iterations a point, and most of its time in device evaluation. Its speed-up and the offset bench's rewrite as a transient are the next work on run time.

@@ -1,3 +1,5 @@
-# Whole-circuit transient stopped at clean edges
+# Clean path snapped and stopped the simulator
 
-The function deck stopped with a too small time step at 6.73 us, the first falling edge of s_clean after rst fell, and earlier decks stopped at other clean edges, naming nbias, ibias or rst as the troubled node. The Schmitt trigger on the clean path had no capacitance on its inner nodes, so its regeneration at the trip point was a step that Newton could not follow at any time step. Each inner node now carries its 2 fF wiring estimate, and the same deck runs through.
+The clean copy of the sense comparator came from a starved inverter and a Schmitt trigger. The whole-circuit transient stopped with a too small time step at its edges, first at 6.73 us in the function deck. Wiring capacitance of 2 fF and then 10 fF on the trigger's inner nodes only moved the stop, because nothing bounded the trigger's snap at its trip point. With its two feedback devices removed the same deck ran on at half the Newton iterations a point.
+
+The clean copy now comes from stage 2 through a pair with a cross-coupled PMOS load. Its 5 uA tail and 24 fF on each load node bound the regeneration to about 0.2 V/ns, and mirrors of the two diode loads give a rail-to-rail output for two inverters. The hysteresis measured 7.5 mV at tt, 6.5 mV at ss_cold and 10.5 mV at ff_hot at the comparator input, which is 1.6 to 2.6 mV at the channel input against a noise of 0.14 to 0.18 mV rms (a slow triangle on one comparator, schematic).
