@@ -188,7 +188,7 @@ xoutb2_n outb outb_m vss vss sg13_lv_nmos w=1u l=0.13u
 * hysteresis rejects noise chatter near the 50 kHz crossings. Its tail current
 * and a real capacitance bound the regeneration, because an unbounded snap
 * stops the simulator.
-xh_a ha o2n hs vss sg13_lv_nmos w=1u l=0.5u               ; pair of stage 2's size, loads o2 like stage 3
+xh_a ha o2n hs vss sg13_lv_nmos w=1u l=0.5u               ; two thirds of stage 3's pair, a light load on o2
 xh_b hb o2p hs vss sg13_lv_nmos w=1u l=0.5u
 xh_tail hs nbias vss vss sg13_lv_nmos w=2u l=1u           ; 5 uA bounds the snap
 xh_da ha ha vdd vdd sg13_lv_pmos w=1u l=0.5u              ; diode loads
@@ -201,13 +201,13 @@ xh_cb hb vdd cap_cmim w=4u l=4u
 * Rail output
 * Mirror each diode's current to one node, so the output swings rail to rail
 * at any supply without a second pair's headroom.
-xh_ma hm ha vdd vdd sg13_lv_pmos w=1u l=0.5u
-xh_md hm hm vss vss sg13_lv_nmos w=0.5u l=0.5u
-xh_mn hout hm vss vss sg13_lv_nmos w=0.5u l=0.5u
-xh_mb hout hb vdd vdd sg13_lv_pmos w=1u l=0.5u
-xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xh_ma hm ha vdd vdd sg13_lv_pmos w=1u l=0.5u              ; copies side a's diode current
+xh_md hm hm vss vss sg13_lv_nmos w=0.5u l=0.5u            ; small mirror, 5 uA at most
+xh_mn hout hm vss vss sg13_lv_nmos w=0.5u l=0.5u          ; sinks side a's current
+xh_mb hout hb vdd vdd sg13_lv_pmos w=1u l=0.5u            ; sources side b's current
+xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum, squares up hout
 xcl1_n clean_m hout vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcl_p clean clean_m vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcl_p clean clean_m vdd vdd sg13_lv_pmos w=1u l=0.13u     ; drives the sequencer's clock line
 xcl_n clean clean_m vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Wire loads, estimates
