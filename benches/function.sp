@@ -39,7 +39,8 @@ let magnitude_difference = v(mag_p) - v(mag_n)
 
 * Measurements
 * Preset each result, because a failed meas keeps its old value.
-foreach name done_before_reference done_after_reference done_before_xor done_after_xor vint_reference_start vint_reference_end vint_xor_start vint_xor_end vdc nbias_corner_v
+set measured = ( done_before_reference done_after_reference done_before_xor done_after_xor vint_reference_start vint_reference_end vint_xor_start vint_xor_end vdc nbias_corner_v )
+foreach name $measured
   let $name = 1e99
 end
 meas tran done_before_reference find v(done) at=6.5u
@@ -52,7 +53,7 @@ meas tran vint_xor_start find v(vint) at=25.5u
 meas tran vint_xor_end find v(vint) at=42.5u
 meas tran vdc avg magnitude_difference from=26u to=42u
 meas tran nbias_corner_v find v(xdut.nbias) at=5u
-foreach name done_before_reference done_after_reference done_before_xor done_after_xor vint_reference_start vint_reference_end vint_xor_start vint_xor_end vdc nbias_corner_v
+foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
     quit 1

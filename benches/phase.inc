@@ -36,7 +36,8 @@ let supply_power = -v(vdd)*vsupply#branch
 
 * Measurements
 * Preset each result, because a failed meas keeps its old value.
-foreach name done_before_reference done_after_reference done_before_first done_after_first done_before_second done_after_second vint_reference_start vint_reference_end vint_first_start vint_first_end vint_second_start vint_second_end power_w nbias_corner_v
+set measured = ( done_before_reference done_after_reference done_before_first done_after_first done_before_second done_after_second vint_reference_start vint_reference_end vint_first_start vint_first_end vint_second_start vint_second_end power_w nbias_corner_v )
+foreach name $measured
   let $name = 1e99
 end
 meas tran done_before_reference find v(done) at=6.5u
@@ -53,7 +54,7 @@ meas tran vint_second_start find v(vint) at=44.5u
 meas tran vint_second_end find v(vint) at=61.5u
 meas tran power_w avg supply_power from=7u to=61u
 meas tran nbias_corner_v find v(xdut.nbias) at=5u
-foreach name done_before_reference done_after_reference done_before_first done_after_first done_before_second done_after_second vint_reference_start vint_reference_end vint_first_start vint_first_end vint_second_start vint_second_end power_w nbias_corner_v
+foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
     quit 1

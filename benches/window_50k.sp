@@ -27,8 +27,8 @@ rsense_return sense_n vcm_return 1m
 
 * Seeded noise across the sense resistor
 * Scale a unit Gaussian sequence by a source that the deck sets from .noise.
-* Smooth the held sequence with a 25 ns time constant, because its steps,
-* amplified by the comparator at a crossing, stop the simulator. The smoothed
+* Smooth the held sequence with a 25 ns time constant, so the noise current
+* has no steps for the comparator to amplify at a crossing. The smoothed
 * sequence keeps 0.7385 of its rms, which the scale restores.
 vunit_noise unit_held 0 dc 0 trrandom(2 50n 0 1 0)
 rnoise_smooth unit_held unit_noise 25k

@@ -46,8 +46,9 @@ that covers it now. A row whose test is not built yet says so.
      - make window-50k, a 50 kHz window-length run with seeded noise sized
        from .noise, recorded in the long runs: 16 periods at tt on the
        schematic. The raw comparator did not chatter in that run, so the
-       hysteresis (1.6 to 2.6 mV at the channel input) is shown by its own
-       measurement, not by rejected chatter.
+       hysteresis (1.6 to 2.6 mV at the channel input, hysteresis bench,
+       row clean_hysteresis, reported) is shown by its own measurement, not
+       by rejected chatter.
    * - DR4
      - The tester trims with the inputs tied to vcm, where the stage's own
        offset sees a DC gain of 4.96. With the electrodes' 100.5 kohm in

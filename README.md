@@ -33,6 +33,7 @@ Every figure comes from the schematic with estimated wire loads, through the CI 
 | comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.18 tt, 0.23 ss_cold, 0.41 ff_hot | schematic | CI run |
 | integrator_hold, code 1 at 0.6 V | at most 30 pA | 0.045 tt to 9.6 ff_hot | schematic | CI run |
 | headroom, least Vds - Vdsat | at least 50 mV | not measured, the operating point falls back to a transient op | schematic | CI run |
+| clean_hysteresis, reported | none | 1.88 tt, 1.61 ss_cold, 2.62 ff_hot mV at the channel input | schematic | signoff sim hysteresis at each corner |
 | input_noise, reported | none | 0.14 to 0.18 mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | CI run |
 | phase_jitter, one measurement at 40 mV, reported | none | 0.049 to 0.064 deg rms | schematic, .noise estimate | CI run |
 | phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run | | outside CI, see below |
@@ -106,6 +107,7 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | integrator_hold | 3 | 2 s | | signoff sim at each corner |
 | headroom | 3 | under 1 min | | signoff sim at tt |
 | noise | 3 | under 1 min | | signoff sim at tt |
+| hysteresis | 3 | about 25 s | | signoff sim at each corner |
 | function | 1 (tt) | 36 min, of which 2 min is the trim search | 8 min, missed | the CI run |
 | planted fault (gain) | 3 | 5 s | | the CI run |
 | phase_equal, phase_small | outside CI | about 55 min (62 us at the function deck's rate) | 8 and 12 min | estimate |

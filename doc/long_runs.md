@@ -22,7 +22,7 @@ These runs were made with `signoff sim benches/long.toml back_end` at each corne
 |---|---|---|---|---|
 | tt | 15.999 | 16 | 16 | 32 min |
 
-The window closed after 16 periods with one clean edge a period, from `make window-50k` on the schematic. The raw comparator did not chatter in this run either, so the run shows that the window holds with noise of this size but does not exercise the hysteresis against chatter. The hysteresis itself is 1.6 to 2.6 mV at the channel input, ten to fifteen noise sigmas. The other corners have not been run.
+The window closed after 16 periods with one clean edge a period, from `make window-50k` on the schematic. The raw comparator did not chatter in this run either, so the run shows that the window holds with noise of this size but does not exercise the hysteresis against chatter. The hysteresis itself is 1.6 to 2.6 mV at the channel input, ten to fifteen noise sigmas, from the hysteresis bench. The other corners have not been run.
 
 ## Phase decks
 
