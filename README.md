@@ -108,9 +108,9 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | headroom | 3 | under 1 min | | signoff sim at tt |
 | noise | 3 | under 1 min | | signoff sim at tt |
 | hysteresis | 3 | about 25 s | | signoff sim at each corner |
-| function | 1 (tt) | 36 min, of which 2 min is the trim search | 8 min, missed | the CI run |
+| function | 1 (tt) | 36 to 40 min, of which 2 min is the trim search | 8 min, missed | two CI runs |
 | planted fault (gain) | 3 | 5 s | | the CI run |
 | phase_equal, phase_small | outside CI | about 55 min (62 us at the function deck's rate) | 8 and 12 min | estimate |
 | window_50k | outside CI | 32 min | | make window-50k at tt |
 
-The CI run of this version took 56 minutes on 8 cores and 175 CPU minutes, measured on a fresh clone with an empty HOME. The time goes to the offset bench's 49 runs and to the function bench, a single run of the whole circuit that nothing else can share, which alone takes the last 36 minutes. The function deck runs at reltol 1e-4 with about 1150 accepted and 500 rejected time points a simulated microsecond, 3.5 Newton iterations a point, and most of its time in device evaluation. Its speed-up and the offset bench's rewrite as a transient are the next work on run time.
+Two CI runs of this version, each on a fresh clone with an empty HOME, took 56 and 62 minutes on 8 cores and 175 and 218 CPU minutes. The second shared the machine with other runs for its first minutes, which slowed every run a little. The time goes to the offset bench's 49 runs and to the function bench, a single run of the whole circuit that nothing else can share, which alone takes the last 36 to 40 minutes. The function deck runs at reltol 1e-4 with about 1150 accepted and 500 rejected time points a simulated microsecond, 3.5 Newton iterations a point, and most of its time in device evaluation. Its speed-up and the offset bench's rewrite as a transient are the next work on run time.
