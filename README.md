@@ -113,4 +113,4 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | phase_equal, phase_small | outside CI | about 55 min (62 us at the function deck's rate) | 8 and 12 min | estimate |
 | window_50k | outside CI | 32 min | | make window-50k at tt |
 
-Two CI runs of this version, each on a fresh clone with an empty HOME, took 56 and 62 minutes on 8 cores and 175 and 218 CPU minutes. The second shared the machine with other runs for its first minutes, which slowed every run a little. The time goes to the offset bench's 49 runs and to the function bench, a single run of the whole circuit that nothing else can share, which alone takes the last 36 to 40 minutes. The function deck runs at reltol 1e-4 with about 1150 accepted and 500 rejected time points a simulated microsecond, 3.5 Newton iterations a point, and most of its time in device evaluation. Its speed-up and the offset bench's rewrite as a transient are the next work on run time.
+Two CI runs of this version, each on a fresh clone with an empty HOME, took 56 and 62 minutes on 8 cores and 175 and 218 CPU minutes. The second overlapped with other simulations on the same machine during its first minutes. The time goes to the offset bench's 49 runs and to the function bench, a single run of the whole circuit that nothing else can share, which alone takes the last 36 to 40 minutes. The function deck runs at reltol 1e-4 with about 1150 accepted and 500 rejected time points a simulated microsecond, 3.5 Newton iterations a point, and most of its time in device evaluation. Its speed-up and the offset bench's rewrite as a transient are the next work on run time.
