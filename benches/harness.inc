@@ -39,18 +39,46 @@ vtrim_s3 ts3_level 0 dc 0
 vtrim_s2 ts2_level 0 dc 0
 vtrim_s1 ts1_level 0 dc 0
 vtrim_s0 ts0_level 0 dc 0
-btu5 trim_u5 0 v = v(tu5_level)*v(vdd)
-btu4 trim_u4 0 v = v(tu4_level)*v(vdd)
-btu3 trim_u3 0 v = v(tu3_level)*v(vdd)
-btu2 trim_u2 0 v = v(tu2_level)*v(vdd)
-btu1 trim_u1 0 v = v(tu1_level)*v(vdd)
-btu0 trim_u0 0 v = v(tu0_level)*v(vdd)
-bts5 trim_s5 0 v = v(ts5_level)*v(vdd)
-bts4 trim_s4 0 v = v(ts4_level)*v(vdd)
-bts3 trim_s3 0 v = v(ts3_level)*v(vdd)
-bts2 trim_s2 0 v = v(ts2_level)*v(vdd)
-bts1 trim_s1 0 v = v(ts1_level)*v(vdd)
-bts0 trim_s0 0 v = v(ts0_level)*v(vdd)
+btu5 trim_u5_drive 0 v = v(tu5_level)*v(vdd)
+btu4 trim_u4_drive 0 v = v(tu4_level)*v(vdd)
+btu3 trim_u3_drive 0 v = v(tu3_level)*v(vdd)
+btu2 trim_u2_drive 0 v = v(tu2_level)*v(vdd)
+btu1 trim_u1_drive 0 v = v(tu1_level)*v(vdd)
+btu0 trim_u0_drive 0 v = v(tu0_level)*v(vdd)
+bts5 trim_s5_drive 0 v = v(ts5_level)*v(vdd)
+bts4 trim_s4_drive 0 v = v(ts4_level)*v(vdd)
+bts3 trim_s3_drive 0 v = v(ts3_level)*v(vdd)
+bts2 trim_s2_drive 0 v = v(ts2_level)*v(vdd)
+bts1 trim_s1_drive 0 v = v(ts1_level)*v(vdd)
+bts0 trim_s0_drive 0 v = v(ts0_level)*v(vdd)
+
+* Tester lines
+* Give each trim pin a 1 kohm, 1 pF line, so a code that the search applies
+* between two transient steps arrives as an edge and not as a step.
+rtu5 trim_u5_drive trim_u5 1k
+ctu5 trim_u5 0 1p
+rtu4 trim_u4_drive trim_u4 1k
+ctu4 trim_u4 0 1p
+rtu3 trim_u3_drive trim_u3 1k
+ctu3 trim_u3 0 1p
+rtu2 trim_u2_drive trim_u2 1k
+ctu2 trim_u2 0 1p
+rtu1 trim_u1_drive trim_u1 1k
+ctu1 trim_u1 0 1p
+rtu0 trim_u0_drive trim_u0 1k
+ctu0 trim_u0 0 1p
+rts5 trim_s5_drive trim_s5 1k
+cts5 trim_s5 0 1p
+rts4 trim_s4_drive trim_s4 1k
+cts4 trim_s4 0 1p
+rts3 trim_s3_drive trim_s3 1k
+cts3 trim_s3 0 1p
+rts2 trim_s2_drive trim_s2 1k
+cts2 trim_s2 0 1p
+rts1 trim_s1_drive trim_s1 1k
+cts1 trim_s1 0 1p
+rts0 trim_s0_drive trim_s0 1k
+cts0 trim_s0 0 1p
 
 * Range code
 brange4 range4 0 v = v(vdd)*floor(range_code/16)

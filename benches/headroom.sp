@@ -1,24 +1,40 @@
-headroom: least Vds - Vdsat over the saturated devices of the whole circuit
+headroom: least Vds - Vdsat over the saturated devices of the whole circuit at balance
 .include $ROOT/circuits/comparator_pair.spice
 .include $ROOT/circuits/wold_phase.spice
 .param range_code=20
 .include $ROOT/benches/harness.inc
+.include $ROOT/benches/trim_search.inc
 
-* Operating point in operation
-* Hold a 5 mV differential on both channels, so every comparator output sits at a rail.
-vsense_dc sense_p sense_n dc 5m
-rsense_return sense_n vcm_return 1m
-vunknown_dc unknown_p unknown_n dc 5m
-runknown_return unknown_n vcm_return 1m
-rsource_p unknown_p zin_p 100
+* Unknown channel's source, 2 x 100 ohm to vcm
+rsource_p zin_p vcm_return 100
 rsource_n zin_n vcm_return 100
-vrst rst_level 0 dc 0
+
+* Sense channel's return, and no excitation
+rsense_return sense_n vcm_return 1m
+vrst rst_level 0 dc 1
 vsel sel_level 0 dc 0
+
+* Set chgtol below the kit flops' internal charge swings of about 1 fC,
+* because at the default of 10 fC their latches can flip inside one time step.
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 .control
 set num_threads=1
 set width=400
-op
+
+* Balance at the corner
+* Hold test high with the searched codes on the trim pins, so each channel's
+* inputs are tied and every comparator stage sits within a step of its
+* threshold. Take the devices' state at the end of a transient from the
+* supply ramp, because an op of the whole circuit, which holds latches, can
+* fall back to a transient op.
+alter vtrim_mode dc = 1
+save v(cmp_u) v(cmp_s)
+tran 50n 5u
+let last = length(time) - 1
+let sign_u = v(cmp_u)[last]
+let sign_s = v(cmp_s)[last]
+echo "balance at 5 us: cmp_u $&sign_u V, cmp_s $&sign_s V"
 echo "device table begins"
 show all : ids vds vdss vgs
 echo "device table ends"

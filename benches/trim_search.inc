@@ -36,8 +36,17 @@ stop when time = 5.5u
 stop when time = 6u
 stop when time = 6.5u
 tran 50n 7u
+let read_due_us = 4.5
 repeat 6
   let last = length(time) - 1
+
+  * Fail unless the transient reached this step's read point
+  let read_us = 1e6*time[last]
+  if abs(read_us - read_due_us) gt 0.001
+    echo "error: the search transient reached $&read_us us, not its read point at $&read_due_us us"
+    quit 1
+  end
+  let read_due_us = read_due_us + 0.5
   let sign_u = v(cmp_u)[last]
   let sign_s = v(cmp_s)[last]
   if sign_u lt 0.6
@@ -46,7 +55,6 @@ repeat 6
   if sign_s lt 0.6
     let code_s = try_s
   end
-  let read_us = 1e6*time[last]
   echo "search step $&bit at $&read_us us: cmp_u $&sign_u V, cmp_s $&sign_s V, codes $&code_u $&code_s"
   let bit = floor(bit/2)
 

@@ -205,6 +205,13 @@ xh_ma hm ha vdd vdd sg13_lv_pmos w=1u l=0.5u              ; copies side a's diod
 xh_md hm hm vss vss sg13_lv_nmos w=0.5u l=0.5u            ; small mirror, 5 uA at most
 xh_mn hout hm vss vss sg13_lv_nmos w=0.5u l=0.5u          ; sinks side a's current
 xh_mb hout hb vdd vdd sg13_lv_pmos w=1u l=0.5u            ; sources side b's current
+
+* Keep the mirror alive
+* Bleed a matched small current into hm and into hout, so the mirror diode
+* never sits at zero current. Without it the diode node jumped from 0.04 to
+* 0.38 V within a few steps as side a turned on, and the transient stopped.
+xh_bleed_m hm pbias vdd vdd sg13_lv_pmos w=0.6u l=1u       ; about 0.5 uA, a tenth of the tail
+xh_bleed_o hout pbias vdd vdd sg13_lv_pmos w=0.6u l=1u     ; matches the bleed in the sunk copy
 xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum, squares up hout
 xcl1_n clean_m hout vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcl_p clean clean_m vdd vdd sg13_lv_pmos w=1u l=0.13u     ; drives the sequencer's clock line
