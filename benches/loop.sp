@@ -148,6 +148,83 @@ noise v(out_p,out_n) v_in_p lin 2 1meg 1.001meg
 setplot previous
 let input_noise=inoise_spectrum[0]*1e9
 echo input_noise_nv = $&input_noise
+.endc
+
+* Integrator follower split at its output
+* Include the integrator's file by hand, because the deck places the
+* follower amplifier and never the integrator cell itself. Inject in series
+* (v_break_follower) and in shunt (i_break_follower) at the output, with the
+* pin load on the feedback side of the break.
+.include $ROOT/circuits/integrator.spice
+v_follower_in follower_in vss dc {vdd/6}
+xfollower follower_in follower_out follower_amp pbias vdd vss integrator_follower
+v_break_follower follower_amp follower_out dc 0 ac 0
+i_break_follower vss follower_amp dc 0 ac 0
+c_follower_pin follower_out vss 10f                ; estimate, the pin's wire inside the integrator
+c_follower_wiring follower_out vss 1p              ; the reader's wiring
+c_follower_sample follower_out vss 1p              ; the reader's sampling capacitor, connected
+
+.control
+set num_threads=1
+
+* Quiet the stage's sources
+alter v_in_p acmag=0
+alter v_in_n acmag=0
+alter i_break_p acmag=0
+alter i_break_n acmag=0
+alter v_break_p acmag=0
+alter v_break_n acmag=0
+
+* Follower loop at both ends of the used range, with and without the reader
+* Take the bottom at vdd/6 and the top 0.26 V above it, which covers the
+* widest range, 0.22 to 0.47 V at ff_hot.
+op
+let supply = v(vdd)
+let range_bottom = supply/6
+let range_top = supply/6 + 0.26
+set range_bottom_value = "$&range_bottom"
+set range_top_value = "$&range_top"
+foreach input $range_bottom_value $range_top_value
+  foreach sample 1e-12 1e-15
+    alter v_follower_in dc = $input
+    alter c_follower_sample = $sample
+
+    * Voltage, then current injection
+    * Start at 10 Hz, below the follower's dominant pole near 3 kHz.
+    alter i_break_follower acmag=0
+    alter v_break_follower acmag=1
+    ac dec 40 10 10g
+    set voltage_plot = $curplot
+    let follower_v1 = v(follower_amp)
+    let follower_i1 = i(v_break_follower)
+    alter v_break_follower acmag=0
+    alter i_break_follower acmag=1
+    ac dec 40 10 10g
+    let follower_v2 = v(follower_amp)
+    let follower_i2 = i(v_break_follower)
+    let follower_loop = -1/(1-1/(2*({$voltage_plot}.follower_i1*follower_v2-{$voltage_plot}.follower_v1*follower_i2)+{$voltage_plot}.follower_v1+follower_i2))
+    let follower_db = db(follower_loop)
+    let follower_phase = 180/pi*cph(follower_loop)
+    let follower_crossover = -1
+    meas ac follower_crossover when follower_db=0 fall=1
+    if follower_crossover lt 0
+      echo no follower crossover found at $input V with $sample F sampling
+      quit 1
+    end
+    meas ac follower_phase_at find follower_phase at=follower_crossover
+    let follower_dc_db = follower_db[0]
+    let follower_dc_phase = follower_phase[0]
+
+    * Refuse a loop that is not negative feedback at low frequency
+    if abs(follower_dc_phase) gt 20
+      echo follower loop phase at 10 Hz is $&follower_dc_phase degrees
+      quit 1
+    end
+    let follower_margin = 180 + follower_phase_at
+    echo follower at $input V with $sample F sampling, loop gain $&follower_dc_db dB, crossover $&follower_crossover Hz
+    echo follower_phase_margin_deg = $&follower_margin
+  end
+end
 quit 0
 .endc
 .end

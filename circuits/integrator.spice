@@ -18,16 +18,21 @@ xsink9 sink9 nbias vss vss sg13_lv_nmos w=1.6u l=1u
 xrefdiode reference reference vdd vdd sg13_lv_pmos w=20u l=1u          ; 20 units of 25 nA, weak inversion
 xcasdiode cascode cascode reference reference sg13_lv_pmos w=2u l=1u   ; sets range-cell headroom of 0.12 to 0.26 V
 
-* range cells, binary weighted 25 nA units of 1u/1u
-* Build the least bit from two 1.7u cells in series, since a 1u cell runs
-* 28% above its weight from the narrow-width shift and a stack of two
-* 2u cells still 18% above it.
-xcell0 c0 reference c0top vdd sg13_lv_pmos w=1.7u l=1u
+* range cells, binary weighted 25 nA units
+* Build every bit from copies of one unit, a stack of two 1.7u cells, since
+* a single 1u cell ran 28% above its weight from the narrow-width shift and
+* single 2u to 8u cells 5% to 18% above it, which moved Vref with the code.
+* The copies of a bit share one mismatch draw in simulation.
+xcell0 c0 reference c0top vdd sg13_lv_pmos w=1.7u l=1u                 ; one unit
 xcell0top c0top reference vdd vdd sg13_lv_pmos w=1.7u l=1u
-xcell1 c1 reference vdd vdd sg13_lv_pmos w=2u l=1u                     ; 2 units
-xcell2 c2 reference vdd vdd sg13_lv_pmos w=4u l=1u                     ; 4 units
-xcell3 c3 reference vdd vdd sg13_lv_pmos w=8u l=1u                     ; 8 units
-xcell4 c4 reference vdd vdd sg13_lv_pmos w=16u l=1u                    ; 16 units
+xcell1 c1 reference c1top vdd sg13_lv_pmos w=1.7u l=1u m=2             ; 2 units
+xcell1top c1top reference vdd vdd sg13_lv_pmos w=1.7u l=1u m=2
+xcell2 c2 reference c2top vdd sg13_lv_pmos w=1.7u l=1u m=4             ; 4 units
+xcell2top c2top reference vdd vdd sg13_lv_pmos w=1.7u l=1u m=4
+xcell3 c3 reference c3top vdd sg13_lv_pmos w=1.7u l=1u m=8             ; 8 units
+xcell3top c3top reference vdd vdd sg13_lv_pmos w=1.7u l=1u m=8
+xcell4 c4 reference c4top vdd sg13_lv_pmos w=1.7u l=1u m=16            ; 16 units
+xcell4top c4top reference vdd vdd sg13_lv_pmos w=1.7u l=1u m=16
 
 * invert range bits for the PMOS bit switches
 xinv0p rb0 r0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u                      ; static logic, minimum size
@@ -62,18 +67,25 @@ xsteerdummy spill in_p tail vdd sg13_lv_pmos w=0.3u l=0.13u            ; matches
 
 * Hold both steering drains at one level with matched cascodes, so the tail
 * node does not move when the current is steered and no charge is shared.
-xcascap vint cascode charge vdd sg13_lv_pmos w=1u l=1u                 ; long, so vint barely moves the tail
+xcascap integral cascode charge vdd sg13_lv_pmos w=1u l=1u             ; long, so the integral barely moves the tail
 xcasdummy sink cascode spill vdd sg13_lv_pmos w=1u l=1u                ; matches the capacitor side
-xsinkdiode sink sink vss vss sg13_lv_nmos w=1u l=1u                    ; parks the dummy drain near mid-window vint
+xsinkdiode sink sink vss vss sg13_lv_nmos w=1u l=1u                    ; parks the dummy drain near the integral's range
 
 * Decouple the mirror gate to vdd, because the steering edges kick it
 * through the cells' overlap and the kick recovers only after tens of ns,
 * inside a short XOR pulse.
 xdecouplereference reference vdd cap_cmim w=20u l=20u   ; 0.6 pF against a 70 kohm diode
 
-* reset level vdd/6 from an rhigh divider
+* reset level vdd/6
+* Hold the level from a 2 uA rhigh divider, and switch a low-resistance
+* rppd divider of the same ratio onto it during rst, because the 83 kohm
+* alone left a quarter of the previous reading after a 1.25 us rst.
 xresettop vdd level vss rhigh w=0.5u l=170u b=0                        ; 500 kohm, 2 uA
 xresetbottom level vss vss rhigh w=0.5u l=34u b=0                      ; 100 kohm, vdd/6, 83 kohm Thevenin
+xstrongtop stronghigh level vss rppd w=1u l=57.7u b=0                  ; 15 kohm, 67 uA during rst only
+xstrongbottom level stronglow vss rppd w=1u l=10.4u b=0                ; 3 kohm, 2.5 kohm Thevenin at vdd/6
+xstrongswitchtop stronghigh rstb vdd vdd sg13_lv_pmos w=4u l=0.13u     ; wide, so the rppd sets the ratio
+xstrongswitchbottom stronglow rst vss vss sg13_lv_nmos w=2u l=0.13u    ; wide, so the rppd sets the ratio
 
 * reset inverter
 xrstinvp rstb rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u                  ; static logic, minimum size
@@ -81,16 +93,43 @@ xrstinvn rstb rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * T reset switch, short so its threshold is high; off, its source sits on
 * the reset level with its gate at vss, which gives Vgs = -0.2 V
-xreset vint rst middle vss sg13_lv_nmos w=0.3u l=0.13u                 ; 0.1 nA/um at zero Vgs, about 1 pA at -0.2 V and 85 C
-xresetseries middle rst level vss sg13_lv_nmos w=0.3u l=0.13u          ; on only during rst
+xreset integral rst middle vss sg13_lv_nmos w=1u l=0.13u               ; wide for the reset time, its leakage at Vgs = -0.2 V is only pA
+xresetseries middle rst level vss sg13_lv_nmos w=2u l=0.13u            ; with xreset about 1.4 kohm on at tt, Vds = 0 while off
 xresettie middle rstb level vss sg13_lv_nmos w=0.3u l=0.13u            ; ties the middle to the level while off
 
-* integrating capacitor, 10 pF
-xcap vint vss cap_cmim w=81.6u l=81.6u                                 ; 10 pF at 1.5 fF/um2
+* integrating capacitor, 20 pF
+xcapfirst integral vss cap_cmim w=81.6u l=81.6u                        ; 10 pF at 1.5 fF/um2
+xcapsecond integral vss cap_cmim w=81.6u l=81.6u                       ; 10 pF, halves Vref to fit the follower's range
+
+* follower to the pin
+xfollower integral vint vint pbias vdd vss integrator_follower
 
 * estimated wire loads
 cwiretail tail vss 3f                                                  ; estimate
 cwirecharge charge vss 1f                                              ; estimate
 cwirespill spill vss 1f                                                ; estimate
+cwireintegral integral vss 10f                                         ; estimate
+cwirelevel level vss 10f                                               ; estimate
 cwirevint vint vss 10f                                                 ; estimate, the pin
 .ends integrator
+
+* Unity-gain follower amplifier
+* A PMOS pair in its own well, tied to its source, into an NMOS mirror, then
+* an NMOS common-source stage, Miller compensated. The output sinks strongly
+* and sources 4 uA.
+.subckt integrator_follower in_p in_n out pbias vdd vss
+xtail tail pbias vdd vdd sg13_lv_pmos w=2.4u l=1u                     ; 2 uA from the 10 uA pbias unit
+xpairp first in_p tail tail sg13_lv_pmos w=4u l=1u                    ; small, its gate current reaches the integral
+xpairn mirror in_n tail tail sg13_lv_pmos w=4u l=1u
+xmirror mirror mirror vss vss sg13_lv_nmos w=4u l=2u                  ; 1 uA, weak inversion like the drive
+xmirrorcopy first mirror vss vss sg13_lv_nmos w=4u l=2u
+xdrive out first vss vss sg13_lv_nmos w=16u l=2u                      ; 4 uA at the mirror's density, saturated 70 mV above Vdsat at 0.18 V
+xsource out pbias vdd vdd sg13_lv_pmos w=4.8u l=1u                    ; 4 uA, recharges the pin's 2 pF within 0.5 us
+xnull first zero vss rppd w=1u l=38u b=0                              ; 10 kohm, about 1/gm of the drive
+xmiller zero out cap_cmim w=31.6u l=31.6u                             ; 1.5 pF, crossover near 1.8 MHz with 2 pF on the pin
+
+* estimated wire loads
+cwiretail tail vss 3f                                                  ; estimate
+cwirefirst first vss 3f                                                ; estimate
+cwiremirror mirror vss 3f                                              ; estimate
+.ends integrator_follower
