@@ -79,11 +79,12 @@ xdecouplereference reference vdd cap_cmim w=20u l=20u   ; 0.6 pF against a 70 ko
 * reset level vdd/6
 * Hold the level from a 2 uA rhigh divider, and switch a low-resistance
 * rppd divider of the same ratio onto it during rst, because the 83 kohm
-* alone left a quarter of the previous reading after a 1.25 us rst.
+* alone left a quarter of the previous reading after a 1.25 us rst. With
+* the T switch the capacitor then resets with a time constant near 0.1 us.
 xresettop vdd level vss rhigh w=0.5u l=170u b=0                        ; 500 kohm, 2 uA
 xresetbottom level vss vss rhigh w=0.5u l=34u b=0                      ; 100 kohm, vdd/6, 83 kohm Thevenin
-xstrongtop stronghigh level vss rppd w=1u l=57.7u b=0                  ; 15 kohm, 67 uA during rst only
-xstrongbottom level stronglow vss rppd w=1u l=10.4u b=0                ; 3 kohm, 2.5 kohm Thevenin at vdd/6
+xstrongtop stronghigh level vss rppd w=1u l=92.3u b=0                  ; 24 kohm, 42 uA during rst only
+xstrongbottom level stronglow vss rppd w=1u l=17.3u b=0                ; 4.8 kohm, 4 kohm Thevenin at vdd/6
 xstrongswitchtop stronghigh rstb vdd vdd sg13_lv_pmos w=4u l=0.13u     ; wide, so the rppd sets the ratio
 xstrongswitchbottom stronglow rst vss vss sg13_lv_nmos w=2u l=0.13u    ; wide, so the rppd sets the ratio
 
