@@ -7,7 +7,7 @@ VENV := build/venv
 
 LONG := benches/long.toml
 
-.PHONY: sim test signoff unit window-50k phase back-end clean
+.PHONY: sim test signoff unit window-50k phase back-end crossings clean
 
 # Main job: the whole circuit on the reference load at tt
 sim:
@@ -48,6 +48,19 @@ back-end:
 	@mkdir -p build
 	@echo "back-end: xor_pair, sequencer and integrator from ideal-edged drives"
 	for corner in tt ss_cold ff_hot; do signoff sim $(LONG) back_end --corner $$corner | tee -a build/back_end.txt; done
+
+# Each block's shortest bench at the corner crossings, once
+CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
+CROSSING_BENCHES := gain loop input_phase offset comparator_delay hysteresis integrator_hold follower back_end
+
+crossings:
+	@mkdir -p build
+	@echo "crossings: $(CROSSING_BENCHES) at $(CROSSINGS)"
+	@rm -f build/crossings.txt
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench | tee -a build/crossings.txt; \
+	done
 
 clean:
 	rm -rf build

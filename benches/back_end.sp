@@ -95,7 +95,7 @@ meas tran current_xor avg i(vsupplyxor) from=4u to=18u
 meas tran current_sequencer avg i(vsupplysequencer) from=4u to=18u
 meas tran current_integrator avg i(vsupplyintegrator) from=4u to=18u
 
-if (supply < 1) | (xor_start < 0) | (xor_end < 0) | (reference_start < 0) | (reference_end < 0)
+if (supply lt 1) | (xor_start lt 0) | (xor_end lt 0) | (reference_start lt 0) | (reference_end lt 0)
   echo a reading failed, the transient did not reach the end
   quit 1
 end
@@ -105,11 +105,11 @@ echo reset levels $&xor_start V and $&reference_start V
 
 * Refuse a run whose windows did not open, close or integrate
 let limit = 0.5*supply
-if (xor_done < limit) | (reference_done < limit) | (xor_open > limit) | (reference_open > limit)
+if (xor_done lt limit) | (reference_done lt limit) | (xor_open gt limit) | (reference_open gt limit)
   echo a window did not close, or done was high before it opened
   quit 1
 end
-if (vref < 0.1) | (vref > 0.8) | (vxor < 0.01)
+if (vref lt 0.1) | (vref gt 0.8) | (vxor lt 0.01)
   echo integrator output out of range
   quit 1
 end

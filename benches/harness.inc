@@ -17,9 +17,17 @@ iibias 0 ibias dc 10u
 * trim_mode is 1 while the tester trims: test and rst high, excitation off.
 vtrim_mode trim_mode 0 dc 0
 
+* Network settling
+* Hold test high for the first 3.25 us of a measurement too, so the coupling
+* networks charge to the stages' outputs at once. test_level gates the decks'
+* drives, which start as test falls, at a peak of the sine, so the load's
+* capacitor starts without a DC offset. An op keeps test low.
+vsettle settle_level 0 dc 0 pwl(0 1 3.25u 1 3.251u 0)
+btest_level test_level 0 v = max(v(trim_mode), v(settle_level))
+
 * Logic pins
 * Scale each 0 or 1 source to the supply, so a pin never rises above vdd.
-btest test_drive 0 v = v(trim_mode)*v(vdd)
+btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 brst rst_drive 0 v = max(v(rst_level), v(trim_mode))*v(vdd)
 rrst rst_drive rst 100
@@ -95,7 +103,14 @@ xdut vdd vss ibias zin_p zin_n sense_p sense_n vcm
 + mag_p mag_n magref_p magref_n cmp_u cmp_s wold_phase
 
 * Output loads
-cload_vint vint vss 1p
+* The deck's read_level source connects a 1 pF sampling capacitor to vint for
+* each read, as the system's converter does. It holds the previous reading
+* between reads, so each read starts from the last one.
+cwire_vint vint vss 1p
+sread vint sample read_level 0 reader
+csample sample vss 1p
+rsample sample vss 1e12
+.model reader sw vt=0.5 vh=0.1 ron=100 roff=1e12
 cload_mag_p mag_p vss 1p
 cload_mag_n mag_n vss 1p
 cload_magref_p magref_p vss 1p

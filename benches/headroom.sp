@@ -13,6 +13,7 @@ rsource_n zin_n vcm_return 100
 rsense_return sense_n vcm_return 1m
 vrst rst_level 0 dc 1
 vsel sel_level 0 dc 0
+vread read_level 0 dc 0
 
 * Set chgtol below the kit flops' internal charge swings of about 1 fC,
 * because at the default of 10 fC their latches can flip inside one time step.

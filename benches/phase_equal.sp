@@ -1,4 +1,5 @@
-phase_equal: 40 mV on both channels at 1 MHz, lags of 1.0 and 19.4 deg
+phase_equal: 40 mV on both channels at 1 MHz, lag of 1.0 deg
 .param unknown_amplitude=40m
+.param xor_windows=1
 .include $ROOT/benches/phase.inc
 .end

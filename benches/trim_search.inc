@@ -30,13 +30,13 @@ let try_s = 32
 alter vtrim_u5 dc = 1
 alter vtrim_s5 dc = 1
 save v(cmp_u) v(cmp_s) v(xdut.nbias)
+stop when time = 2.5u
+stop when time = 3u
+stop when time = 3.5u
+stop when time = 4u
 stop when time = 4.5u
-stop when time = 5u
-stop when time = 5.5u
-stop when time = 6u
-stop when time = 6.5u
-tran 50n 7u
-let read_due_us = 4.5
+tran 50n 5u
+let read_due_us = 2.5
 repeat 6
   let last = length(time) - 1
 
