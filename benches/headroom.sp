@@ -1,4 +1,4 @@
-headroom: least Vds - Vdsat over the saturated devices of the whole circuit at balance
+headroom: least Vds - Vdsat over the biased devices of the whole circuit at balance
 .include $ROOT/circuits/comparator_pair.spice
 .include $ROOT/circuits/wold_phase.spice
 .param range_code=20
@@ -36,8 +36,16 @@ let last = length(time) - 1
 let sign_u = v(cmp_u)[last]
 let sign_s = v(cmp_s)[last]
 echo "balance at 5 us: cmp_u $&sign_u V, cmp_s $&sign_s V"
+* Device states
+* Show each device alone under its full name, because show all cuts names to
+* 21 characters. The generated list gives each device its role. Judged are
+* mirrors and cascodes on bias lines, the pairs of the first two stages of a
+* chain and single amplifying devices, and each must conduct. Diodes must
+* conduct too. Logic, switches, the clean path's latch and rail output,
+* limiting pairs and the lower segments of stacked devices are left out, and
+* scripts/headroom.py gives the reason for each.
 echo "device table begins"
-show all : ids vds vdss vgs
+.include $ROOT/benches/headroom_devices.inc
 echo "device table ends"
 .endc
 .end
