@@ -16,17 +16,21 @@ r_sense_p source_p sense_in_p 100
 r_sense_n source_n sense_in_n 100
 
 * Unknown channel with its loads
-* Hold the trim at mid-scale (32) with test low. Each comparator switches its
-* own rectifier.
+* Each stage reaches its comparator through the coupling network, with test
+* low. Hold the trim at full scale (63), so each comparator sits at a rail at
+* the operating point, because the network keeps the inputs' DC from it. Each
+* comparator switches its own rectifier.
 xunknown unknown_in_p unknown_in_n unknown_p unknown_n cm_ia nbias pbias vdd vss ia
-xunknown_comparator unknown_p unknown_n unknown_out unknown_outb unknown_clean vdd vss vss vss vss vss vss
-+ nbias pbias vdd vss comparator
+xunknown_coupling unknown_p unknown_n unknown_comparator_p unknown_comparator_n cm_ia vss vdd vss coupling
+xunknown_comparator unknown_comparator_p unknown_comparator_n unknown_out unknown_outb unknown_clean
++ vdd vdd vdd vdd vdd vdd vss nbias pbias vdd vss comparator
 xunknown_rectifier unknown_p unknown_n unknown_out unknown_outb mag_p mag_n vdd vss rectifier
 
 * Sense channel with its loads
 xsense sense_in_p sense_in_n sense_p sense_n cm_ia nbias pbias vdd vss ia
-xsense_comparator sense_p sense_n sense_out sense_outb sense_clean vdd vss vss vss vss vss vss
-+ nbias pbias vdd vss comparator
+xsense_coupling sense_p sense_n sense_comparator_p sense_comparator_n cm_ia vss vdd vss coupling
+xsense_comparator sense_comparator_p sense_comparator_n sense_out sense_outb sense_clean
++ vdd vdd vdd vdd vdd vdd vss nbias pbias vdd vss comparator
 xsense_rectifier sense_p sense_n sense_out sense_outb magref_p magref_n vdd vss rectifier
 
 .option method=gear reltol=1e-4

@@ -26,8 +26,12 @@ v_break_n amp_n out_n dc 0 ac 0
 i_break_p vss amp_p dc 0 ac 0
 i_break_n vss amp_n dc 0 ac 0
 
-* Real loads, trim at mid-scale, rectifier held straight
-xcomparator out_p out_n compare compare_b clean vdd vss vss vss vss vss vss
+* Real loads, rectifier held straight
+* Reach the comparator through the coupling network with test low, and hold
+* the trim at full scale (63), so the comparator sits at a rail at the
+* operating point, because the network keeps the stage's DC from it.
+xcoupling out_p out_n comparator_p comparator_n cm_ia vss vdd vss coupling
+xcomparator comparator_p comparator_n compare compare_b clean vdd vdd vdd vdd vdd vdd vss
 + nbias pbias vdd vss comparator
 xrectifier out_p out_n vdd vss rectified_p rectified_n vdd vss rectifier
 

@@ -21,8 +21,9 @@ vsel sel_level 0 dc 0
 
 .control
 set num_threads=1
-* Take the noise at the stage output, as the comparator's input sees it.
-noise v(xdut.amp_u_p, xdut.amp_u_n) vunknown dec 20 10k 100meg
+* Take the noise at the comparator's inputs, behind the coupling network, so
+* the bias resistors' noise counts.
+noise v(xdut.comp_u_p, xdut.comp_u_n) vunknown dec 20 10k 100meg
 setplot noise2
 * ngspice gives the integrated noise as an rms value already.
 let output_rms = onoise_total
@@ -30,7 +31,7 @@ setplot noise1
 * Read the gain at the 41st point, which is 1 MHz on 20 points a decade from 10 kHz.
 let frequency_check = real(frequency[40])
 echo "gain_frequency_hz = $&frequency_check"
-if abs(frequency_check - 1e6) > 1
+if abs(frequency_check - 1e6) gt 1
   echo "error: the noise grid has no point at 1 MHz"
   quit 1
 end

@@ -1,247 +1,366 @@
 Channel offset, trim search and step
 
 * Supply and bias
-vsup vdd 0 pwl(0 0 1u {vdd})
-vgnd vss 0 0
-iref vss ibias 10u
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vground vss 0 0
+iibias vss ibias 10u
 xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
-* Corner supply, read once before the trim condition replaces it
-vcorner corner_vdd 0 {vdd}
-rcorner corner_vdd 0 1meg
+* Logic pins
+* Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
+vtest_level test_level 0 dc 1
+btest test_drive 0 v = v(test_level)*v(vdd)
+rtest test_drive test 100
+vlevel_u5 level_u5 0 dc 1
+vlevel_u4 level_u4 0 dc 0
+vlevel_u3 level_u3 0 dc 0
+vlevel_u2 level_u2 0 dc 0
+vlevel_u1 level_u1 0 dc 0
+vlevel_u0 level_u0 0 dc 0
+vlevel_s5 level_s5 0 dc 1
+vlevel_s4 level_s4 0 dc 0
+vlevel_s3 level_s3 0 dc 0
+vlevel_s2 level_s2 0 dc 0
+vlevel_s1 level_s1 0 dc 0
+vlevel_s0 level_s0 0 dc 0
+btu5 tu5 0 v = v(level_u5)*v(vdd)
+btu4 tu4 0 v = v(level_u4)*v(vdd)
+btu3 tu3 0 v = v(level_u3)*v(vdd)
+btu2 tu2 0 v = v(level_u2)*v(vdd)
+btu1 tu1 0 v = v(level_u1)*v(vdd)
+btu0 tu0 0 v = v(level_u0)*v(vdd)
+bts5 ts5 0 v = v(level_s5)*v(vdd)
+bts4 ts4 0 v = v(level_s4)*v(vdd)
+bts3 ts3 0 v = v(level_s3)*v(vdd)
+bts2 ts2 0 v = v(level_s2)*v(vdd)
+bts1 ts1 0 v = v(level_s1)*v(vdd)
+bts0 ts0 0 v = v(level_s0)*v(vdd)
 
-* Trim pins and test
-vtu5 tu5 0 0
-vtu4 tu4 0 0
-vtu3 tu3 0 0
-vtu2 tu2 0 0
-vtu1 tu1 0 0
-vtu0 tu0 0 0
-vts5 ts5 0 0
-vts4 ts4 0 0
-vts3 ts3 0 0
-vts2 ts2 0 0
-vts1 ts1 0 0
-vts0 ts0 0 0
-vtest test 0 0
+* Triangles at the channel inputs
+* Each measurement is one period from a peak or a trough, whose slopes are
+* equal, so the mean of the input at the two switching instants cancels the
+* delay. Enter and leave each train at a peak or a trough within 20 ns,
+* because there the coupling network's steady state needs no charge, and a
+* train entered elsewhere leaves an error that decays only with the network's
+* 52 us. Read a short train from its first trough, after the stage's slow
+* settling from the entry step has decayed.
+* The trim condition's trains: code 32 at 10 mV, the held code at 2 mV, then
+* after the source change and a 400 us wait the held code at 4 mV, which
+* gives the same 2 mV at the pins.
+vtrim_train trim_train 0 pwl(0 0 6u 0 6.02u 10m 8.02u -10m 10.02u 10m 10.04u 0
++ 11u 0 11.02u 2m 11.42u -2m 11.82u 2m 12.22u -2m 12.24u 0
++ 412.7u 0 412.72u 4m 413.12u -4m 413.52u 4m 413.92u -4m 413.94u 0)
+* The corner's trains: the held code at 2 mV, then codes 0, 63, 31 and 32 in
+* one train at 20 mV, so only the first of them follows an entry step.
+vcorner_train corner_train 0 pwl(0 0 4u 0 4.02u 2m 4.42u -2m 4.82u 2m 5.22u -2m
++ 5.24u -20m 9.24u 20m 13.24u -20m 17.24u 20m 21.24u -20m
++ 25.24u 20m 29.24u -20m 33.24u 20m 37.24u -20m 37.26u 0)
+vtrim_select trim_select 0 dc 1
+btriangle triangle 0 v = v(trim_train)*v(trim_select) + v(corner_train)*(1 - v(trim_select))
+bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
+bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
 
-* Differential drive of each channel around vcm
-* The sense drive adds vds to vdu, so one sweep of vdu finds both switching points.
-vdu u_drive_p vcm dc 0
-eun u_drive_n vcm u_drive_p vcm -1
-es s_mid vcm u_drive_p vcm 1
-vds s_drive_p s_mid dc 0
-esn s_drive_n vcm s_drive_p vcm -1
-rsrc_up u_drive_p zin_p 100
-rsrc_un u_drive_n zin_n 100
-rsrc_sp s_drive_p sense_p 100
-rsrc_sn s_drive_n sense_n 100
+* Sources
+* The unknown channel's 100 ohm grows to the electrodes' 100.5 kohm when the
+* bench's ideal switch opens.
+rsource_up drive_p source_up 100
+relectrode_up source_up zin_p 100.4k
+sbypass_up source_up zin_p electrode 0 bypass
+rsource_un drive_n source_un 100
+relectrode_un source_un zin_n 100.4k
+sbypass_un source_un zin_n electrode 0 bypass
+velectrode electrode 0 dc 1
+.model bypass sw vt=0.5 vh=0.1 ron=1m roff=1e13
+rsource_sp drive_p sense_p 100
+rsource_sn drive_n sense_n 100
 
 * Channels
 xmux_u zin_p zin_n vcm test vdd vss test_mux
 xmux_s sense_p sense_n vcm test vdd vss test_mux
 xia_u zin_p zin_n amp_u_p amp_u_n cm_ia nbias pbias vdd vss ia
 xia_s sense_p sense_n amp_s_p amp_s_n cm_ia nbias pbias vdd vss ia
+xcoupling_u amp_u_p amp_u_n comp_u_p comp_u_n cm_ia test vdd vss coupling
+xcoupling_s amp_s_p amp_s_n comp_s_p comp_s_n cm_ia test vdd vss coupling
 .include $ROOT/circuits/comparator_pair.spice
-xpair amp_u_p amp_u_n amp_s_p amp_s_n u ub u_clean s sb s_clean
+xpair comp_u_p comp_u_n comp_s_p comp_s_n u ub u_clean s sb s_clean
 + tu5 tu4 tu3 tu2 tu1 tu0 ts5 ts4 ts3 ts2 ts1 ts0 test nbias pbias vdd vss comparator_pair
 
 * Next-stage loads
+* Leave the rectifiers out, because the network keeps their load on the stage
+* from the comparator's threshold, and with them ngspice stops at a crossing
+* of 16 uV/ns at the comparator input. The capacitors stand for the XOR pair's
+* and the rectifier's gates.
 cload_u u vss 20f
 cload_ub ub vss 20f
 cload_s s vss 20f
 cload_sb sb vss 20f
 
 .option method=gear reltol=1e-4
-.save v(u) v(s) v(vdd) v(corner_vdd) v(nbias) v(vcm) v(u_drive_p) v(s_drive_p) v(s_mid) v(xpair.xu.step_hi) v(xpair.xu.step_lo)
+.save v(u) v(ub) v(s) v(sb) v(zin_p) v(zin_n) v(sense_p) v(sense_n) v(vdd) v(nbias)
++ v(xpair.xu.step_hi) v(xpair.xu.step_lo)
 
 .control
 set num_threads=1
 
-* Start from the supply ramp
-tran 5n 1.2u
-
-* Keep the corner's temperature and supply
+* Keep the corner's conditions
+let supply_wave = @vsupply[pwl]
+let corner_supply = supply_wave[3]
 set corner_temp = $temp
-op
-let corner_supply = v(corner_vdd)
-set corner_vdd = $&corner_supply
-echo "corner temperature $corner_temp, supply $corner_vdd"
+echo "corner temperature $corner_temp C, supply $&corner_supply V"
 
 * Trim condition, 27 C and 1.2 V
 option temp=27
-alter vsup dc = 1.2
-set vv = 1.2
-set mid = 0.6
-op
-let nbias_trim = v(nbias)*1000
-let stepv_trim = (v(xpair.xu.step_hi) - v(xpair.xu.step_lo))*1000
-echo "nbias_trim_mv = $&nbias_trim"
-echo "step_drop_trim_mv = $&stepv_trim"
+alter @vsupply[pwl] = [ 0 0 1u 1.2 ]
 
-* Six-step search with test high and both inputs tied
-* Set each bit, and keep it only while the comparator reads low.
-alter vtest dc = 1.2
-alter vdu dc = 0
-alter vds dc = 0
-set code_u = 0
-set code_s = 0
-foreach bit 5 4 3 2 1 0
-  alter vtu$bit dc = 1.2
-  alter vts$bit dc = 1.2
-  op
-  let weight = 2^$bit
-  if v(u) gt $mid
-    alter vtu$bit dc = 0
-  else
-    let sum = $code_u + weight
-    set code_u = $&sum
+* Six-step search with test high
+* Read each sign 0.5 us after its code, as the tester does. Keep a bit only
+* while the comparator reads low, because a higher code pulls it high.
+let code_u = 0
+let code_s = 0
+let bit = 32
+let try_u = 32
+let try_s = 32
+stop when time = 2.5u
+stop when time = 3u
+stop when time = 3.5u
+stop when time = 4u
+stop when time = 4.5u
+stop when time = 5u
+stop when time = 10.5u
+stop when time = 12.7u
+tran 10n 414u 0 4u
+repeat 6
+  let last = length(time) - 1
+  let sign_u = v(u)[last]
+  let sign_s = v(s)[last]
+  if sign_u lt 0.6
+    let code_u = try_u
   end
-  if v(s) gt $mid
-    alter vts$bit dc = 0
-  else
-    let sum = $code_s + weight
-    set code_s = $&sum
+  if sign_s lt 0.6
+    let code_s = try_s
   end
-  echo "bit $bit: codes $code_u $code_s"
+  let read_us = 1e6*time[last]
+  echo "search step $&bit at $&read_us us: u $&sign_u V, s $&sign_s V, codes $&code_u $&code_s"
+  let bit = floor(bit/2)
+  let try_u = code_u + bit
+  let try_s = code_s + bit
+
+  * Apply the next trial, or code 32 after the last step
+  if bit lt 1
+    let try_u = 32
+    let try_s = 32
+    alter vtest_level dc = 0
+  end
+  let weight = 32
+  foreach k 5 4 3 2 1 0
+    let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
+    let level_s = floor(try_s/weight) - 2*floor(try_s/(2*weight))
+    alter vlevel_u$k dc = $&level_u
+    alter vlevel_s$k dc = $&level_s
+    let weight = weight/2
+  end
+  resume
 end
-alter vtest dc = 0
-echo "code_u = $code_u"
-echo "code_s = $code_s"
+set held_u = "$&code_u"
+set held_s = "$&code_s"
+echo "code_u = $held_u"
+echo "code_s = $held_s"
 
-* Offset measurements
-* Phase 1 code 32, 2 held code, 3 held code through the electrodes, all at 27 C and 1.2 V.
-* Phase 4 held code, 5 to 8 codes 0, 63, 31 and 32, all at the corner's own temperature and supply.
-* Each phase sweeps both channels coarsely in 0.25 mV steps, then each one in
-* 12.5 uV steps within 0.6 mV and in 1.25 uV steps within 25 uV. The wide middle window is
-* kept because a coarse point that fails to converge can misplace the coarse
-* crossing by a step or two.
-* The offset is minus the switching point, so a higher code gives a higher offset.
-foreach phase 1 2 3 4 5 6 7 8
-  if $phase = 4
-    option temp=$corner_temp
-    alter vsup dc = $corner_vdd
-    set vv = $corner_vdd
-    let half = $corner_vdd/2
-    set mid = $&half
-    op
-    let nbias_corner = v(nbias)*1000
-    let stepv_corner = (v(xpair.xu.step_hi) - v(xpair.xu.step_lo))*1000
-    echo "nbias_corner_mv = $&nbias_corner"
-    echo "step_drop_corner_mv = $&stepv_corner"
+* Apply the held codes in the pause after the code-32 train
+let weight = 32
+foreach k 5 4 3 2 1 0
+  let level_u = floor(code_u/weight) - 2*floor(code_u/(2*weight))
+  let level_s = floor(code_s/weight) - 2*floor(code_s/(2*weight))
+  alter vlevel_u$k dc = $&level_u
+  alter vlevel_s$k dc = $&level_s
+  let weight = weight/2
+end
+resume
+
+* Open the electrode switch, then wait eight network time constants
+alter velectrode dc = 0
+resume
+delete all
+
+* Show the trim condition's bias
+set measured = ( nbias_trim step_hi_trim step_lo_trim )
+foreach name $measured
+  let $name = 1e99
+end
+meas tran nbias_trim find v(nbias) at=5.5u
+meas tran step_hi_trim find v(xpair.xu.step_hi) at=5.5u
+meas tran step_lo_trim find v(xpair.xu.step_lo) at=5.5u
+foreach name $measured
+  if $name ge 1e98
+    echo "error: $name could not be measured"
+    quit 1
   end
-  set apply_u = $code_u
-  set apply_s = $code_s
+end
+let nbias_mv = 1e3*nbias_trim
+let drop_mv = 1e3*(step_hi_trim - step_lo_trim)
+set nbias_trim_mv = "$&nbias_mv"
+set step_drop_trim_mv = "$&drop_mv"
+
+* Read one period of each channel
+* Take the input at the pins less their quiet level just before the train,
+* because the network blocks the pins' DC and a 100.5 kohm source divides the
+* triangle.
+let input_u = v(zin_p) - v(zin_n)
+let input_s = v(sense_p) - v(sense_n)
+let output_u = v(u) - v(ub)
+let output_s = v(s) - v(sb)
+foreach phase 1 2 3
   if $phase = 1
-    set apply_u = 32
-    set apply_s = 32
+    set from = 6.02e-6
+    set period = 4e-6
+    set quiet = 5.98e-6
+  end
+  if $phase = 2
+    set from = 11.42e-6
+    set period = 0.8e-6
+    set quiet = 10.98e-6
+  end
+  if $phase = 3
+    set from = 413.12e-6
+    set period = 0.8e-6
+    set quiet = 412.68e-6
+  end
+  let middle = $from + $period/2
+  let end = $from + $period
+  foreach channel u s
+    set measured = ( first second level )
+    foreach name $measured
+      let $name = 1e99
+    end
+    meas tran first find input_$channel when output_$channel=0 cross=1 from=$from to=$&middle
+    meas tran second find input_$channel when output_$channel=0 cross=1 from=$&middle to=$&end
+    meas tran level find input_$channel at=$quiet
+    foreach name $measured
+      if $name ge 1e98
+        echo "error: the $name value of channel $channel could not be measured in phase $phase"
+        quit 1
+      end
+    end
+
+    * Keep minus the switching point, so a higher code gives a higher offset
+    let offset = -1e3*((first + second)/2 - level)
+    let width = 1e3*abs(second - first)
+    set offset_$channel$phase = "$&offset"
+    echo "phase $phase channel $channel: offset $&offset mV, switching points $&width mV apart"
+  end
+end
+
+* Corner's own temperature and supply
+* Restart from a ramp with the held codes and test high, so the network
+* settles within the test time, then release test.
+option temp=$corner_temp
+alter @vsupply[pwl] = [ 0 0 1u $&corner_supply ]
+alter vtest_level dc = 1
+alter velectrode dc = 1
+alter vtrim_select dc = 0
+stop when time = 3u
+stop when time = 5.24u
+stop when time = 13.24u
+stop when time = 21.24u
+stop when time = 29.24u
+tran 10n 37.3u 0 4u
+alter vtest_level dc = 0
+resume
+foreach code 0 63 31 32
+  let weight = 32
+  foreach k 5 4 3 2 1 0
+    let level = floor($code/weight) - 2*floor($code/(2*weight))
+    alter vlevel_u$k dc = $&level
+    alter vlevel_s$k dc = $&level
+    let weight = weight/2
+  end
+  resume
+end
+
+* Show the corner's bias
+set measured = ( nbias_corner step_hi_corner step_lo_corner )
+foreach name $measured
+  let $name = 1e99
+end
+meas tran nbias_corner find v(nbias) at=3.9u
+meas tran step_hi_corner find v(xpair.xu.step_hi) at=3.9u
+meas tran step_lo_corner find v(xpair.xu.step_lo) at=3.9u
+foreach name $measured
+  if $name ge 1e98
+    echo "error: $name could not be measured"
+    quit 1
+  end
+end
+let nbias_mv = 1e3*nbias_corner
+let drop_mv = 1e3*(step_hi_corner - step_lo_corner)
+echo "nbias_trim_mv = $nbias_trim_mv"
+echo "nbias_corner_mv = $&nbias_mv"
+echo "step_drop_trim_mv = $step_drop_trim_mv"
+echo "step_drop_corner_mv = $&drop_mv"
+
+let input_u = v(zin_p) - v(zin_n)
+let input_s = v(sense_p) - v(sense_n)
+let output_u = v(u) - v(ub)
+let output_s = v(s) - v(sb)
+foreach phase 4 5 6 7 8
+  set quiet = 3.98e-6
+  if $phase = 4
+    set from = 4.42e-6
+    set period = 0.8e-6
   end
   if $phase = 5
-    set apply_u = 0
-    set apply_s = 0
+    set from = 5.24e-6
+    set period = 8e-6
   end
   if $phase = 6
-    set apply_u = 63
-    set apply_s = 63
+    set from = 13.24e-6
+    set period = 8e-6
   end
   if $phase = 7
-    set apply_u = 31
-    set apply_s = 31
+    set from = 21.24e-6
+    set period = 8e-6
   end
   if $phase = 8
-    set apply_u = 32
-    set apply_s = 32
+    set from = 29.24e-6
+    set period = 8e-6
   end
-  foreach bit 5 4 3 2 1 0
-    let level = (floor($apply_u/2^$bit) - 2*floor($apply_u/2^($bit+1)))*$vv
-    alter vtu$bit dc = level
-    let level = (floor($apply_s/2^$bit) - 2*floor($apply_s/2^($bit+1)))*$vv
-    alter vts$bit dc = level
-  end
-  if $phase = 3
-    alter rsrc_up = 100.5k
-    alter rsrc_un = 100.5k
-  end
-  dc vdu -0.015 0.015 0.00025
-  let drive = v(u_drive_p) - v(vcm)
-  let coarse_u = 1
-  let coarse_s = 1
-  meas dc coarse_u find drive when v(u)=$mid
-  meas dc coarse_s find drive when v(s)=$mid
-  if abs(coarse_u) gt 0.0149 | abs(coarse_s) gt 0.0149
-    echo "error: a switching point lies outside the sweep in phase $phase"
-    quit 1
-  end
-  set centre_u = $&coarse_u
-  set centre_s = $&coarse_s
-  let lo = $centre_u - 0.0006
-  let hi = $centre_u + 0.0006
-  dc vdu $&lo $&hi 0.0000125
-  let drive = v(u_drive_p) - v(vcm)
-  let fine = 1
-  meas dc fine find drive when v(u)=$mid
-  if abs(fine - $centre_u) gt 0.0006
-    echo "error: the fine sweep of the unknown channel missed in phase $phase"
-    quit 1
-  end
-  set near_u = $&fine
-  let lo = $near_u - 0.000025
-  let hi = $near_u + 0.000025
-  dc vdu $&lo $&hi 0.00000125
-  let drive = v(u_drive_p) - v(vcm)
-  let fine = 1
-  meas dc fine find drive when v(u)=$mid
-  if abs(fine - $near_u) gt 0.000025
-    echo "error: the last sweep of the unknown channel missed in phase $phase"
-    quit 1
-  end
-  let offset_u = -2*fine*1000
-  set offset_u_$phase = $&offset_u
-  echo "phase $phase unknown channel at code $apply_u: $&offset_u mV"
-  alter vdu dc = 0
-  let lo = $centre_s - 0.0006
-  let hi = $centre_s + 0.0006
-  dc vds $&lo $&hi 0.0000125
-  let drive = v(s_drive_p) - v(s_mid)
-  let fine = 1
-  meas dc fine find drive when v(s)=$mid
-  if abs(fine - $centre_s) gt 0.0006
-    echo "error: the fine sweep of the sense channel missed in phase $phase"
-    quit 1
-  end
-  set near_s = $&fine
-  let lo = $near_s - 0.000025
-  let hi = $near_s + 0.000025
-  dc vds $&lo $&hi 0.00000125
-  let drive = v(s_drive_p) - v(s_mid)
-  let fine = 1
-  meas dc fine find drive when v(s)=$mid
-  if abs(fine - $near_s) gt 0.000025
-    echo "error: the last sweep of the sense channel missed in phase $phase"
-    quit 1
-  end
-  let offset_s = -2*fine*1000
-  set offset_s_$phase = $&offset_s
-  echo "phase $phase sense channel at code $apply_s: $&offset_s mV"
-  alter vds dc = 0
-  if $phase = 3
-    alter rsrc_up = 100
-    alter rsrc_un = 100
+  let middle = $from + $period/2
+  let end = $from + $period
+  foreach channel u s
+    set measured = ( first second level )
+    foreach name $measured
+      let $name = 1e99
+    end
+    meas tran first find input_$channel when output_$channel=0 cross=1 from=$from to=$&middle
+    meas tran second find input_$channel when output_$channel=0 cross=1 from=$&middle to=$&end
+    meas tran level find input_$channel at=$quiet
+    foreach name $measured
+      if $name ge 1e98
+        echo "error: the $name value of channel $channel could not be measured in phase $phase"
+        quit 1
+      end
+    end
+
+    * Keep minus the switching point, so a higher code gives a higher offset
+    let offset = -1e3*((first + second)/2 - level)
+    let width = 1e3*abs(second - first)
+    set offset_$channel$phase = "$&offset"
+    echo "phase $phase channel $channel: offset $&offset mV, switching points $&width mV apart"
   end
 end
 
 * Figures, rounded to 0.1 uV
-let untrimmed = floor($offset_u_1*1e4+0.5)/1e4
-let untrimmed_sense = floor($offset_s_1*1e4+0.5)/1e4
-let trimmed_u = floor(abs($offset_u_2)*1e4+0.5)/1e4
-let trimmed_s = floor(abs($offset_s_2)*1e4+0.5)/1e4
-let drift_u = floor(($offset_u_4 - $offset_u_2)*1e4+0.5)/1e4
-let drift_s = floor(($offset_s_4 - $offset_s_2)*1e4+0.5)/1e4
-let step_mean_u = floor(($offset_u_6 - $offset_u_5)/63*1e4+0.5)/1e4
-let step_mean_s = floor(($offset_s_6 - $offset_s_5)/63*1e4+0.5)/1e4
-let step_carry_u = floor(($offset_u_8 - $offset_u_7)*1e4+0.5)/1e4
-let step_carry_s = floor(($offset_s_8 - $offset_s_7)*1e4+0.5)/1e4
-let electrode_shift = floor(($offset_u_3 - $offset_u_2)*1e4+0.5)/1e4
+let untrimmed = floor($offset_u1*1e4+0.5)/1e4
+let untrimmed_sense = floor($offset_s1*1e4+0.5)/1e4
+let trimmed_u = floor(abs($offset_u2)*1e4+0.5)/1e4
+let trimmed_s = floor(abs($offset_s2)*1e4+0.5)/1e4
+let drift_u = floor(($offset_u4 - $offset_u2)*1e4+0.5)/1e4
+let drift_s = floor(($offset_s4 - $offset_s2)*1e4+0.5)/1e4
+let step_mean_u = floor(($offset_u6 - $offset_u5)/63*1e4+0.5)/1e4
+let step_mean_s = floor(($offset_s6 - $offset_s5)/63*1e4+0.5)/1e4
+let step_carry_u = floor(($offset_u8 - $offset_u7)*1e4+0.5)/1e4
+let step_carry_s = floor(($offset_s8 - $offset_s7)*1e4+0.5)/1e4
+let electrode_shift = floor(abs($offset_u3 - $offset_u2)*1e4+0.5)/1e4
 echo "untrimmed_mv = $&untrimmed"
 echo "untrimmed_sense_mv = $&untrimmed_sense"
 echo "trimmed_mv = $&trimmed_u"
@@ -252,8 +371,9 @@ echo "step_mv = $&step_mean_u"
 echo "step_mv = $&step_carry_u"
 echo "step_mv = $&step_mean_s"
 echo "step_mv = $&step_carry_s"
-echo "code_u = $code_u"
-echo "code_s = $code_s"
+echo "code_u = $held_u"
+echo "code_s = $held_s"
 echo "electrode_shift_mv = $&electrode_shift"
+rusage all
 .endc
 .end

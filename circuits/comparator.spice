@@ -12,7 +12,7 @@
 * Step reference
 * Set the unit pairs' gate CM at vdd/2 + 0.1 V so their tails see the stage-1 tail's Vds.
 xstep_src step_hi pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=2  ; 10 uA copy of pbias
-xstep_res step_hi step_lo vss rppd w=1u l=12.85u b=0           ; 3.4 kohm sets the step, 40 mV unit drive with the bias block
+xstep_res step_hi step_lo vss rppd w=1u l=14.65u b=0           ; 3.9 kohm sets the step, 39 mV unit drive at 10 uA
 xbase_res step_lo step_base vss rppd w=1u l=30.5u b=0          ; 8 kohm lifts the CM to cm_ia
 xbase_snk step_base nbias vss vss sg13_lv_nmos w=4u l=1u        ; returns the 10 uA
 xbase_top vdd step_base vss rhigh w=0.5u l=29u b=0             ; 80 kohm halves vdd
@@ -23,8 +23,11 @@ xref_src tail_ref pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=2   ; 10 uA copy of p
 xref_dio tail_ref tail_ref vss vss sg13_lv_nmos w=15.75u l=4u ng=21 ; long L keeps the tails' ratio against Vds
 
 * Stage 1
-xs1_p o1n in_p s1 vss sg13_lv_nmos w=4.8u l=1u ng=32   ; gm/Id near 12 at 15 uA, unit finger width
-xs1_n o1p in_n s1 vss sg13_lv_nmos w=4.8u l=1u ng=32
+* Keep the pair's W/L and current at a quarter of the area, so its 11 fF of
+* input capacitance stays near 0.1% of the coupling capacitor. Its offset,
+* divided by the stage's gain of 4, is the channel's offset before trim.
+xs1_p o1n in_p s1 vss sg13_lv_nmos w=2.4u l=0.5u ng=16   ; 16 fingers of 0.15/0.5, W/L 4.8 at 15 uA, 1.2 um2
+xs1_n o1p in_n s1 vss sg13_lv_nmos w=2.4u l=0.5u ng=16
 xs1_tail s1 tail_ref vss vss sg13_lv_nmos w=48u l=4u ng=64  ; 30 uA, 64 unit tails of the same finger width
 xs1_rp vdd o1p vss rppd w=1u l=38u b=0   ; 10 kohm, 30 uA with the trim units
 xs1_rn vdd o1n vss rppd w=1u l=38u b=0
@@ -98,6 +101,7 @@ xsw5_g5n_lp g5n bit5_b step_lo vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * Trim cells
 * Each bit is a stage-1 pair of 2^bit unit fingers at the same current density.
+* A unit has 1/64 of stage 1's W/L, and 0.15/2 is the smallest device at that ratio.
 * Draw a bit as one device of 2^bit fingers, because its current error is then one
 * draw of the bit's whole area, as for 2^bit separate units, with less than half the devices.
 xu5_p o1n g5p su5 vss sg13_lv_nmos w=4.80u l=2u ng=32   ; 32 unit fingers

@@ -20,8 +20,14 @@ xmux_s sense_p sense_n vcm test vdd vss test_mux
 xia_u zin_p zin_n amp_u_p amp_u_n cm_ia nbias pbias vdd vss ia
 xia_s sense_p sense_n amp_s_p amp_s_n cm_ia nbias pbias vdd vss ia
 
+* Coupling networks
+* Couple each stage to its comparator through Cc, so the stage's DC offset
+* never reaches the comparator and the trim holds behind any source.
+xcoupling_u amp_u_p amp_u_n comp_u_p comp_u_n cm_ia test vdd vss coupling
+xcoupling_s amp_s_p amp_s_n comp_s_p comp_s_n cm_ia test vdd vss coupling
+
 * Comparators
-xcomparators amp_u_p amp_u_n amp_s_p amp_s_n u ub u_clean s sb s_clean
+xcomparators comp_u_p comp_u_n comp_s_p comp_s_n u ub u_clean s sb s_clean
 + trim_u5 trim_u4 trim_u3 trim_u2 trim_u1 trim_u0
 + trim_s5 trim_s4 trim_s3 trim_s2 trim_s1 trim_s0
 + test nbias pbias vdd vss comparator_pair
