@@ -4,11 +4,16 @@ Channel offset, trim search and step
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vground vss 0 0
 iibias vss ibias 10u
+* Give the reference's pin its pad and line, an estimate. An ideal current
+* into the bare pin stopped ngspice when test fell in one mismatch sample.
+cpin_ibias ibias vss 1p
 xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-vtest_level test_level 0 dc 1
+* Release test at 10.5 us by a ramp that ngspice sees as breakpoints, because
+* test released by a step or a 10 ns edge at a stop stopped ngspice.
+vtest_level test_level 0 pwl(0 1 10.5u 1 10.6u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -23,18 +28,30 @@ vlevel_s3 level_s3 0 dc 0
 vlevel_s2 level_s2 0 dc 0
 vlevel_s1 level_s1 0 dc 0
 vlevel_s0 level_s0 0 dc 0
-btu5 tu5 0 v = v(level_u5)*v(vdd)
-btu4 tu4 0 v = v(level_u4)*v(vdd)
-btu3 tu3 0 v = v(level_u3)*v(vdd)
-btu2 tu2 0 v = v(level_u2)*v(vdd)
-btu1 tu1 0 v = v(level_u1)*v(vdd)
-btu0 tu0 0 v = v(level_u0)*v(vdd)
-bts5 ts5 0 v = v(level_s5)*v(vdd)
-bts4 ts4 0 v = v(level_s4)*v(vdd)
-bts3 ts3 0 v = v(level_s3)*v(vdd)
-bts2 ts2 0 v = v(level_s2)*v(vdd)
-bts1 ts1 0 v = v(level_s1)*v(vdd)
-bts0 ts0 0 v = v(level_s0)*v(vdd)
+btu5 tu5_drive 0 v = v(level_u5)*v(vdd)
+rtu5 tu5_drive tu5 100
+btu4 tu4_drive 0 v = v(level_u4)*v(vdd)
+rtu4 tu4_drive tu4 100
+btu3 tu3_drive 0 v = v(level_u3)*v(vdd)
+rtu3 tu3_drive tu3 100
+btu2 tu2_drive 0 v = v(level_u2)*v(vdd)
+rtu2 tu2_drive tu2 100
+btu1 tu1_drive 0 v = v(level_u1)*v(vdd)
+rtu1 tu1_drive tu1 100
+btu0 tu0_drive 0 v = v(level_u0)*v(vdd)
+rtu0 tu0_drive tu0 100
+bts5 ts5_drive 0 v = v(level_s5)*v(vdd)
+rts5 ts5_drive ts5 100
+bts4 ts4_drive 0 v = v(level_s4)*v(vdd)
+rts4 ts4_drive ts4 100
+bts3 ts3_drive 0 v = v(level_s3)*v(vdd)
+rts3 ts3_drive ts3 100
+bts2 ts2_drive 0 v = v(level_s2)*v(vdd)
+rts2 ts2_drive ts2 100
+bts1 ts1_drive 0 v = v(level_s1)*v(vdd)
+rts1 ts1_drive ts1 100
+bts0 ts0_drive 0 v = v(level_s0)*v(vdd)
+rts0 ts0_drive ts0 100
 
 * Triangles at the channel inputs
 * Each measurement is one period from a peak or a trough, whose slopes are
@@ -42,19 +59,23 @@ bts0 ts0 0 v = v(level_s0)*v(vdd)
 * delay. Enter and leave each train at a peak or a trough within 20 ns,
 * because there the coupling network's steady state needs no charge, and a
 * train entered elsewhere leaves an error that decays only with the network's
-* 52 us. Read a short train from its first trough, after the stage's slow
+* 56 us. Read a short train from its first trough, after the stage's slow
 * settling from the entry step has decayed.
 * The trim condition's trains: code 32 at 10 mV, the held code at 2 mV, then
-* after the source change and a 400 us wait the held code at 4 mV, which
-* gives the same 2 mV at the pins.
-vtrim_train trim_train 0 pwl(0 0 6u 0 6.02u 10m 8.02u -10m 10.02u 10m 10.04u 0
-+ 11u 0 11.02u 2m 11.42u -2m 11.82u 2m 12.22u -2m 12.24u 0
-+ 412.7u 0 412.72u 4m 413.12u -4m 413.52u 4m 413.92u -4m 413.94u 0)
+* after the source change at 18.2 us and a 400 us wait, seven of the
+* network's time constants, the held code at 4 mV, which gives the same 2 mV
+* at the pins.
+* Put a corner at every stop as well, so that ngspice takes a short step
+* there: a code altered after a long quiet step stopped it.
+vtrim_train trim_train 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0
++ 11.5u 0 11.52u 10m 13.52u -10m 15.52u 10m 15.54u 0 16u 0
++ 16.5u 0 16.52u 2m 16.92u -2m 17.32u 2m 17.72u -2m 17.74u 0
++ 418.2u 0 418.22u 4m 418.62u -4m 419.02u 4m 419.42u -4m 419.44u 0)
 * The corner's trains: the held code at 2 mV, then codes 0, 63, 31 and 32 in
 * one train at 20 mV, so only the first of them follows an entry step.
-vcorner_train corner_train 0 pwl(0 0 4u 0 4.02u 2m 4.42u -2m 4.82u 2m 5.22u -2m
-+ 5.24u -20m 9.24u 20m 13.24u -20m 17.24u 20m 21.24u -20m
-+ 25.24u 20m 29.24u -20m 33.24u 20m 37.24u -20m 37.26u 0)
+vcorner_train corner_train 0 pwl(0 0 11u 0 11.02u 2m 11.42u -2m 11.82u 2m 12.22u -2m
++ 12.24u -20m 16.24u 20m 20.24u -20m 24.24u 20m 28.24u -20m
++ 32.24u 20m 36.24u -20m 40.24u 20m 44.24u -20m 44.26u 0)
 vtrim_select trim_select 0 dc 1
 btriangle triangle 0 v = v(trim_train)*v(trim_select) + v(corner_train)*(1 - v(trim_select))
 bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
@@ -62,14 +83,15 @@ bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
 
 * Sources
 * The unknown channel's 100 ohm grows to the electrodes' 100.5 kohm when the
-* bench's ideal switch opens.
+* bench's ideal switch opens at 18.2 us in the trim condition's run.
 rsource_up drive_p source_up 100
 relectrode_up source_up zin_p 100.4k
 sbypass_up source_up zin_p electrode 0 bypass
 rsource_un drive_n source_un 100
 relectrode_un source_un zin_n 100.4k
 sbypass_un source_un zin_n electrode 0 bypass
-velectrode electrode 0 dc 1
+velectrode_wave electrode_wave 0 pwl(0 1 18.2u 1 18.3u 0)
+belectrode electrode 0 v = 1 - v(trim_select)*(1 - v(electrode_wave))
 .model bypass sw vt=0.5 vh=0.1 ron=1m roff=1e13
 rsource_sp drive_p sense_p 100
 rsource_sn drive_n sense_n 100
@@ -113,6 +135,7 @@ option temp=27
 alter @vsupply[pwl] = [ 0 0 1u 1.2 ]
 
 * Six-step search with test high
+* Start 8 us after the supply ramp, when the coupling network has settled.
 * Read each sign 0.5 us after its code, as the tester does. Keep a bit only
 * while the comparator reads low, because a higher code pulls it high.
 let code_u = 0
@@ -120,15 +143,14 @@ let code_s = 0
 let bit = 32
 let try_u = 32
 let try_s = 32
-stop when time = 2.5u
-stop when time = 3u
-stop when time = 3.5u
-stop when time = 4u
-stop when time = 4.5u
-stop when time = 5u
+stop when time = 8u
+stop when time = 8.5u
+stop when time = 9u
+stop when time = 9.5u
+stop when time = 10u
 stop when time = 10.5u
-stop when time = 12.7u
-tran 10n 414u 0 4u
+stop when time = 16u
+tran 10n 419.5u 0 4u
 repeat 6
   let last = length(time) - 1
   let sign_u = v(u)[last]
@@ -149,7 +171,6 @@ repeat 6
   if bit lt 1
     let try_u = 32
     let try_s = 32
-    alter vtest_level dc = 0
   end
   let weight = 32
   foreach k 5 4 3 2 1 0
@@ -176,10 +197,6 @@ foreach k 5 4 3 2 1 0
   let weight = weight/2
 end
 resume
-
-* Open the electrode switch, then wait eight network time constants
-alter velectrode dc = 0
-resume
 delete all
 
 * Show the trim condition's bias
@@ -187,9 +204,9 @@ set measured = ( nbias_trim step_hi_trim step_lo_trim )
 foreach name $measured
   let $name = 1e99
 end
-meas tran nbias_trim find v(nbias) at=5.5u
-meas tran step_hi_trim find v(xpair.xu.step_hi) at=5.5u
-meas tran step_lo_trim find v(xpair.xu.step_lo) at=5.5u
+meas tran nbias_trim find v(nbias) at=11u
+meas tran step_hi_trim find v(xpair.xu.step_hi) at=11u
+meas tran step_lo_trim find v(xpair.xu.step_lo) at=11u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
@@ -211,19 +228,19 @@ let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach phase 1 2 3
   if $phase = 1
-    set from = 6.02e-6
+    set from = 11.52e-6
     set period = 4e-6
-    set quiet = 5.98e-6
+    set quiet = 11.48e-6
   end
   if $phase = 2
-    set from = 11.42e-6
+    set from = 16.92e-6
     set period = 0.8e-6
-    set quiet = 10.98e-6
+    set quiet = 16.48e-6
   end
   if $phase = 3
-    set from = 413.12e-6
+    set from = 418.62e-6
     set period = 0.8e-6
-    set quiet = 412.68e-6
+    set quiet = 418.18e-6
   end
   let middle = $from + $period/2
   let end = $from + $period
@@ -252,20 +269,15 @@ end
 
 * Corner's own temperature and supply
 * Restart from a ramp with the held codes and test high, so the network
-* settles within the test time, then release test.
+* settles within the 10.5 us of test.
 option temp=$corner_temp
 alter @vsupply[pwl] = [ 0 0 1u $&corner_supply ]
-alter vtest_level dc = 1
-alter velectrode dc = 1
 alter vtrim_select dc = 0
-stop when time = 3u
-stop when time = 5.24u
-stop when time = 13.24u
-stop when time = 21.24u
-stop when time = 29.24u
-tran 10n 37.3u 0 4u
-alter vtest_level dc = 0
-resume
+stop when time = 12.24u
+stop when time = 20.24u
+stop when time = 28.24u
+stop when time = 36.24u
+tran 10n 44.3u 0 4u
 foreach code 0 63 31 32
   let weight = 32
   foreach k 5 4 3 2 1 0
@@ -282,9 +294,9 @@ set measured = ( nbias_corner step_hi_corner step_lo_corner )
 foreach name $measured
   let $name = 1e99
 end
-meas tran nbias_corner find v(nbias) at=3.9u
-meas tran step_hi_corner find v(xpair.xu.step_hi) at=3.9u
-meas tran step_lo_corner find v(xpair.xu.step_lo) at=3.9u
+meas tran nbias_corner find v(nbias) at=10.9u
+meas tran step_hi_corner find v(xpair.xu.step_hi) at=10.9u
+meas tran step_lo_corner find v(xpair.xu.step_lo) at=10.9u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
@@ -303,25 +315,25 @@ let input_s = v(sense_p) - v(sense_n)
 let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach phase 4 5 6 7 8
-  set quiet = 3.98e-6
+  set quiet = 10.98e-6
   if $phase = 4
-    set from = 4.42e-6
+    set from = 11.42e-6
     set period = 0.8e-6
   end
   if $phase = 5
-    set from = 5.24e-6
+    set from = 12.24e-6
     set period = 8e-6
   end
   if $phase = 6
-    set from = 13.24e-6
+    set from = 20.24e-6
     set period = 8e-6
   end
   if $phase = 7
-    set from = 21.24e-6
+    set from = 28.24e-6
     set period = 8e-6
   end
   if $phase = 8
-    set from = 29.24e-6
+    set from = 36.24e-6
     set period = 8e-6
   end
   let middle = $from + $period/2

@@ -4,11 +4,16 @@ Channel offset after test falls behind the electrodes
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vground vss 0 0
 iibias vss ibias 10u
+* Give the reference's pin its pad and line, an estimate. An ideal current
+* into the bare pin stopped ngspice when test fell in one mismatch sample.
+cpin_ibias ibias vss 1p
 xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-vtest_level test_level 0 dc 1
+* Release test at 10.5 us by a ramp that ngspice sees as breakpoints, because
+* test released by a step or a 10 ns edge at a stop stopped ngspice.
+vtest_level test_level 0 pwl(0 1 10.5u 1 10.6u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -23,25 +28,39 @@ vlevel_s3 level_s3 0 dc 0
 vlevel_s2 level_s2 0 dc 0
 vlevel_s1 level_s1 0 dc 0
 vlevel_s0 level_s0 0 dc 0
-btu5 tu5 0 v = v(level_u5)*v(vdd)
-btu4 tu4 0 v = v(level_u4)*v(vdd)
-btu3 tu3 0 v = v(level_u3)*v(vdd)
-btu2 tu2 0 v = v(level_u2)*v(vdd)
-btu1 tu1 0 v = v(level_u1)*v(vdd)
-btu0 tu0 0 v = v(level_u0)*v(vdd)
-bts5 ts5 0 v = v(level_s5)*v(vdd)
-bts4 ts4 0 v = v(level_s4)*v(vdd)
-bts3 ts3 0 v = v(level_s3)*v(vdd)
-bts2 ts2 0 v = v(level_s2)*v(vdd)
-bts1 ts1 0 v = v(level_s1)*v(vdd)
-bts0 ts0 0 v = v(level_s0)*v(vdd)
+btu5 tu5_drive 0 v = v(level_u5)*v(vdd)
+rtu5 tu5_drive tu5 100
+btu4 tu4_drive 0 v = v(level_u4)*v(vdd)
+rtu4 tu4_drive tu4 100
+btu3 tu3_drive 0 v = v(level_u3)*v(vdd)
+rtu3 tu3_drive tu3 100
+btu2 tu2_drive 0 v = v(level_u2)*v(vdd)
+rtu2 tu2_drive tu2 100
+btu1 tu1_drive 0 v = v(level_u1)*v(vdd)
+rtu1 tu1_drive tu1 100
+btu0 tu0_drive 0 v = v(level_u0)*v(vdd)
+rtu0 tu0_drive tu0 100
+bts5 ts5_drive 0 v = v(level_s5)*v(vdd)
+rts5 ts5_drive ts5 100
+bts4 ts4_drive 0 v = v(level_s4)*v(vdd)
+rts4 ts4_drive ts4 100
+bts3 ts3_drive 0 v = v(level_s3)*v(vdd)
+rts3 ts3_drive ts3 100
+bts2 ts2_drive 0 v = v(level_s2)*v(vdd)
+rts2 ts2_drive ts2 100
+bts1 ts1_drive 0 v = v(level_s1)*v(vdd)
+rts1 ts1_drive ts1 100
+bts0 ts0_drive 0 v = v(level_s0)*v(vdd)
+rts0 ts0_drive ts0 100
 
 * Triangles at the channel inputs
 * Read the second 2 mV period of a short train just after test falls and
 * another after the 2 ms wait. Enter and leave each train at a peak within
-* 20 ns, where the coupling network's steady state needs no charge.
-vtriangle triangle 0 pwl(0 0 6u 0 6.02u 2m 6.42u -2m 6.82u 2m 7.22u -2m 7.62u 2m 7.64u 0
-+ 2005u 0 2005.02u 2m 2005.42u -2m 2005.82u 2m 2006.22u -2m 2006.62u 2m 2006.64u 0)
+* 20 ns, where the coupling network's steady state needs no charge. Put a
+* corner at every stop of the search as well, so that ngspice takes a short
+* step there: a code altered after a long quiet step stopped it.
+vtriangle triangle 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11.5u 0 11.52u 2m 11.92u -2m 12.32u 2m 12.72u -2m 13.12u 2m 13.14u 0
++ 2010.5u 0 2010.52u 2m 2010.92u -2m 2011.32u 2m 2011.72u -2m 2012.12u 2m 2012.14u 0)
 bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
 bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
 
@@ -86,6 +105,7 @@ cload_sb sb vss 20f
 set num_threads=1
 
 * Six-step search with test high
+* Start 8 us after the supply ramp, when the coupling network has settled.
 * Read each sign 0.5 us after its code, keep a bit only while the comparator
 * reads low, and release test with the held codes after the last read.
 let code_u = 0
@@ -93,13 +113,13 @@ let code_s = 0
 let bit = 32
 let try_u = 32
 let try_s = 32
-stop when time = 2.5u
-stop when time = 3u
-stop when time = 3.5u
-stop when time = 4u
-stop when time = 4.5u
-stop when time = 5u
-tran 10n 2006.7u 0 2u
+stop when time = 8u
+stop when time = 8.5u
+stop when time = 9u
+stop when time = 9.5u
+stop when time = 10u
+stop when time = 10.5u
+tran 10n 2012.2u 0 2u
 repeat 6
   let last = length(time) - 1
   let sign_u = v(u)[last]
@@ -116,9 +136,6 @@ repeat 6
   let bit = floor(bit/2)
   let try_u = code_u + bit
   let try_s = code_s + bit
-  if bit lt 1
-    alter vtest_level dc = 0
-  end
 
   * Apply the next trial, or the held codes after the last step
   let weight = 32
@@ -144,12 +161,12 @@ let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach read 1 2
   if $read = 1
-    set from = 6.82e-6
-    set quiet = 5.98e-6
+    set from = 12.32e-6
+    set quiet = 11.48e-6
   end
   if $read = 2
-    set from = 2005.82e-6
-    set quiet = 2004.98e-6
+    set from = 2011.32e-6
+    set quiet = 2010.48e-6
   end
   let middle = $from + 0.4e-6
   let end = $from + 0.8e-6
@@ -181,8 +198,8 @@ set measured = ( stage_start stage_wait )
 foreach name $measured
   let $name = 1e99
 end
-meas tran stage_start find stage_dc at=5.98u
-meas tran stage_wait find stage_dc at=2004.98u
+meas tran stage_start find stage_dc at=11.48u
+meas tran stage_wait find stage_dc at=2010.48u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"

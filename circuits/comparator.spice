@@ -23,11 +23,12 @@ xref_src tail_ref pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=2   ; 10 uA copy of p
 xref_dio tail_ref tail_ref vss vss sg13_lv_nmos w=15.75u l=4u ng=21 ; long L keeps the tails' ratio against Vds
 
 * Stage 1
-* Keep the pair's W/L and current at a quarter of the area, so its 11 fF of
-* input capacitance stays near 0.1% of the coupling capacitor. Its offset,
-* divided by the stage's gain of 4, is the channel's offset before trim.
-xs1_p o1n in_p s1 vss sg13_lv_nmos w=2.4u l=0.5u ng=16   ; 16 fingers of 0.15/0.5, W/L 4.8 at 15 uA, 1.2 um2
-xs1_n o1p in_n s1 vss sg13_lv_nmos w=2.4u l=0.5u ng=16
+* Halve the pair's area at twice its W/L, so its input capacitance stays near
+* 0.2% of the coupling capacitor while its lower current density keeps the
+* tail's headroom at ss_cold. Its offset, divided by the stage's gain of 4,
+* is the channel's offset before trim.
+xs1_p o1n in_p s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=32   ; 32 fingers of 0.15/0.5, W/L 9.6 at 15 uA, 2.4 um2
+xs1_n o1p in_n s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=32
 xs1_tail s1 tail_ref vss vss sg13_lv_nmos w=48u l=4u ng=64  ; 30 uA, 64 unit tails of the same finger width
 xs1_rp vdd o1p vss rppd w=1u l=38u b=0   ; 10 kohm, 30 uA with the trim units
 xs1_rn vdd o1n vss rppd w=1u l=38u b=0
@@ -101,31 +102,31 @@ xsw5_g5n_lp g5n bit5_b step_lo vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * Trim cells
 * Each bit is a stage-1 pair of 2^bit unit fingers at the same current density.
-* A unit has 1/64 of stage 1's W/L, and 0.15/2 is the smallest device at that ratio.
+* A unit is one 0.15/1 finger, 1/64 of stage 1's W/L.
 * Draw a bit as one device of 2^bit fingers, because its current error is then one
 * draw of the bit's whole area, as for 2^bit separate units, with less than half the devices.
-xu5_p o1n g5p su5 vss sg13_lv_nmos w=4.80u l=2u ng=32   ; 32 unit fingers
-xu5_n o1p g5n su5 vss sg13_lv_nmos w=4.80u l=2u ng=32
+xu5_p o1n g5p su5 vss sg13_lv_nmos w=4.80u l=1u ng=32   ; 32 unit fingers
+xu5_n o1p g5n su5 vss sg13_lv_nmos w=4.80u l=1u ng=32
 xu5_t su5 tail_ref vss vss sg13_lv_nmos w=24.00u l=4u ng=32   ; 32 x 0.476 uA
-xu4_p o1n g4p su4 vss sg13_lv_nmos w=2.40u l=2u ng=16   ; 16 unit fingers
-xu4_n o1p g4n su4 vss sg13_lv_nmos w=2.40u l=2u ng=16
+xu4_p o1n g4p su4 vss sg13_lv_nmos w=2.40u l=1u ng=16   ; 16 unit fingers
+xu4_n o1p g4n su4 vss sg13_lv_nmos w=2.40u l=1u ng=16
 xu4_t su4 tail_ref vss vss sg13_lv_nmos w=12.00u l=4u ng=16   ; 16 x 0.476 uA
-xu3_p o1n g3p su3 vss sg13_lv_nmos w=1.20u l=2u ng=8   ; 8 unit fingers
-xu3_n o1p g3n su3 vss sg13_lv_nmos w=1.20u l=2u ng=8
+xu3_p o1n g3p su3 vss sg13_lv_nmos w=1.20u l=1u ng=8   ; 8 unit fingers
+xu3_n o1p g3n su3 vss sg13_lv_nmos w=1.20u l=1u ng=8
 xu3_t su3 tail_ref vss vss sg13_lv_nmos w=6.00u l=4u ng=8   ; 8 x 0.476 uA
-xu2_p o1n g2p su2 vss sg13_lv_nmos w=0.60u l=2u ng=4   ; 4 unit fingers
-xu2_n o1p g2n su2 vss sg13_lv_nmos w=0.60u l=2u ng=4
+xu2_p o1n g2p su2 vss sg13_lv_nmos w=0.60u l=1u ng=4   ; 4 unit fingers
+xu2_n o1p g2n su2 vss sg13_lv_nmos w=0.60u l=1u ng=4
 xu2_t su2 tail_ref vss vss sg13_lv_nmos w=3.00u l=4u ng=4   ; 4 x 0.476 uA
-xu1_p o1n g1p su1 vss sg13_lv_nmos w=0.30u l=2u ng=2   ; 2 unit fingers
-xu1_n o1p g1n su1 vss sg13_lv_nmos w=0.30u l=2u ng=2
+xu1_p o1n g1p su1 vss sg13_lv_nmos w=0.30u l=1u ng=2   ; 2 unit fingers
+xu1_n o1p g1n su1 vss sg13_lv_nmos w=0.30u l=1u ng=2
 xu1_t su1 tail_ref vss vss sg13_lv_nmos w=1.50u l=4u ng=2   ; 2 x 0.476 uA
-xu0_p o1n g0p su0 vss sg13_lv_nmos w=0.15u l=2u ng=1   ; 1 unit fingers
-xu0_n o1p g0n su0 vss sg13_lv_nmos w=0.15u l=2u ng=1
+xu0_p o1n g0p su0 vss sg13_lv_nmos w=0.15u l=1u ng=1   ; 1 unit fingers
+xu0_n o1p g0n su0 vss sg13_lv_nmos w=0.15u l=1u ng=1
 xu0_t su0 tail_ref vss vss sg13_lv_nmos w=0.75u l=4u ng=1   ; 1 x 0.476 uA
 
 * Half-step cell
-xhalf_p o1n step_hi shalf vss sg13_lv_nmos w=0.15u l=2u
-xhalf_n o1p step_lo shalf vss sg13_lv_nmos w=0.15u l=2u
+xhalf_p o1n step_hi shalf vss sg13_lv_nmos w=0.15u l=1u
+xhalf_n o1p step_lo shalf vss sg13_lv_nmos w=0.15u l=1u
 xhalf_sw shalf test_b half_t vss sg13_lv_nmos w=0.5u l=0.13u   ; off while test is high
 xhalf_t half_t tail_ref vss vss sg13_lv_nmos w=0.75u l=4u
 
