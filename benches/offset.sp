@@ -150,7 +150,9 @@ stop when time = 9.5u
 stop when time = 10u
 stop when time = 10.5u
 stop when time = 16u
-tran 10n 419.5u 0 4u
+* Limit the step to 0.2 us, because a level altered or released after a long
+* quiet step stopped ngspice in some mismatch samples.
+tran 10n 419.5u 0 0.2u
 repeat 6
   let last = length(time) - 1
   let sign_u = v(u)[last]
@@ -277,7 +279,7 @@ stop when time = 12.24u
 stop when time = 20.24u
 stop when time = 28.24u
 stop when time = 36.24u
-tran 10n 44.3u 0 4u
+tran 10n 44.3u 0 0.2u
 foreach code 0 63 31 32
   let weight = 32
   foreach k 5 4 3 2 1 0
