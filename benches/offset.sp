@@ -66,14 +66,15 @@ rts0 ts0_drive ts0 100
 * network's time constants, the held code at 4 mV, which gives the same 2 mV
 * at the pins.
 * Put a corner at every stop as well, so that ngspice takes a short step
-* there: a code altered after a long quiet step stopped it.
-vtrim_train trim_train 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0
+* there: a code altered after a long quiet step stopped it. Hold code 63
+* while test falls, because a comparator left at balance then stopped it.
+vtrim_train trim_train 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11u 0
 + 11.5u 0 11.52u 10m 13.52u -10m 15.52u 10m 15.54u 0 16u 0
 + 16.5u 0 16.52u 2m 16.92u -2m 17.32u 2m 17.72u -2m 17.74u 0
 + 418.2u 0 418.22u 4m 418.62u -4m 419.02u 4m 419.42u -4m 419.44u 0)
 * The corner's trains: the held code at 2 mV, then codes 0, 63, 31 and 32 in
 * one train at 20 mV, so only the first of them follows an entry step.
-vcorner_train corner_train 0 pwl(0 0 11u 0 11.02u 2m 11.42u -2m 11.82u 2m 12.22u -2m
+vcorner_train corner_train 0 pwl(0 0 10.8u 0 11u 0 11.02u 2m 11.42u -2m 11.82u 2m 12.22u -2m
 + 12.24u -20m 16.24u 20m 20.24u -20m 24.24u 20m 28.24u -20m
 + 32.24u 20m 36.24u -20m 40.24u 20m 44.24u -20m 44.26u 0)
 vtrim_select trim_select 0 dc 1
@@ -149,6 +150,7 @@ stop when time = 9u
 stop when time = 9.5u
 stop when time = 10u
 stop when time = 10.5u
+stop when time = 11u
 stop when time = 16u
 * Limit the step to 0.2 us, because a level altered or released after a long
 * quiet step stopped ngspice in some mismatch samples.
@@ -169,10 +171,10 @@ repeat 6
   let try_u = code_u + bit
   let try_s = code_s + bit
 
-  * Apply the next trial, or code 32 after the last step
+  * Apply the next trial, or code 63 while test falls after the last step
   if bit lt 1
-    let try_u = 32
-    let try_s = 32
+    let try_u = 63
+    let try_s = 63
   end
   let weight = 32
   foreach k 5 4 3 2 1 0
@@ -188,6 +190,15 @@ set held_u = "$&code_u"
 set held_s = "$&code_s"
 echo "code_u = $held_u"
 echo "code_s = $held_s"
+
+* Apply code 32 once test has fallen
+foreach k 5 4 3 2 1 0
+  alter vlevel_u$k dc = 0
+  alter vlevel_s$k dc = 0
+end
+alter vlevel_u5 dc = 1
+alter vlevel_s5 dc = 1
+resume
 
 * Apply the held codes in the pause after the code-32 train
 let weight = 32
@@ -270,16 +281,33 @@ foreach phase 1 2 3
 end
 
 * Corner's own temperature and supply
-* Restart from a ramp with the held codes and test high, so the network
-* settles within the 10.5 us of test.
+* Restart from a ramp with test high, so the network settles within the
+* 10.5 us of test. Hold code 63 until test has fallen, because a comparator
+* left at balance while test falls stopped ngspice.
 option temp=$corner_temp
 alter @vsupply[pwl] = [ 0 0 1u $&corner_supply ]
 alter vtrim_select dc = 0
+foreach k 5 4 3 2 1 0
+  alter vlevel_u$k dc = 1
+  alter vlevel_s$k dc = 1
+end
+stop when time = 10.8u
 stop when time = 12.24u
 stop when time = 20.24u
 stop when time = 28.24u
 stop when time = 36.24u
 tran 10n 44.3u 0 0.2u
+
+* Apply the held codes once test has fallen
+let weight = 32
+foreach k 5 4 3 2 1 0
+  let level_u = floor($held_u/weight) - 2*floor($held_u/(2*weight))
+  let level_s = floor($held_s/weight) - 2*floor($held_s/(2*weight))
+  alter vlevel_u$k dc = $&level_u
+  alter vlevel_s$k dc = $&level_s
+  let weight = weight/2
+end
+resume
 foreach code 0 63 31 32
   let weight = 32
   foreach k 5 4 3 2 1 0

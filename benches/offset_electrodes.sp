@@ -59,7 +59,7 @@ rts0 ts0_drive ts0 100
 * 20 ns, where the coupling network's steady state needs no charge. Put a
 * corner at every stop of the search as well, so that ngspice takes a short
 * step there: a code altered after a long quiet step stopped it.
-vtriangle triangle 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11.5u 0 11.52u 2m 11.92u -2m 12.32u 2m 12.72u -2m 13.12u 2m 13.14u 0
+vtriangle triangle 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11u 0 11.5u 0 11.52u 2m 11.92u -2m 12.32u 2m 12.72u -2m 13.12u 2m 13.14u 0
 + 2010.5u 0 2010.52u 2m 2010.92u -2m 2011.32u 2m 2011.72u -2m 2012.12u 2m 2012.14u 0)
 bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
 bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
@@ -106,8 +106,9 @@ set num_threads=1
 
 * Six-step search with test high
 * Start 8 us after the supply ramp, when the coupling network has settled.
-* Read each sign 0.5 us after its code, keep a bit only while the comparator
-* reads low, and release test with the held codes after the last read.
+* Read each sign 0.5 us after its code and keep a bit only while the
+* comparator reads low. Hold code 63 while test falls, because a comparator
+* left at balance then stopped ngspice, and apply the held codes at 11 us.
 let code_u = 0
 let code_s = 0
 let bit = 32
@@ -119,6 +120,7 @@ stop when time = 9u
 stop when time = 9.5u
 stop when time = 10u
 stop when time = 10.5u
+stop when time = 11u
 tran 10n 2012.2u 0 2u
 repeat 6
   let last = length(time) - 1
@@ -137,7 +139,11 @@ repeat 6
   let try_u = code_u + bit
   let try_s = code_s + bit
 
-  * Apply the next trial, or the held codes after the last step
+  * Apply the next trial, or code 63 while test falls after the last step
+  if bit lt 1
+    let try_u = 63
+    let try_s = 63
+  end
   let weight = 32
   foreach k 5 4 3 2 1 0
     let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
@@ -150,6 +156,17 @@ repeat 6
 end
 set held_u = "$&code_u"
 set held_s = "$&code_s"
+
+* Apply the held codes once test has fallen
+let weight = 32
+foreach k 5 4 3 2 1 0
+  let level_u = floor(code_u/weight) - 2*floor(code_u/(2*weight))
+  let level_s = floor(code_s/weight) - 2*floor(code_s/(2*weight))
+  alter vlevel_u$k dc = $&level_u
+  alter vlevel_s$k dc = $&level_s
+  let weight = weight/2
+end
+resume
 delete all
 
 * Read one period of each channel just after test falls and after the wait
