@@ -40,8 +40,9 @@ if abs(output_cm - v(xdut.cm_ia)) gt 0.1
   quit 1
 end
 
-* Take the noise at the stage output, as the comparator's input sees it.
-noise v(xdut.amp_u_p, xdut.amp_u_n) vunknown dec 20 10k 100meg
+* Take the noise at the comparator's inputs, behind the coupling network, so
+* the bias resistors' noise counts.
+noise v(xdut.comp_u_p, xdut.comp_u_n) vunknown dec 20 10k 100meg
 setplot noise2
 * ngspice gives the integrated noise as an rms value already.
 let output_rms = onoise_total
