@@ -22,14 +22,14 @@ relectrode_n_leak electrode_n zin_n 100k
 celectrode_n electrode_n zin_n 10n
 
 * Sequence
-* Window 1 takes the reference (sel high) from 5 to 21 us, window 2 the XOR
-* pulses from 23 to 39 us. Each opens at the first rising sense crossing after
+* Window 1 takes the reference (sel high) from 8 to 24 us, window 2 the XOR
+* pulses from 26 to 42 us. Each opens at the first rising sense crossing after
 * rst falls. Read vint at each window's start, with the reader connected while
 * rst is still high, and 0.6 us after its end.
-vrst rst_level 0 pwl(0 1 4.25u 1 4.251u 0 21.8u 0 21.801u 1 22.8u 1 22.801u 0)
-vsel sel_level 0 pwl(0 1 21.85u 1 21.851u 0)
-vread read_level 0 pwl(0 0 3.6u 0 3.601u 1 4.9u 1 4.901u 0 21.1u 0 21.101u 1 21.7u 1 21.701u 0
-+ 22.4u 0 22.401u 1 22.9u 1 22.901u 0 39.1u 0 39.101u 1 39.7u 1 39.701u 0)
+vrst rst_level 0 pwl(0 1 7.25u 1 7.251u 0 24.8u 0 24.801u 1 25.8u 1 25.801u 0)
+vsel sel_level 0 pwl(0 1 24.85u 1 24.851u 0)
+vread read_level 0 pwl(0 0 6.6u 0 6.601u 1 7.9u 1 7.901u 0 24.1u 0 24.101u 1 24.7u 1 24.701u 0
++ 25.4u 0 25.401u 1 25.9u 1 25.901u 0 42.1u 0 42.101u 1 42.7u 1 42.701u 0)
 
 * Set chgtol below the kit flops' internal charge swings of about 1 fC,
 * because at the default of 10 fC their latches can flip inside one time step.
@@ -37,7 +37,7 @@ vread read_level 0 pwl(0 0 3.6u 0 3.601u 1 4.9u 1 4.901u 0 21.1u 0 21.101u 1 21.
 .control
 set num_threads=1
 save v(vint) v(mag_p) v(mag_n) v(done) v(xdut.nbias) v(vdd)
-tran 5n 39.75u
+tran 5n 42.75u
 let magnitude_difference = v(mag_p) - v(mag_n)
 
 * Measurements
@@ -46,16 +46,16 @@ set measured = ( done_before_reference done_after_reference done_before_xor done
 foreach name $measured
   let $name = 1e99
 end
-meas tran done_before_reference find v(done) at=4.9u
-meas tran done_after_reference find v(done) at=21.7u
-meas tran done_before_xor find v(done) at=22.9u
-meas tran done_after_xor find v(done) at=39.7u
-meas tran vint_reference_start find v(vint) at=4.9u
-meas tran vint_reference_end find v(vint) at=21.7u
-meas tran vint_xor_start find v(vint) at=22.9u
-meas tran vint_xor_end find v(vint) at=39.7u
-meas tran vdc avg magnitude_difference from=23u to=39u
-meas tran nbias_corner_v find v(xdut.nbias) at=4u
+meas tran done_before_reference find v(done) at=7.9u
+meas tran done_after_reference find v(done) at=24.7u
+meas tran done_before_xor find v(done) at=25.9u
+meas tran done_after_xor find v(done) at=42.7u
+meas tran vint_reference_start find v(vint) at=7.9u
+meas tran vint_reference_end find v(vint) at=24.7u
+meas tran vint_xor_start find v(vint) at=25.9u
+meas tran vint_xor_end find v(vint) at=42.7u
+meas tran vdc avg magnitude_difference from=26u to=42u
+meas tran nbias_corner_v find v(xdut.nbias) at=7u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"

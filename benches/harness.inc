@@ -18,11 +18,11 @@ iibias 0 ibias dc 10u
 vtrim_mode trim_mode 0 dc 0
 
 * Network settling
-* Hold test high for the first 3.25 us of a measurement too, so the coupling
-* networks charge to the stages' outputs at once. test_level gates the decks'
+* Hold test high for the first 6.25 us of a measurement too, so the coupling
+* networks charge to the stages' outputs and settle their common mode. test_level gates the decks'
 * drives, which start as test falls, at a peak of the sine, so the load's
 * capacitor starts without a DC offset. An op keeps test low.
-vsettle settle_level 0 dc 0 pwl(0 1 3.25u 1 3.251u 0)
+vsettle settle_level 0 dc 0 pwl(0 1 6.25u 1 6.251u 0)
 btest_level test_level 0 v = max(v(trim_mode), v(settle_level))
 
 * Logic pins

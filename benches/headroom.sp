@@ -31,11 +31,11 @@ set width=400
 * fall back to a transient op.
 alter vtrim_mode dc = 1
 save v(cmp_u) v(cmp_s)
-tran 50n 5u
+tran 50n 8.5u
 let last = length(time) - 1
 let sign_u = v(cmp_u)[last]
 let sign_s = v(cmp_s)[last]
-echo "balance at 5 us: cmp_u $&sign_u V, cmp_s $&sign_s V"
+echo "balance at 8.5 us: cmp_u $&sign_u V, cmp_s $&sign_s V"
 * Device states
 * Show each device alone under its full name, because show all cuts names to
 * 21 characters. The generated list gives each device its role. Judged are

@@ -17,20 +17,20 @@ rsense_return sense_n vcm_return 1m
 * Unknown source through 2 x 100 ohm
 * Step the lag during the reset before window 3.
 .param lag_first=1.0 lag_second=19.4
-bunknown_p unknown_p 0 v = v(vcm_return) + (1 - v(test_level))*0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 40u ? lag_first : lag_second))
-bunknown_n unknown_n 0 v = v(vcm_return) - (1 - v(test_level))*0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 40u ? lag_first : lag_second))
+bunknown_p unknown_p 0 v = v(vcm_return) + (1 - v(test_level))*0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 43u ? lag_first : lag_second))
+bunknown_n unknown_n 0 v = v(vcm_return) - (1 - v(test_level))*0.5*unknown_amplitude*sin(2*pi*1e6*time - pi/180*(time < 43u ? lag_first : lag_second))
 rsource_p unknown_p zin_p 100
 rsource_n unknown_n zin_n 100
 
 * Sequence
-* Windows open at 5, 23 and 41 us, each at the first rising sense crossing
+* Windows open at 8, 26 and 44 us, each at the first rising sense crossing
 * after rst falls, and last 16 us. Read vint at each window's start, with the
 * reader connected while rst is still high, and 0.6 us after its end.
-vrst rst_level 0 pwl(0 1 4.25u 1 4.251u 0 21.8u 0 21.801u 1 22.8u 1 22.801u 0 39.8u 0 39.801u 1 40.8u 1 40.801u 0)
-vsel sel_level 0 pwl(0 1 21.85u 1 21.851u 0)
-vread read_level 0 pwl(0 0 3.6u 0 3.601u 1 4.9u 1 4.901u 0 21.1u 0 21.101u 1 21.7u 1 21.701u 0
-+ 22.4u 0 22.401u 1 22.9u 1 22.901u 0 39.1u 0 39.101u 1 39.7u 1 39.701u 0
-+ 40.4u 0 40.401u 1 40.9u 1 40.901u 0 57.1u 0 57.101u 1 57.7u 1 57.701u 0)
+vrst rst_level 0 pwl(0 1 7.25u 1 7.251u 0 24.8u 0 24.801u 1 25.8u 1 25.801u 0 42.8u 0 42.801u 1 43.8u 1 43.801u 0)
+vsel sel_level 0 pwl(0 1 24.85u 1 24.851u 0)
+vread read_level 0 pwl(0 0 6.6u 0 6.601u 1 7.9u 1 7.901u 0 24.1u 0 24.101u 1 24.7u 1 24.701u 0
++ 25.4u 0 25.401u 1 25.9u 1 25.901u 0 42.1u 0 42.101u 1 42.7u 1 42.701u 0
++ 43.4u 0 43.401u 1 43.9u 1 43.901u 0 60.1u 0 60.101u 1 60.7u 1 60.701u 0)
 .csparam xor_windows = xor_windows
 
 * Set chgtol below the kit flops' internal charge swings of about 1 fC,
@@ -40,9 +40,9 @@ vread read_level 0 pwl(0 0 3.6u 0 3.601u 1 4.9u 1 4.901u 0 21.1u 0 21.101u 1 21.
 set num_threads=1
 save v(vint) v(done) vsupply#branch v(vdd) v(xdut.nbias)
 if xor_windows eq 2
-  tran 5n 57.75u
+  tran 5n 60.75u
 else
-  tran 5n 39.75u
+  tran 5n 42.75u
 end
 let supply_power = -v(vdd)*vsupply#branch
 
@@ -55,21 +55,21 @@ end
 foreach name $measured
   let $name = 1e99
 end
-meas tran done_before_reference find v(done) at=4.9u
-meas tran done_after_reference find v(done) at=21.7u
-meas tran done_before_first find v(done) at=22.9u
-meas tran done_after_first find v(done) at=39.7u
-meas tran vint_reference_start find v(vint) at=4.9u
-meas tran vint_reference_end find v(vint) at=21.7u
-meas tran vint_first_start find v(vint) at=22.9u
-meas tran vint_first_end find v(vint) at=39.7u
-meas tran power_w avg supply_power from=5u to=39u
-meas tran nbias_corner_v find v(xdut.nbias) at=4u
+meas tran done_before_reference find v(done) at=7.9u
+meas tran done_after_reference find v(done) at=24.7u
+meas tran done_before_first find v(done) at=25.9u
+meas tran done_after_first find v(done) at=42.7u
+meas tran vint_reference_start find v(vint) at=7.9u
+meas tran vint_reference_end find v(vint) at=24.7u
+meas tran vint_first_start find v(vint) at=25.9u
+meas tran vint_first_end find v(vint) at=42.7u
+meas tran power_w avg supply_power from=8u to=42u
+meas tran nbias_corner_v find v(xdut.nbias) at=7u
 if xor_windows eq 2
-  meas tran done_before_second find v(done) at=40.9u
-  meas tran done_after_second find v(done) at=57.7u
-  meas tran vint_second_start find v(vint) at=40.9u
-  meas tran vint_second_end find v(vint) at=57.7u
+  meas tran done_before_second find v(done) at=43.9u
+  meas tran done_after_second find v(done) at=60.7u
+  meas tran vint_second_start find v(vint) at=43.9u
+  meas tran vint_second_end find v(vint) at=60.7u
 end
 foreach name $measured
   if $name ge 1e98

@@ -2,8 +2,10 @@
 * Included by the phase and function decks after the harness. The search is a
 * transient at 27 C and 1.2 V in trim mode (inputs tied, rst high, excitation
 * off), because an op of the whole circuit can fail and silently fall back to
-* a transient op that leaves the comparators reading low. Each step applies a
-* code, waits 0.5 us and reads cmp_u and cmp_s. The codes stay on the trim
+* a transient op that leaves the comparators reading low. The first read waits
+* 5 us after the supply ramp, for the coupling networks' common mode to settle
+* through their 100 kohm ties. Each step applies a code, waits 0.5 us and
+* reads cmp_u and cmp_s. The codes stay on the trim
 * pins for the deck's own transient, which starts again from a supply ramp at
 * the corner's temperature and supply.
 .control
@@ -30,13 +32,13 @@ let try_s = 32
 alter vtrim_u5 dc = 1
 alter vtrim_s5 dc = 1
 save v(cmp_u) v(cmp_s) v(xdut.nbias)
-stop when time = 2.5u
-stop when time = 3u
-stop when time = 3.5u
-stop when time = 4u
-stop when time = 4.5u
-tran 50n 5u
-let read_due_us = 2.5
+stop when time = 6u
+stop when time = 6.5u
+stop when time = 7u
+stop when time = 7.5u
+stop when time = 8u
+tran 50n 8.5u
+let read_due_us = 6
 repeat 6
   let last = length(time) - 1
 
