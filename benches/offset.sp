@@ -11,9 +11,10 @@ xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-* Release test at 10.5 us by a ramp that ngspice sees as breakpoints, because
-* test released by a step or a 10 ns edge at a stop stopped ngspice.
-vtest_level test_level 0 pwl(0 1 10.5u 1 10.6u 0)
+* Release test at 10.5 us by a 1 us ramp that ngspice sees as breakpoints.
+* Test released by a step, a 10 ns edge or a 100 ns ramp stopped ngspice in
+* some mismatch samples.
+vtest_level test_level 0 pwl(0 1 10.5u 1 11.5u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -62,21 +63,22 @@ rts0 ts0_drive ts0 100
 * 56 us. Read a short train from its first trough, after the stage's slow
 * settling from the entry step has decayed.
 * The trim condition's trains: code 32 at 10 mV, the held code at 2 mV, then
-* after the source change at 18.2 us and a 400 us wait, seven of the
-* network's time constants, the held code at 4 mV, which gives the same 2 mV
-* at the pins.
+* after the source change at 19.2 us the held code at 4 mV, which gives the
+* same 2 mV at the pins, once at once and once after a 400 us wait, seven of
+* the network's time constants.
 * Put a corner at every stop as well, so that ngspice takes a short step
 * there: a code altered after a long quiet step stopped it. Hold code 63
 * while test falls, because a comparator left at balance then stopped it.
 vtrim_train trim_train 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11u 0
-+ 11.5u 0 11.52u 10m 13.52u -10m 15.52u 10m 15.54u 0 16u 0
-+ 16.5u 0 16.52u 2m 16.92u -2m 17.32u 2m 17.72u -2m 17.74u 0
-+ 418.2u 0 418.22u 4m 418.62u -4m 419.02u 4m 419.42u -4m 419.44u 0)
++ 11.5u 0 12u 0 12.5u 0 12.52u 10m 14.52u -10m 16.52u 10m 16.54u 0 17u 0
++ 17.5u 0 17.52u 2m 17.92u -2m 18.32u 2m 18.72u -2m 18.74u 0
++ 20u 0 20.02u 4m 20.42u -4m 20.82u 4m 21.22u -4m 21.24u 0
++ 419.2u 0 419.22u 4m 419.62u -4m 420.02u 4m 420.42u -4m 420.44u 0)
 * The corner's trains: the held code at 2 mV, then codes 0, 63, 31 and 32 in
 * one train at 20 mV, so only the first of them follows an entry step.
-vcorner_train corner_train 0 pwl(0 0 10.8u 0 11u 0 11.02u 2m 11.42u -2m 11.82u 2m 12.22u -2m
-+ 12.24u -20m 16.24u 20m 20.24u -20m 24.24u 20m 28.24u -20m
-+ 32.24u 20m 36.24u -20m 40.24u 20m 44.24u -20m 44.26u 0)
+vcorner_train corner_train 0 pwl(0 0 11.8u 0 12u 0 12.02u 2m 12.42u -2m 12.82u 2m 13.22u -2m
++ 13.24u -20m 17.24u 20m 21.24u -20m 25.24u 20m 29.24u -20m
++ 33.24u 20m 37.24u -20m 41.24u 20m 45.24u -20m 45.26u 0)
 vtrim_select trim_select 0 dc 1
 btriangle triangle 0 v = v(trim_train)*v(trim_select) + v(corner_train)*(1 - v(trim_select))
 bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
@@ -84,14 +86,14 @@ bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
 
 * Sources
 * The unknown channel's 100 ohm grows to the electrodes' 100.5 kohm when the
-* bench's ideal switch opens at 18.2 us in the trim condition's run.
+* bench's ideal switch opens at 19.2 us in the trim condition's run.
 rsource_up drive_p source_up 100
 relectrode_up source_up zin_p 100.4k
 sbypass_up source_up zin_p electrode 0 bypass
 rsource_un drive_n source_un 100
 relectrode_un source_un zin_n 100.4k
 sbypass_un source_un zin_n electrode 0 bypass
-velectrode_wave electrode_wave 0 pwl(0 1 18.2u 1 18.3u 0)
+velectrode_wave electrode_wave 0 pwl(0 1 19.2u 1 19.3u 0)
 belectrode electrode 0 v = 1 - v(trim_select)*(1 - v(electrode_wave))
 .model bypass sw vt=0.5 vh=0.1 ron=1m roff=1e13
 rsource_sp drive_p sense_p 100
@@ -150,11 +152,11 @@ stop when time = 9u
 stop when time = 9.5u
 stop when time = 10u
 stop when time = 10.5u
-stop when time = 11u
-stop when time = 16u
+stop when time = 12u
+stop when time = 17u
 * Limit the step to 0.2 us, because a level altered or released after a long
 * quiet step stopped ngspice in some mismatch samples.
-tran 10n 419.5u 0 0.2u
+tran 10n 420.5u 0 0.2u
 repeat 6
   let last = length(time) - 1
   let sign_u = v(u)[last]
@@ -217,9 +219,9 @@ set measured = ( nbias_trim step_hi_trim step_lo_trim )
 foreach name $measured
   let $name = 1e99
 end
-meas tran nbias_trim find v(nbias) at=11u
-meas tran step_hi_trim find v(xpair.xu.step_hi) at=11u
-meas tran step_lo_trim find v(xpair.xu.step_lo) at=11u
+meas tran nbias_trim find v(nbias) at=11.9u
+meas tran step_hi_trim find v(xpair.xu.step_hi) at=11.9u
+meas tran step_lo_trim find v(xpair.xu.step_lo) at=11.9u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
@@ -239,21 +241,26 @@ let input_u = v(zin_p) - v(zin_n)
 let input_s = v(sense_p) - v(sense_n)
 let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
-foreach phase 1 2 3
+foreach phase 1 2 3 9
   if $phase = 1
-    set from = 11.52e-6
+    set from = 12.52e-6
     set period = 4e-6
-    set quiet = 11.48e-6
+    set quiet = 12.48e-6
   end
   if $phase = 2
-    set from = 16.92e-6
+    set from = 17.92e-6
     set period = 0.8e-6
-    set quiet = 16.48e-6
+    set quiet = 17.48e-6
   end
   if $phase = 3
-    set from = 418.62e-6
+    set from = 419.62e-6
     set period = 0.8e-6
-    set quiet = 418.18e-6
+    set quiet = 419.18e-6
+  end
+  if $phase = 9
+    set from = 20.42e-6
+    set period = 0.8e-6
+    set quiet = 19.98e-6
   end
   let middle = $from + $period/2
   let end = $from + $period
@@ -291,12 +298,12 @@ foreach k 5 4 3 2 1 0
   alter vlevel_u$k dc = 1
   alter vlevel_s$k dc = 1
 end
-stop when time = 10.8u
-stop when time = 12.24u
-stop when time = 20.24u
-stop when time = 28.24u
-stop when time = 36.24u
-tran 10n 44.3u 0 0.2u
+stop when time = 11.8u
+stop when time = 13.24u
+stop when time = 21.24u
+stop when time = 29.24u
+stop when time = 37.24u
+tran 10n 45.3u 0 0.2u
 
 * Apply the held codes once test has fallen
 let weight = 32
@@ -324,9 +331,9 @@ set measured = ( nbias_corner step_hi_corner step_lo_corner )
 foreach name $measured
   let $name = 1e99
 end
-meas tran nbias_corner find v(nbias) at=10.9u
-meas tran step_hi_corner find v(xpair.xu.step_hi) at=10.9u
-meas tran step_lo_corner find v(xpair.xu.step_lo) at=10.9u
+meas tran nbias_corner find v(nbias) at=11.9u
+meas tran step_hi_corner find v(xpair.xu.step_hi) at=11.9u
+meas tran step_lo_corner find v(xpair.xu.step_lo) at=11.9u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
@@ -345,25 +352,25 @@ let input_s = v(sense_p) - v(sense_n)
 let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach phase 4 5 6 7 8
-  set quiet = 10.98e-6
+  set quiet = 11.98e-6
   if $phase = 4
-    set from = 11.42e-6
+    set from = 12.42e-6
     set period = 0.8e-6
   end
   if $phase = 5
-    set from = 12.24e-6
+    set from = 13.24e-6
     set period = 8e-6
   end
   if $phase = 6
-    set from = 20.24e-6
+    set from = 21.24e-6
     set period = 8e-6
   end
   if $phase = 7
-    set from = 28.24e-6
+    set from = 29.24e-6
     set period = 8e-6
   end
   if $phase = 8
-    set from = 36.24e-6
+    set from = 37.24e-6
     set period = 8e-6
   end
   let middle = $from + $period/2
