@@ -11,10 +11,11 @@ xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-* Release test at 10.5 us by a 1 us ramp that ngspice sees as breakpoints.
-* Test released by a step, a 10 ns edge or a 100 ns ramp stopped ngspice in
-* some mismatch samples.
-vtest_level test_level 0 pwl(0 1 10.5u 1 11.5u 0)
+* Release test from 10.7 us to 11.5 us by a ramp that ngspice sees as
+* breakpoints. Test released by a step, a 10 ns edge or a 100 ns ramp stopped
+* ngspice in some mismatch samples. Begin the ramp 0.2 us after the stop where
+* code 63 is applied, so that ngspice meets the two changes one at a time.
+vtest_level test_level 0 pwl(0 1 10.7u 1 11.5u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -62,45 +63,46 @@ rts0 ts0_drive ts0 100
 * train entered elsewhere leaves an error that decays only with the network's
 * 56 us. Read a short train from its first trough, after the stage's slow
 * settling from the entry step has decayed.
-* The trim condition's trains: code 32 at 10 mV, the held code at 2 mV, then
-* after the source change at 19.2 us the held code at 4 mV, which gives the
-* same 2 mV at the pins, once at once and once after a 400 us wait, seven of
-* the network's time constants.
+* The trim condition's trains: code 32 at 10 mV, then the held code at 2 mV.
+* The electrode run doubles them, which gives the same amplitudes at the pins
+* behind 100.5 kohm.
 * Put a corner at every stop as well, so that ngspice takes a short step
 * there: a code altered after a long quiet step stopped it. Hold code 63
 * while test falls, because a comparator left at balance then stopped it.
 vtrim_train trim_train 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11u 0
 + 11.5u 0 12u 0 12.5u 0 12.52u 10m 14.52u -10m 16.52u 10m 16.54u 0 17u 0
-+ 17.5u 0 17.52u 2m 17.92u -2m 18.32u 2m 18.72u -2m 18.74u 0
-+ 20u 0 20.02u 4m 20.42u -4m 20.82u 4m 21.22u -4m 21.24u 0
-+ 419.2u 0 419.22u 4m 419.62u -4m 420.02u 4m 420.42u -4m 420.44u 0)
++ 17.5u 0 17.52u 2m 17.92u -2m 18.32u 2m 18.72u -2m 18.74u 0)
 * The corner's trains: the held code at 2 mV, then codes 0, 63, 31 and 32 in
 * one train at 20 mV, so only the first of them follows an entry step.
 vcorner_train corner_train 0 pwl(0 0 11.8u 0 12u 0 12.02u 2m 12.42u -2m 12.82u 2m 13.22u -2m
 + 13.24u -20m 17.24u 20m 21.24u -20m 25.24u 20m 29.24u -20m
 + 33.24u 20m 37.24u -20m 41.24u 20m 45.24u -20m 45.26u 0)
 vtrim_select trim_select 0 dc 1
-btriangle triangle 0 v = v(trim_train)*v(trim_select) + v(corner_train)*(1 - v(trim_select))
+vtrim_scale trim_scale 0 dc 1
+btriangle triangle 0 v = v(trim_train)*v(trim_select)*v(trim_scale) + v(corner_train)*(1 - v(trim_select))
 bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
 bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
 
 * Sources
 * The unknown channel's 100 ohm grows to the electrodes' 100.5 kohm when the
-* bench's ideal switch opens at 19.2 us in the trim condition's run.
+* bench's ideal switches open for the electrode run.
 rsource_up drive_p source_up 100
 relectrode_up source_up zin_p 100.4k
-sbypass_up source_up zin_p electrode 0 bypass
+sbypass_up source_up zin_p bypass 0 bypass
 rsource_un drive_n source_un 100
 relectrode_un source_un zin_n 100.4k
-sbypass_un source_un zin_n electrode 0 bypass
-velectrode_wave electrode_wave 0 pwl(0 1 19.2u 1 19.3u 0)
-belectrode electrode 0 v = 1 - v(trim_select)*(1 - v(electrode_wave))
+sbypass_un source_un zin_n bypass 0 bypass
+vbypass bypass 0 dc 1
 .model bypass sw vt=0.5 vh=0.1 ron=1m roff=1e13
 rsource_sp drive_p sense_p 100
 rsource_sn drive_n sense_n 100
 
 * Channels
-xmux_u zin_p zin_n vcm test vdd vss test_mux
+* Let the electrode run hold the unknown channel's tie open.
+btie tie_drive 0 v = v(test_level)*v(vdd)*v(tie_select)
+rtie tie_drive tie_u 100
+vtie_select tie_select 0 dc 1
+xmux_u zin_p zin_n vcm tie_u vdd vss test_mux
 xmux_s sense_p sense_n vcm test vdd vss test_mux
 xia_u zin_p zin_n amp_u_p amp_u_n cm_ia nbias pbias vdd vss ia
 xia_s sense_p sense_n amp_s_p amp_s_n cm_ia nbias pbias vdd vss ia
@@ -137,153 +139,179 @@ echo "corner temperature $corner_temp C, supply $&corner_supply V"
 option temp=27
 alter @vsupply[pwl] = [ 0 0 1u 1.2 ]
 
-* Six-step search with test high
-* Start 8 us after the supply ramp, when the coupling network has settled.
-* Read each sign 0.5 us after its code, as the tester does. Keep a bit only
-* while the comparator reads low, because a higher code pulls it high.
-let code_u = 0
-let code_s = 0
-let bit = 32
-let try_u = 32
-let try_s = 32
-stop when time = 8u
-stop when time = 8.5u
-stop when time = 9u
-stop when time = 9.5u
-stop when time = 10u
-stop when time = 10.5u
-stop when time = 12u
-stop when time = 17u
-* Limit the step to 0.2 us, because a level altered or released after a long
-* quiet step stopped ngspice in some mismatch samples.
-tran 10n 420.5u 0 0.2u
-repeat 6
-  let last = length(time) - 1
-  let sign_u = v(u)[last]
-  let sign_s = v(s)[last]
-  if sign_u lt 0.6
-    let code_u = try_u
+* Two runs of the trim condition
+* The first takes the search and reads both channels with 100 ohm sources.
+* The second reads the unknown channel with the electrodes' 100.5 kohm in
+* place from the start and that channel's test tie held open, so the coupling
+* network charges to the stage's output with that source while test is high.
+* Change the source only while test is high, because a source changed after
+* test falls moves the stage's DC output by the stage offset's share, which
+* the network passes and lets decay only with its 56 us. Read 0.7 us after
+* such a change, the offset at tt was up to 0.96 mV off its value 400 us
+* later.
+foreach run 1 2
+  if $run = 2
+    alter vbypass dc = 0
+    alter vtie_select dc = 0
+    alter vtrim_scale dc = 2
+    foreach k 5 4 3 2 1 0
+      alter vlevel_u$k dc = 0
+      alter vlevel_s$k dc = 0
+    end
+    alter vlevel_u5 dc = 1
+    alter vlevel_s5 dc = 1
   end
-  if sign_s lt 0.6
-    let code_s = try_s
-  end
-  let read_us = 1e6*time[last]
-  echo "search step $&bit at $&read_us us: u $&sign_u V, s $&sign_s V, codes $&code_u $&code_s"
-  let bit = floor(bit/2)
-  let try_u = code_u + bit
-  let try_s = code_s + bit
 
-  * Apply the next trial, or code 63 while test falls after the last step
-  if bit lt 1
-    let try_u = 63
-    let try_s = 63
+  * Six-step search with test high
+  * Start 8 us after the supply ramp, when the coupling network has settled.
+  * Read each sign 0.5 us after its code, as the tester does. Keep a bit only
+  * while the comparator reads low, because a higher code pulls it high.
+  * Repeat the search in the electrode run, so that both runs pass the same
+  * codes, and keep the first run's codes.
+  let code_u = 0
+  let code_s = 0
+  let bit = 32
+  let try_u = 32
+  let try_s = 32
+  stop when time = 8u
+  stop when time = 8.5u
+  stop when time = 9u
+  stop when time = 9.5u
+  stop when time = 10u
+  stop when time = 10.5u
+  stop when time = 12u
+  stop when time = 17u
+  * Limit the step to 0.2 us, because a level altered or released after a
+  * long quiet step stopped ngspice in some mismatch samples.
+  tran 10n 18.8u 0 0.2u
+  repeat 6
+    let last = length(time) - 1
+    let sign_u = v(u)[last]
+    let sign_s = v(s)[last]
+    if sign_u lt 0.6
+      let code_u = try_u
+    end
+    if sign_s lt 0.6
+      let code_s = try_s
+    end
+    let read_us = 1e6*time[last]
+    echo "run $run, search step $&bit at $&read_us us: u $&sign_u V, s $&sign_s V, codes $&code_u $&code_s"
+    let bit = floor(bit/2)
+    let try_u = code_u + bit
+    let try_s = code_s + bit
+
+    * Apply the next trial, or code 63 while test falls after the last step
+    if bit lt 1
+      let try_u = 63
+      let try_s = 63
+    end
+    let weight = 32
+    foreach k 5 4 3 2 1 0
+      let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
+      let level_s = floor(try_s/weight) - 2*floor(try_s/(2*weight))
+      alter vlevel_u$k dc = $&level_u
+      alter vlevel_s$k dc = $&level_s
+      let weight = weight/2
+    end
+    resume
   end
+  if $run = 1
+    set held_u = "$&code_u"
+    set held_s = "$&code_s"
+    echo "code_u = $held_u"
+    echo "code_s = $held_s"
+  else
+    echo "electrode run's search: codes $&code_u $&code_s"
+  end
+
+  * Apply code 32 once test has fallen
+  foreach k 5 4 3 2 1 0
+    alter vlevel_u$k dc = 0
+    alter vlevel_s$k dc = 0
+  end
+  alter vlevel_u5 dc = 1
+  alter vlevel_s5 dc = 1
+  resume
+
+  * Apply the held codes in the pause after the code-32 train
   let weight = 32
   foreach k 5 4 3 2 1 0
-    let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
-    let level_s = floor(try_s/weight) - 2*floor(try_s/(2*weight))
+    let level_u = floor($held_u/weight) - 2*floor($held_u/(2*weight))
+    let level_s = floor($held_s/weight) - 2*floor($held_s/(2*weight))
     alter vlevel_u$k dc = $&level_u
     alter vlevel_s$k dc = $&level_s
     let weight = weight/2
   end
   resume
-end
-set held_u = "$&code_u"
-set held_s = "$&code_s"
-echo "code_u = $held_u"
-echo "code_s = $held_s"
+  delete all
 
-* Apply code 32 once test has fallen
-foreach k 5 4 3 2 1 0
-  alter vlevel_u$k dc = 0
-  alter vlevel_s$k dc = 0
-end
-alter vlevel_u5 dc = 1
-alter vlevel_s5 dc = 1
-resume
-
-* Apply the held codes in the pause after the code-32 train
-let weight = 32
-foreach k 5 4 3 2 1 0
-  let level_u = floor(code_u/weight) - 2*floor(code_u/(2*weight))
-  let level_s = floor(code_s/weight) - 2*floor(code_s/(2*weight))
-  alter vlevel_u$k dc = $&level_u
-  alter vlevel_s$k dc = $&level_s
-  let weight = weight/2
-end
-resume
-delete all
-
-* Show the trim condition's bias
-set measured = ( nbias_trim step_hi_trim step_lo_trim )
-foreach name $measured
-  let $name = 1e99
-end
-meas tran nbias_trim find v(nbias) at=11.9u
-meas tran step_hi_trim find v(xpair.xu.step_hi) at=11.9u
-meas tran step_lo_trim find v(xpair.xu.step_lo) at=11.9u
-foreach name $measured
-  if $name ge 1e98
-    echo "error: $name could not be measured"
-    quit 1
-  end
-end
-let nbias_mv = 1e3*nbias_trim
-let drop_mv = 1e3*(step_hi_trim - step_lo_trim)
-set nbias_trim_mv = "$&nbias_mv"
-set step_drop_trim_mv = "$&drop_mv"
-
-* Read one period of each channel
-* Take the input at the pins less their quiet level just before the train,
-* because the network blocks the pins' DC and a 100.5 kohm source divides the
-* triangle.
-let input_u = v(zin_p) - v(zin_n)
-let input_s = v(sense_p) - v(sense_n)
-let output_u = v(u) - v(ub)
-let output_s = v(s) - v(sb)
-foreach phase 1 2 3 9
-  if $phase = 1
-    set from = 12.52e-6
-    set period = 4e-6
-    set quiet = 12.48e-6
-  end
-  if $phase = 2
-    set from = 17.92e-6
-    set period = 0.8e-6
-    set quiet = 17.48e-6
-  end
-  if $phase = 3
-    set from = 419.62e-6
-    set period = 0.8e-6
-    set quiet = 419.18e-6
-  end
-  if $phase = 9
-    set from = 20.42e-6
-    set period = 0.8e-6
-    set quiet = 19.98e-6
-  end
-  let middle = $from + $period/2
-  let end = $from + $period
-  foreach channel u s
-    set measured = ( first second level )
+  * Show the trim condition's bias
+  if $run = 1
+    set measured = ( nbias_trim step_hi_trim step_lo_trim )
     foreach name $measured
       let $name = 1e99
     end
-    meas tran first find input_$channel when output_$channel=0 cross=1 from=$from to=$&middle
-    meas tran second find input_$channel when output_$channel=0 cross=1 from=$&middle to=$&end
-    meas tran level find input_$channel at=$quiet
+    meas tran nbias_trim find v(nbias) at=11.9u
+    meas tran step_hi_trim find v(xpair.xu.step_hi) at=11.9u
+    meas tran step_lo_trim find v(xpair.xu.step_lo) at=11.9u
     foreach name $measured
       if $name ge 1e98
-        echo "error: the $name value of channel $channel could not be measured in phase $phase"
+        echo "error: $name could not be measured"
         quit 1
       end
     end
+    let nbias_mv = 1e3*nbias_trim
+    let drop_mv = 1e3*(step_hi_trim - step_lo_trim)
+    set nbias_trim_mv = "$&nbias_mv"
+    set step_drop_trim_mv = "$&drop_mv"
+  end
 
-    * Keep minus the switching point, so a higher code gives a higher offset
-    let offset = -1e3*((first + second)/2 - level)
-    let width = 1e3*abs(second - first)
-    set offset_$channel$phase = "$&offset"
-    echo "phase $phase channel $channel: offset $&offset mV, switching points $&width mV apart"
+  * Read one period of each channel
+  * Take the input at the pins less their quiet level just before the train,
+  * because the network blocks the pins' DC and a 100.5 kohm source divides
+  * the triangle. Phase 3 is the electrode run's phase 2.
+  let input_u = v(zin_p) - v(zin_n)
+  let input_s = v(sense_p) - v(sense_n)
+  let output_u = v(u) - v(ub)
+  let output_s = v(s) - v(sb)
+  if $run = 1
+    set phases = ( 1 2 )
+  else
+    set phases = ( 3 )
+  end
+  foreach phase $phases
+    if $phase = 1
+      set from = 12.52e-6
+      set period = 4e-6
+      set quiet = 12.48e-6
+    else
+      set from = 17.92e-6
+      set period = 0.8e-6
+      set quiet = 17.48e-6
+    end
+    let middle = $from + $period/2
+    let end = $from + $period
+    foreach channel u s
+      set measured = ( first second level )
+      foreach name $measured
+        let $name = 1e99
+      end
+      meas tran first find input_$channel when output_$channel=0 cross=1 from=$from to=$&middle
+      meas tran second find input_$channel when output_$channel=0 cross=1 from=$&middle to=$&end
+      meas tran level find input_$channel at=$quiet
+      foreach name $measured
+        if $name ge 1e98
+          echo "error: the $name value of channel $channel could not be measured in phase $phase"
+          quit 1
+        end
+      end
+
+      * Keep minus the switching point, so a higher code gives a higher offset
+      let offset = -1e3*((first + second)/2 - level)
+      let width = 1e3*abs(second - first)
+      set offset_$channel$phase = "$&offset"
+      echo "phase $phase channel $channel: offset $&offset mV, switching points $&width mV apart"
+    end
   end
 end
 
@@ -294,6 +322,8 @@ end
 option temp=$corner_temp
 alter @vsupply[pwl] = [ 0 0 1u $&corner_supply ]
 alter vtrim_select dc = 0
+alter vbypass dc = 1
+alter vtie_select dc = 1
 foreach k 5 4 3 2 1 0
   alter vlevel_u$k dc = 1
   alter vlevel_s$k dc = 1
