@@ -11,9 +11,11 @@ xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-* Release test at 10.5 us by a ramp that ngspice sees as breakpoints, because
-* test released by a step or a 10 ns edge at a stop stopped ngspice.
-vtest_level test_level 0 pwl(0 1 10.5u 1 10.6u 0)
+* Release test from 10.7 us to 11.5 us by a ramp that ngspice sees as
+* breakpoints. Test released by a step, a 10 ns edge or a 100 ns ramp stopped
+* ngspice in some mismatch samples. Begin the ramp 0.2 us after the stop where
+* code 63 is applied, so that ngspice meets the two changes one at a time.
+vtest_level test_level 0 pwl(0 1 10.7u 1 11.5u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -59,8 +61,9 @@ rts0 ts0_drive ts0 100
 * 20 ns, where the coupling network's steady state needs no charge. Put a
 * corner at every stop of the search as well, so that ngspice takes a short
 * step there: a code altered after a long quiet step stopped it.
-vtriangle triangle 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11u 0 11.5u 0 11.52u 2m 11.92u -2m 12.32u 2m 12.72u -2m 13.12u 2m 13.14u 0
-+ 2010.5u 0 2010.52u 2m 2010.92u -2m 2011.32u 2m 2011.72u -2m 2012.12u 2m 2012.14u 0)
+vtriangle triangle 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11u 0 11.5u 0 12u 0
++ 12.5u 0 12.52u 2m 12.92u -2m 13.32u 2m 13.72u -2m 14.12u 2m 14.14u 0
++ 2011.5u 0 2011.52u 2m 2011.92u -2m 2012.32u 2m 2012.72u -2m 2013.12u 2m 2013.14u 0)
 bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
 bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
 
@@ -108,7 +111,7 @@ set num_threads=1
 * Start 8 us after the supply ramp, when the coupling network has settled.
 * Read each sign 0.5 us after its code and keep a bit only while the
 * comparator reads low. Hold code 63 while test falls, because a comparator
-* left at balance then stopped ngspice, and apply the held codes at 11 us.
+* left at balance then stopped ngspice, and apply the held codes at 12 us.
 let code_u = 0
 let code_s = 0
 let bit = 32
@@ -120,8 +123,8 @@ stop when time = 9u
 stop when time = 9.5u
 stop when time = 10u
 stop when time = 10.5u
-stop when time = 11u
-tran 10n 2012.2u 0 2u
+stop when time = 12u
+tran 10n 2013.2u 0 2u
 repeat 6
   let last = length(time) - 1
   let sign_u = v(u)[last]
@@ -178,12 +181,12 @@ let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach read 1 2
   if $read = 1
-    set from = 12.32e-6
-    set quiet = 11.48e-6
+    set from = 13.32e-6
+    set quiet = 12.48e-6
   end
   if $read = 2
-    set from = 2011.32e-6
-    set quiet = 2010.48e-6
+    set from = 2012.32e-6
+    set quiet = 2011.48e-6
   end
   let middle = $from + 0.4e-6
   let end = $from + 0.8e-6
@@ -215,8 +218,8 @@ set measured = ( stage_start stage_wait )
 foreach name $measured
   let $name = 1e99
 end
-meas tran stage_start find stage_dc at=11.48u
-meas tran stage_wait find stage_dc at=2010.48u
+meas tran stage_start find stage_dc at=12.48u
+meas tran stage_wait find stage_dc at=2011.48u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"

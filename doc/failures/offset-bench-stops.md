@@ -10,6 +10,8 @@ With test released by a 1 us ramp from 10.5 us and every later time of the deck 
 
 With the electrode run of the next section added, sample 1 at tt stopped at 10.5 us in the first run, at the stop where the search ends and code 63 is applied. It stopped there with the ramp beginning at that stop and again with the ramp begun 0.2 us later, which the bench keeps. That stop is not mended. It came in with changes to the netlist that leave the first run's waveforms as they were (a separate drive for the unknown channel's test tie, a scale on the triangle), so like the earlier stops it depends on the order of the matrix and not on the circuit's state. Save the inner nodes of the comparator pair and the bias block around 10.5 us in a copy of that sample's run folder to find the node that fails.
 
+The slower ramp did not carry ss_cold through. With the models at ss and the trim condition's 27 C and 1.2 V, samples 3 and 4 stopped 0.34 us into the ramp (11.04 us, test near 0.69 V), sample 3 in the first run and sample 4 in the second, and the run without mismatch stopped at 15.36 us in the first run's code-32 train. Samples 1 and 2 ran through, and at ff_hot samples 1 to 4 and the run without mismatch ran through. So the 100 ns ramp stopped at its start and the 0.8 us ramp stops where test passes the logic threshold, and the cause is still to be found in the circuit's state at those instants, not in the ramp's length.
+
 ## Electrode case without the wait
 
 You cannot simply read the electrode case right after the source change. Read 0.7 us after it, the unknown channel's offset at tt differed from its value 400 us later by the amounts in the table. The run without mismatch differed by 0.2 uV.
