@@ -52,6 +52,7 @@ back-end:
 # Each block's shortest bench at the corner crossings, once
 CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
 CROSSING_BENCHES := gain loop input_phase offset comparator_delay hysteresis integrator_hold follower back_end
+JOBS ?= 4
 
 crossings:
 	@mkdir -p build
@@ -59,7 +60,7 @@ crossings:
 	@rm -f build/crossings.txt
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench"; \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench | tee -a build/crossings.txt; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench | tee -a build/crossings.txt; \
 	done
 
 clean:

@@ -11,11 +11,20 @@ vcorner corner_supply 0 {vdd}
 rcorner corner_supply 0 1meg
 
 * Bias current into the pin
+* Give the pin its pad and line, an estimate, so the ideal source does not
+* drive a bare node.
 iibias 0 ibias dc 10u
+cpad_ibias ibias vss 1p
 
 * Tester mode
 * trim_mode is 1 while the tester trims: test and rst high, excitation off.
 vtrim_mode trim_mode 0 dc 0
+
+* Search read points
+* Put a breakpoint at each of the search's reads, where it alters the trim
+* pins, so ngspice takes a short step there. A code altered after a long
+* quiet step stopped the transient.
+vsearch_marks search_marks 0 pwl(0 0 6u 0 6.5u 0 7u 0 7.5u 0 8u 0 8.5u 0)
 
 * Network settling
 * Hold test high for the first 6.25 us of a measurement too, so the coupling

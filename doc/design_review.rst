@@ -55,11 +55,11 @@ that covers it now. A row whose test is not built yet says so.
        series it sees 2.99, so about half of the stage offset returns at the
        channel input and can fold the XOR at 1 MHz.
      - high
-     - A field trim repeats the search in place with the electrodes connected
-       and the excitation off. The model places the stage offset ahead of its
-       source-dependent DC gain.
-     - offset bench prints electrode_shift_mv (-0.98 to 1.55 mV over 30
-       samples at tt, on the schematic, signoff sim offset). The model rows are not built yet.
+     - A field trim was planned first and is dropped. A matched coupling
+       network between each stage and its comparator blocks the stage's
+       offset, so the production code holds behind any source (DR11).
+     - offset bench prints electrode_shift_mv, row electrode_shift. The model
+       rows are not built yet.
    * - DR5
      - The 40/20 mV case was budgeted against 2.5 deg, but the function and
        model rows hold the same case to 1.5 deg. Residuals of 0.4 mV of
@@ -87,9 +87,9 @@ that covers it now. A row whose test is not built yet says so.
      - medium
      - cm_ia = VDD/2 + 0.1 V from a divider. Comparator pairs of L 0.5 to
        1 um in moderate inversion with about 0.3 V of load drop.
-     - headroom bench, row headroom at every corner (50 mV). The row misses
-       for now, because its criterion counts the limiting comparator stages'
-       on devices, and stands in the pending list
+     - headroom bench, row headroom at every corner (50 mV), measured at
+       balance since DR15. It misses at ss_cold and ff_hot and stands in the
+       pending list
    * - DR8
      - The phase budget left out noise and the sense channel's duty cycle,
        which together bring the 1 MHz sum to 1.0 to 1.3 deg.
@@ -114,7 +114,8 @@ that covers it now. A row whose test is not built yet says so.
      - the README's run-time table
 
 A second round reviewed the first transistor-level cut, its runs and the
-revised plan. The rows below are those whose fix is in the design now.
+revised plan. The rows below give each case with the fix that the design now
+carries, or the work that is still open.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +126,38 @@ revised plan. The rows below are those whose fix is in the design now.
      - Severity
      - Fix
      - Covered by
+   * - DR11
+     - The production search cancels the stage's offset at a DC gain of
+       5.0, but behind the electrodes' 100.5 kohm that gain is 3.0. The first
+       cut's offset bench showed the held code moving the unknown channel by
+       -0.98 to 1.55 mV over 30 samples at tt, up to 4.4 deg on 20 mV at
+       1 MHz.
+     - high
+     - A matched coupling network (12 pF cap_cmim, 4.7 Mohm rhigh, corner
+       near 2.8 kHz) sits between each stage and its comparator, so the
+       search trims the comparator alone and the code holds behind any source.
+       The field trim is dropped.
+     - offset bench prints electrode_shift_mv; row electrode_shift (at most
+       0.05 mV, every corner, 8 samples). The model rows with the production
+       code are not built yet
+   * - DR12
+     - The half-step cell and the input shunt shared the test pin, so a field
+       trim could not run as planned.
+     - medium
+     - Falls away with the field trim. The one production search runs with
+       test high.
+     - none needed
+   * - DR13
+     - vint was the integrating capacitor itself, so a 1 pF sampling reader
+       holding an earlier reading moved a 1 deg reading by about 8 deg. The
+       magnitude outputs have about 1 Mohm per side.
+     - medium
+     - A unity-gain follower with a PMOS pair drives vint. The README's pin
+       table gives each analog output's source, largest load and read window,
+       and the whole-circuit decks read vint through a switched 1 pF capacitor
+       that holds the previous reading.
+     - follower bench, row follower_error; loop bench, row
+       follower_phase_margin; function and phase decks
    * - DR14
      - The whole-circuit transient stopped with a too small time step at
        s_clean edges, at 20.7 us in the function deck, so the function rows
@@ -139,6 +172,68 @@ revised plan. The rows below are those whose fix is in the design now.
        decks set chgtol to 1e-15. Cross-coupled nors drive the steering pair,
        so the side that turns on always switches first.
      - function bench at tt in CI
+   * - DR15
+     - The headroom row counted the on devices of the comparator's limiting
+       stages, which leave saturation by design, so it could not show a
+       collapsed current source.
+     - medium
+     - The bench takes the devices' state at balance (test high, the held
+       code) at the end of a transient, names every device in full, and
+       judges bias sources, cascodes and the linear stages' devices by role.
+     - headroom bench, row headroom at every corner. It is met at tt and
+       missed at ss_cold (comparator tails) and ff_hot (range cells), so it
+       stands in the pending list
+   * - DR16
+     - The stages' rppd arms were 2 um wide, about 0.12 mm² for both stages.
+     - low
+     - The units are 1 um wide, a quarter of the area.
+     - ia_gain row; the area in the README
+   * - DR17
+     - At the first cut's cost the phase rows' runs alone exceed CI's time.
+     - high
+     - Budget from measured minutes, one reference window and only the XOR
+       windows a row needs, reltol 1e-3 once it agrees with 1e-4.
+     - README's run-time table. Still open: reltol 1e-3 stops, and the deck
+       costs about 42 CPU s per simulated us, so the phase rows stay outside
+       CI
+   * - DR18
+     - The coupling network passes Cc/(Cc + Cin), which with the first cut's
+       stage 1 would raise the channel-referred step past 0.35 mV.
+     - high
+     - Stage 1 is half its former area at 22 fF of input capacitance against
+       12 pF, a ratio of 0.993 or more at every corner, and the step is aimed
+       with the ratio included.
+     - trim_step row, every corner
+   * - DR19
+     - When test falls the electrodes' 10 nF charges for about 0.5 ms while
+       the stage's DC gain moves from 5.0 to 3.0, and the network passes part
+       of that step.
+     - medium
+     - The wait after power-up, test release or an electrode change is at
+       least 2 ms, given in the README.
+     - offset_electrodes bench, reported row offset_after_electrodes
+   * - DR20
+     - vint ran from 0.18 to 0.71 V, which no single input pair follows.
+     - medium
+     - The integrating capacitor is 20 pF, so vint stays between the reset
+       level and about 0.47 V at every corner and code, inside the PMOS
+       pair's range.
+     - follower bench, row follower_error (at most 0.05 deg)
+   * - DR21
+     - About 1.2 pF of lead capacitance across Rin turns the electrodes'
+       series resistance into 0.16 deg at 1 MHz.
+     - medium
+     - A smaller input pair with cascodes and 92 fF lead capacitors, 0.37 pF
+       across Rin. Smaller leads let the feedback factor dip and nearly
+       doubled the noise.
+     - input_phase bench (stage_phase_error_deg, reported); function row
+   * - DR22
+     - The reset level came from an 83 kohm divider, so a 1.25 us rst left
+       about a quarter of the previous reading.
+     - medium
+     - While rst is high a 4 kohm rppd divider holds the level, which settles
+       the capacitor within the stated rst width of 1 us.
+     - follower bench prints the residual after a 1 us rst
    * - DR23
      - The window check of the function and phase decks used `>` and `<`,
        which redirect output in ngspice's control language, so it never ran
@@ -149,6 +244,21 @@ revised plan. The rows below are those whose fix is in the design now.
      - The decks compare with gt and lt, measure a let vector, preset every
        result and stop with an error when one is still unset.
      - function bench at tt in CI; the phase decks
+   * - DR24
+     - The stages' input networks load the excitation path, and in the first
+       cut the pins already differed by 1.69 deg for a 1.01 deg load.
+     - high
+     - Smaller lead capacitors, 1 um rppd units and a smaller input pair.
+     - input_phase bench, row input_phase (at most 0.10 deg, every corner). It
+       reads 0.22 to 0.24 deg, so it stands in the pending list
+   * - DR25
+     - The DC across the load moved the crossings apart, so one XOR pulse a
+       period was 1 ns wide, and a charge error per pulse did not cancel.
+     - high
+     - The coupling network removes the DC from the comparators, so the
+       pulses stay wide and alike.
+     - phase_equal and function rows. Still open: the back end at 1.0 deg
+       with real comparator edges
    * - DR26
      - The decks ran the six-step search as operating points. At ss_cold
        every other op of the whole circuit failed and fell back to a

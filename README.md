@@ -2,48 +2,54 @@
 
 wold-phase is a hard macro for IHP SG13G2 that measures the magnitude and phase of a bioimpedance from 50 kHz to 1 MHz. It runs on sg13_lv devices from one supply of 1.08 to 1.32 V over 0 to 85 C, in the front end of a wearable body-composition chip. The system drives a 100 uA-peak excitation current through the unknown and through an on-chip 400 ohm rppd sense resistor in series. Two identical channels, each an instrumentation stage of gain 4 and a clockless comparator, turn the two voltages into square waves whose delays match, so the delay of the analog path cancels in the phase. An XOR pair pulses at both edges, and a Gm-C integrator integrates those pulses over 16 whole periods (Vxor), then the sense comparator's output over another 16 (Vref). The phase is 90 Vxor/Vref. The unknown channel's comparator also drives a switch modulator that rectifies the amplified signal into an rhigh/cap_cmim low-pass, and the magnitude is M = pi Vdc/(2 A I) with A = 4 and I = 100 uA.
 
-This first version is the whole circuit on transistors, as hand-written SPICE. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+This version is the whole circuit on transistors, as hand-written SPICE. Each stage reaches its comparator through a matched AC coupling network, so the stage's own offset never reaches the comparator and the production trim code holds behind any source. A unity-gain follower drives vint. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
 
 ```
- zin_p/n ──┬─[test_mux]─[ia: unknown]──┬──[comparator u]──── u, ub ───┐
-           │                           └─[rectifier u]─ mag_p/n       ├─[xor_pair]─ x ──┐
- sense_p ──┤ 400 ohm rppd                                             │                 │
- sense_n ──┴─[test_mux]─[ia: sense]────┬──[comparator s]──┬─ s, sb ───┘                 │
-                                       └─[rectifier s]    └─ s_clean ─[sequencer]─ gate ┤
-                                          magref_p/n                                    ▼
- ibias ─[bias]─ currents, vcm, cm_ia                    rst, sel, range ─[integrator]─ vint, done
+ zin_p/n ──┬─[test_mux]─[ia: unknown]──┬─[coupling]─[comparator u]──── u, ub ───┐
+           │                           └─[rectifier u]─ mag_p/n                  ├─[xor_pair]─ x ──┐
+ sense_p ──┤ 400 ohm rppd                                                        │                 │
+ sense_n ──┴─[test_mux]─[ia: sense]────┬─[coupling]─[comparator s]──┬─ s, sb ───┘                 │
+                                       └─[rectifier s]              └─ s_clean ─[sequencer]─ gate ┤
+                                          magref_p/n                                              ▼
+ ibias ─[bias]─ currents, vcm, cm_ia                 rst, sel, range ─[integrator]─[follower]─ vint, done
 ```
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads, through the CI run of `signoff run` or through `signoff sim signoff/wold_phase.toml BENCH --corner CORNER` (the runs named in the last column). The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C).
+Every figure comes from the schematic with estimated wire loads, through `signoff sim signoff/wold_phase.toml BENCH --corner CORNER` (the runs named in the last column) on this version of the circuit. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C). The CI run repeats these benches on the same decks.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 1.33 at tt (reads 2.34 deg for the load's 1.01 deg) | schematic | CI run |
-| function_magnitude | at most 5% | 1.11% at tt (197.8 ohm for 200.0 ohm) | schematic | CI run |
-| function rows at the other corners, not gated | | 1.25 deg and 0.27% at ff_hot; ss_cold stops at 30.03 us | schematic | function at ff_hot and ss_cold |
-| offset_trimmed, channel input after trim | at most 0.4 mV | 0.251 mV worst of the corners' 8 samples | schematic | CI run |
-| offset_untrimmed_sigma | at most 2.2 mV | 1.16 mV | schematic | CI run, 30 samples at tt |
-| offset_drift, reported | none | -0.16 to 0.30 mV | schematic | CI run |
-| trim_step, mean and major carry | 0.28 to 0.35 mV | 0.314 to 0.320 mV | schematic | CI run |
-| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 4.003 to 4.010 | schematic | CI run |
-| ia_dm_phase_margin | at least 45 deg | 91.9 to 97.0 | schematic | CI run |
-| ia_cm_phase_margin | at least 45 deg | 61.3 to 63.1 | schematic | CI run |
-| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.18 tt, 0.23 ss_cold, 0.41 ff_hot | schematic | CI run |
-| integrator_hold, code 1 at 0.6 V | at most 30 pA | 0.045 tt to 9.6 ff_hot | schematic | CI run |
-| headroom, least Vds - Vdsat | at least 50 mV | not measured, the operating point falls back to a transient op | schematic | CI run |
-| clean_hysteresis, reported | none | 1.88 tt, 1.61 ss_cold, 2.62 ff_hot mV at the channel input | schematic | signoff sim hysteresis at each corner |
-| input_noise, reported | none | 0.14 to 0.18 mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | CI run |
-| phase_jitter, one measurement at 40 mV, reported | none | 0.049 to 0.064 deg rms | schematic, .noise estimate | CI run |
-| phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run | | outside CI, see below |
-| phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI, see below |
-| power at tt | at most 2.5 mW | not run; the blocks' own runs add to about 1.4 mW | schematic | block benches |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.44 at tt (reads 1.453 deg for the load's 1.013 deg), codes 31 and 31 | schematic | function at tt |
+| function_magnitude | at most 5% | 2.73% at tt | schematic | function at tt |
+| offset_trimmed, channel input after trim | at most 0.4 mV | 0.246 mV worst of the runs that finished (tt 8 samples, ss_cold 2, ff_hot 4) | schematic | offset at each corner with samples |
+| offset_untrimmed_sigma | at most 2.2 mV | not measured in every sample; the finished samples spread from -2.95 to 1.90 mV | schematic | offset at tt, 8 samples |
+| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.311 to 0.317 tt, 0.288 to 0.292 ff_hot; the ss_cold run stops | schematic | offset at each corner |
+| electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0067 mV in every finished run | schematic | offset at each corner with samples |
+| offset_after_electrodes, 2 ms after test falls, reported | none | -0.186 to 0.040 mV over 4 samples at tt | schematic | offset_electrodes at tt |
+| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.984 tt, 3.993 ss_cold, 3.966 ff_hot | schematic | gain at each corner |
+| ia_dm_phase_margin | at least 45 deg | 89.5 tt, 92.3 ss_cold, 81.6 ff_hot | schematic | loop at each corner |
+| ia_cm_phase_margin | at least 45 deg | 60.5 tt, 59.4 ss_cold, 65.1 ff_hot | schematic | loop at each corner |
+| follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 71.8 tt, 75.4 ss_cold, 67.6 ff_hot | schematic | loop at each corner |
+| follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0009 tt, 0.0009 ss_cold, 0.0004 ff_hot | schematic | follower at each corner |
+| input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.229 tt, 0.235 ss_cold, 0.223 ff_hot (missed) | schematic | input_phase at each corner |
+| input_phase_stage, the same at the stage outputs, reported | none | 0.227 to 0.238 deg | schematic | input_phase at each corner |
+| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.17 tt, 0.21 ss_cold, 0.38 ff_hot | schematic | comparator_delay at each corner |
+| integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.75 tt, 0.60 ss_cold, 11.6 ff_hot | schematic | integrator_hold at each corner |
+| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 76.8 tt, -55.6 ss_cold, -28.0 ff_hot (missed) | schematic | headroom at each corner |
+| clean_hysteresis, reported | none | 1.64 tt, 1.36 ss_cold, 2.32 ff_hot mV at the channel input | schematic | hysteresis at each corner |
+| input_noise, reported | none | 0.23 tt, 0.20 ss_cold, 0.26 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at each corner |
+| phase_jitter, one measurement at 40 mV, reported | none | 0.081 tt, 0.073 ss_cold, 0.094 ff_hot deg rms | schematic, .noise estimate | noise at each corner |
+| phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run on this version; two samples before the coupling networks read 0.125 and 0.188 deg at tt | schematic | phase_equal at tt, outside CI |
+| phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI |
+| power at tt | at most 2.5 mW | not run | | outside CI |
 | model, agreement, trim_search, logic rows | | not built | | |
 
-The whole-circuit transient now runs through. Three causes had stopped it at clean edges: the clean path's Schmitt trigger, whose snap nothing bounded, the kit flops' latches, whose 1 fC swings sat below ngspice's charge tolerance, and the integrator's steering pair, which broke before it made. s_clean now comes from a hysteretic pair with a tail current and load capacitance, the decks set chgtol to 1e-15, and cross-coupled nors drive the steering pair. The trim search of the whole-circuit decks is a transient that applies each code and reads both signs, and it finds codes 31 and 31 at tt, ss_cold and ff_hot without mismatch. The document Long runs and the note on the transient stops give what is still open: the function deck stops at ss_cold, reltol 1e-3 stops at tt, and the deck costs about 50 CPU seconds per simulated microsecond.
+Each stage now reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 1 um rppd units, a smaller cascoded input pair and 92 fF lead capacitors, which cut the pins' extra phase from 0.68 to 0.23 deg. That still misses the 0.10 deg of the input_phase row, because each input shows about 0.64 pF. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor.
 
-Four of the offset bench's 49 runs in CI reach one of their operating points only through ngspice's transient fallback, because the clean pair is bistable while the comparator sits at balance. Their figures lie within the spread of the other samples. The headroom bench takes one operating point of the whole circuit, which now falls back in the same way, and its script refuses such a table, so the row stays open with the measurement at balance that replaces it. The phase decks simulate 62 us of the whole circuit, about an hour of CPU a run, and their 15 runs at corners and samples do not fit CI. You run them with `make phase`. Every row that is not met stands in `signoff/pending` with its reason.
+Three benches are not robust yet. The transient offset bench stops with a too small time step in some mismatch samples, at test's release or at a code change, so its rows stand in the pending list with the figures of the runs that finished. The whole-circuit decks stop at some s_clean edges and not at others, as inputs that should not matter change: the function deck at tt runs through in its committed form, but an earlier form stopped at 23.02 us and a form with the bias current from a PMOS mirror stopped at 22.02 us. At ss_cold the function deck has not run through on this version. reltol 1e-3, which would halve the cost, stops in every form tried. The document Long runs and the notes in `doc/failures/` give the runs.
+
+The phase decks stay outside CI, because a run costs about 40 CPU minutes at reltol 1e-4, and the 15 runs of the phase rows do not fit. You run them with `make phase`. Every row that is not met stands in `signoff/pending` with its reason. The crossings of the block benches are in the document Long runs.
 
 ## Set-up
 
@@ -58,9 +64,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in 
 
 ## Operation
 
-You reset the integrator by holding rst high, choose the window with sel and the range code with range[4:0] (code = round(f / 50 kHz)). A window opens at the first clean rising edge of the sense comparator after rst falls and closes 16 such edges later, when done rises. Run one window with sel high for Vref and one with sel low for Vxor, each from its own rst, and read vint after done and just after rst falls. Vref is about 0.4 V above the 0.2 V reset level at every range code.
+You reset the integrator by holding rst high for at least 1 us, choose the window with sel and the range code with range[4:0] (code = round(f / 50 kHz)). A window opens at the first clean rising edge of the sense comparator after rst falls and closes 16 such edges later, when done rises. Run one window with sel high for Vref and one with sel low for Vxor, each from its own rst. Read vint twice for each window: at its start, with your sampling capacitor connected while rst is still high and the sample taken after rst falls and before the window opens, and at its end, from 0.6 us after done until the next rst. The phase is 90 (Vxor end - Vxor start)/(Vref end - Vref start). Vref is about 0.17 to 0.25 V above the reset level of vdd/6 at every range code, so vint stays inside the follower's input range.
 
-Before use, trim each channel. Turn the excitation off, hold rst and test high, which ties each channel's inputs to vcm and turns off the half-step cells, and run a six-step search on cmp_u and cmp_s at 27 C and 1.2 V. Set each bit from the MSB down, wait 0.5 us and keep the bit only while the comparator reads low. Then hold the codes and release test. The whole-circuit benches run this search as a transient on the transistors and print the codes before they measure.
+After power-up, after test falls and after the electrodes change, wait at least 2 ms before you measure. The electrodes' 10 nF charges through about 50 kohm, and the coupling networks pass part of that slow step.
+
+Before use, trim each channel. Turn the excitation off, hold rst and test high, which ties each channel's inputs to vcm, ties each comparator's inputs together behind the coupling network and turns off the half-step cells, and wait 5 us for the networks to settle. Then run a six-step search on cmp_u and cmp_s at 27 C and 1.2 V. Set each bit from the MSB down, wait 0.5 us and keep the bit only while the comparator reads low. Then hold the codes and release test. Because the coupling network blocks the stage's offset, the search trims each comparator alone and the code holds with the electrodes in place. The whole-circuit benches run this search as a transient on the transistors and print the codes before they measure.
 
 The window counter is clocked by s_clean, a copy of the sense comparator taken from its second stage through a pair with hysteresis of 1.6 to 2.6 mV at the channel input. Noise near the slow crossings at 50 kHz therefore gives one clean edge a period.
 
@@ -69,48 +77,54 @@ The window counter is clocked by s_clean, a copy of the sense comparator taken f
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ibias | input | 10 uA into the pin from the system's reference |
+| ibias | input | 10 uA into the pin from the system's reference. The pin sits 0.5 to 0.8 V above vss |
 | zin_p, zin_n | analog input | Unknown channel, from the sensing electrodes, common mode at vcm |
 | sense_p, sense_n | analog | The 400 ohm sense resistor, in series with the excitation |
 | vcm | analog output | Mid-supply reference for the excitation's common mode, 20 kohm |
 | trim_u[5:0], trim_s[5:0] | input | Offset-binary trim codes |
-| test | input | Ties each channel's inputs to vcm and turns off the half-step cells |
+| test | input | Ties each channel's inputs to vcm, settles the coupling networks and turns off the half-step cells |
 | range[4:0] | input | Integrator current, code x 25 nA |
-| rst | input | Integration reset, high |
+| rst | input | Integration reset, high for at least 1 us |
 | sel | input | 0 integrates the XOR pulses, 1 the sense comparator's output |
-| vint | analog output | Integrator, held from done until the next rst |
+| vint | analog output | Integrator through its follower, held from done until the next rst |
 | done | output | High when the 16-period window has closed |
-| mag_p, mag_n, magref_p, magref_n | analog output | Rectified magnitudes, unknown and sense |
+| mag_p, mag_n, magref_p, magref_n | analog output | Rectified magnitudes, unknown and sense, from the 1 Mohm low-pass |
 | cmp_u, cmp_s | output | Comparator signs, for the trim search |
+
+The analog outputs hold their figures with the loads below, which the whole-circuit benches apply.
+
+| Pin | Source | Largest load | Read window |
+|---|---|---|---|
+| vint | Follower with a PMOS input pair, 1.8 MHz loop crossover | 1 pF of wiring and a 1 pF sampling capacitor charged to any earlier reading | Window start: connect while rst is high, sample after rst falls and before the window opens. Window end: from 0.6 us after done until the next rst |
+| mag_p, mag_n, magref_p, magref_n | 1 Mohm rhigh and 5 pF cap_cmim a side | 1 pF, static. A sampling reader needs its own buffer | The mean over the window's whole periods |
+| vcm | 20 kohm rppd divider | The excitation's common-mode return, 1 uA | Continuous |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `circuits/` | One block a file, each a SPICE subcircuit, and the top `wold_phase` |
-| `benches/` | ngspice decks, the shared harness and trim search, and `long.toml` for runs outside CI |
+| `benches/` | ngspice decks, the shared harness and trim search, and `long.toml` and `crossings.toml` for runs outside CI |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `scripts/` | The headroom measurement that the headroom bench runs |
+| `scripts/` | The headroom measurement that the headroom bench runs, and the generator of its device list |
 | `tests/` | Tests of the project's own measurement code, and the planted fault |
 | `doc/` | The design review table, the long runs, and a note for each design failure met (`doc/failures/`) |
 
 ## Run time
 
-The CPU minutes below were measured on this machine with one ngspice thread a run. Sign-off runs one bench at a time and spreads a bench's corners and samples over the cores. The budget is the CPU time a run that the plan allows.
+The CPU minutes below were measured on this machine with one ngspice thread a run, from `rusage` or the run's wall time on a loaded machine. Sign-off runs one bench at a time and spreads a bench's corners and samples over the cores. The budget is the CPU time a run that the plan allows.
 
 | Bench | Runs in CI | CPU a run | Budget | Measured on |
 |---|---|---|---|---|
-| offset | 3 corners x 8 samples, 30 at tt | about 2.6 min on average | 1 min, missed | the CI run's CPU less the other benches' |
-| gain | 3 | 5 s | 0.5 min | signoff sim at each corner |
-| loop | 3 | 15 to 30 s | 0.5 min | signoff sim at each corner |
-| comparator_delay | 3 | about 1 min | | signoff sim at each corner |
-| integrator_hold | 3 | 2 s | | signoff sim at each corner |
-| headroom | 3 | under 1 min | | signoff sim at tt |
-| noise | 3 | under 1 min | | signoff sim at tt |
-| hysteresis | 3 | about 25 s | | signoff sim at each corner |
-| function | 1 (tt) | 36 to 40 min, of which 2 min is the trim search | 8 min, missed | two CI runs |
-| planted fault (gain) | 3 | 5 s | | the CI run |
-| phase_equal, phase_small | outside CI | about 55 min (62 us at the function deck's rate) | 8 and 12 min | estimate |
+| offset | 3 corners x 8 samples, 30 at tt | 2.1 to 3.6 min | 1 min, missed | signoff sim offset with samples, rusage |
+| offset_electrodes | 4 samples at tt | 1.3 to 1.5 min | | signoff sim offset_electrodes at tt |
+| gain, loop, input_phase | 3 each | under 0.5 min | 0.5 min | signoff sim at each corner |
+| comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 1 min | | signoff sim at each corner |
+| headroom | 3 | about 5 min, most of it the search and the settling | | signoff sim at each corner |
+| function | 1 (tt) | 32 min (51 us simulated, 29 ms of CPU a time point, 3.5 Newton iterations a point) | 8 min, missed | signoff sim function at tt |
+| planted fault (gain) | 3 | 5 s | | signoff sim |
+| phase_equal, phase_small | outside CI | 35 to 39 min for phase_equal at tt | 8 and 12 min, missed | signoff sim phase_equal at tt, two samples |
 | window_50k | outside CI | 32 min | | make window-50k at tt |
+| back_end | outside CI | about 4 min | | signoff sim back_end at each corner |
 
-Two CI runs of this version, each on a fresh clone with an empty HOME, took 56 and 62 minutes on 8 cores and 175 and 218 CPU minutes. The second overlapped with other simulations on the same machine during its first minutes. The time goes to the offset bench's 49 runs and to the function bench, a single run of the whole circuit that nothing else can share, which alone takes the last 36 to 40 minutes. The function deck runs at reltol 1e-4 with about 1150 accepted and 500 rejected time points a simulated microsecond, 3.5 Newton iterations a point, and most of its time in device evaluation. Its speed-up and the offset bench's rewrite as a transient are the next work on run time.
+The whole-circuit deck runs at reltol 1e-4 with about 1500 accepted and 500 rejected time points a simulated microsecond, and spends most of its time in device evaluation, about 42 CPU seconds a simulated microsecond against a budget of 13. From these figures a CI run takes about 220 CPU minutes, most of it in the offset bench's 46 runs and the function deck, which runs last and alone.

@@ -6,13 +6,13 @@ These runs are too long for CI. You start each one with a make target, and its r
 
 `make back-end` drives xor_pair, sequencer and integrator from ideal-edged square waves through kit inverters, at 1 MHz with the unknown lagging by 19.4 deg, range code 20. It runs one XOR window and one reference window.
 
-| Corner | vref (V) | vxor (V) | phase (deg) | error (deg) |
-|---|---|---|---|---|
-| tt | 0.398 | 0.0858 | 19.403 | 0.003 |
-| ss_cold | 0.338 | 0.0729 | 19.420 | 0.020 |
-| ff_hot | 0.461 | 0.0995 | 19.436 | 0.036 |
+| Corner | vref (V) | vxor (V) | phase (deg) | error (deg) | CPU |
+|---|---|---|---|---|---|
+| tt | 0.2029 | 0.0437 | 19.401 | 0.001 | 3.6 min |
+| ss_cold | 0.1671 | 0.0360 | 19.417 | 0.017 | 4.4 min |
+| ff_hot | 0.2427 | 0.0524 | 19.440 | 0.040 | 4.0 min |
 
-These runs were made with `signoff sim benches/long.toml back_end` at each corner, with the steering pair driven from cross-coupled nors. Their CPU time was not recorded. The deck checks only the 19.4 deg lag, where each XOR pulse is 54 ns wide, so it does not yet show the width dependence of the charge per pulse at 1.0 deg.
+These runs were made with `signoff sim benches/long.toml back_end` at each corner, with the integrator's 20 pF capacitor and follower, reading vint at the follower's output. The CPU is the run's wall time on an otherwise shared machine. The deck checks only the 19.4 deg lag, where each XOR pulse is 54 ns wide, so it does not yet show the width dependence of the charge per pulse at 1.0 deg.
 
 ## Window length at 50 kHz with noise
 
@@ -26,4 +26,29 @@ The window closed after 16 periods with one clean edge a period, from `make wind
 
 ## Phase decks
 
-`make phase` runs phase_small and phase_equal at tt. Each simulates 62 us of the whole circuit, about an hour of CPU at the function deck's rate. Neither has been run on this version of the circuit, so their rows have no figure.
+`make phase` runs phase_small (1.0 and 19.4 deg, 40 mV sense and 20 mV unknown) and phase_equal (1.0 deg, 40 mV on both channels) at tt. Two phase_equal samples at tt ran on the circuit before the coupling networks were added (with the follower and the smaller input network), at reltol 1e-4.
+
+| Run | Codes (u, s) | Phase read for 1.0 deg | Error | CPU |
+|---|---|---|---|---|
+| phase_equal, tt, sample 1 | 36, 36 | 1.125 deg | 0.125 deg | 39 min |
+| phase_equal, tt, sample 2 | 30, 40 | 1.188 deg | 0.188 deg | 35 min |
+
+Samples 3 and 4 were stopped to free the cores and have no figure. The circuit has changed since, so these figures show only that the deck runs through with mismatch.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench once at four crossings that the specification's ranges allow, besides the three sign-off corners: slow and cold at the high supply (ss_cold_high: ss, wcs passives, 0 C, 1.32 V), fast and hot at the low supply (ff_hot_low: ff, bcs passives, 85 C, 1.08 V), slow transistors with fast passives (ss_fast_passives: 0 C, 1.08 V) and fast transistors with slow passives (ff_slow_passives: 85 C, 1.32 V). The corners are defined in `benches/crossings.toml`. The figures below come from the schematic, without mismatch, with the coupling networks, the follower and the smaller input network in place.
+
+| Row | Limit | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| ia_gain | 3.88 to 4.12 | 3.997 | 3.961 | 3.967 | 3.997 |
+| ia_dm_phase_margin (deg) | at least 45 | 93.0 | 79.9 | 83.8 | 90.8 |
+| ia_cm_phase_margin (deg) | at least 45 | 59.3 | 63.4 | 58.4 | 65.6 |
+| follower_phase_margin (deg) | at least 45 | 75.4 | 67.7 | 70.2 | 72.5 |
+| follower_error (deg) | at most 0.05 | 0.0007 | 0.0006 | 0.0016 | 0.00003 |
+| input_phase (deg) | at most 0.10 | 0.235 | 0.224 | 0.221 | 0.237 |
+| comparator_delay (ns) | at most 1.1 | 0.16 | 0.34 | 0.29 | 0.20 |
+| integrator_hold (pA) | at most 30 | 0.95 | 5.5 | 0.59 | 11.6 |
+| clean_hysteresis (mV), reported | | 1.27 | 2.45 | 1.83 | 1.75 |
+
+Every block works at every crossing. input_phase misses there as it does at the sign-off corners. The offset, headroom and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
