@@ -1,8 +1,9 @@
 * Whole-circuit harness
 * Shared by the phase and function decks: supply, bias current, logic pins,
 * output loads and the macro itself. The deck adds the analog drive, gated off
-* by trim_mode, the rst and sel sequences as 0 or 1 sources vrst (node
-* rst_level) and vsel (node sel_level), and the parameter range_code.
+* by test_level, the rst, sel and read sequences as 0 or 1 sources vrst (node
+* rst_level), vsel (node sel_level) and vread (node read_level), and the
+* parameter range_code.
 
 * Supply from a ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -28,9 +29,10 @@ vsearch_marks search_marks 0 pwl(0 0 6u 0 6.5u 0 7u 0 7.5u 0 8u 0 8.5u 0)
 
 * Network settling
 * Hold test high for the first 6.25 us of a measurement too, so the coupling
-* networks charge to the stages' outputs and settle their common mode. test_level gates the decks'
-* drives, which start as test falls, at a peak of the sine, so the load's
-* capacitor starts without a DC offset. An op keeps test low.
+* networks charge to the stages' outputs and settle their common mode.
+* test_level gates the decks' drives, which start as test falls, at a peak of
+* the sine, so the load's capacitor starts without a DC offset. An op keeps
+* test low.
 vsettle settle_level 0 dc 0 pwl(0 1 6.25u 1 6.251u 0)
 btest_level test_level 0 v = max(v(trim_mode), v(settle_level))
 

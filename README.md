@@ -116,7 +116,7 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 
 | Bench | Runs in CI | CPU a run | Budget | Measured on |
 |---|---|---|---|---|
-| offset | 3 corners x 8 samples, 30 at tt | 2.1 to 3.6 min | 1 min, missed | signoff sim offset with samples, rusage |
+| offset | 3 corners x 8 samples, 30 at tt | 3.9 min on average in CI, 2.1 to 3.6 min alone | 1 min, missed | the CI run's rusage, and signoff sim offset with samples |
 | offset_electrodes | 4 samples at tt | 1.3 to 1.5 min | | signoff sim offset_electrodes at tt |
 | gain, loop, input_phase | 3 each | under 0.5 min | 0.5 min | signoff sim at each corner |
 | comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 1 min | | signoff sim at each corner |
@@ -127,4 +127,4 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | window_50k | outside CI | 32 min | | make window-50k at tt |
 | back_end | outside CI | about 4 min | | signoff sim back_end at each corner |
 
-The whole-circuit deck runs at reltol 1e-4 with about 1500 accepted and 500 rejected time points a simulated microsecond, and spends most of its time in device evaluation, about 42 CPU seconds a simulated microsecond against a budget of 13. From these figures a CI run takes about 220 CPU minutes, most of it in the offset bench's 46 runs and the function deck, which runs last and alone.
+The whole-circuit deck runs at reltol 1e-4 with about 1500 accepted and 500 rejected time points a simulated microsecond, and spends most of its time in device evaluation, about 42 CPU seconds a simulated microsecond against a budget of 13. The CI run of this version on a fresh clone with an empty HOME took 53 minutes on 8 cores. The benches that print their own rusage (offset, offset_electrodes, function, follower, input_phase) took 196 CPU minutes of it, the offset bench 157 of those at 3.9 minutes a run on the loaded machine, and the other benches add roughly 30 more by the per-run figures above, so the whole run is about 225 CPU minutes against the 240 allowed. The function deck runs last and alone for its 33 minutes.
