@@ -12,8 +12,8 @@ vcorner corner_supply 0 {vdd}
 rcorner corner_supply 0 1meg
 
 * Bias current into the pin
-* Give the pin its pad and line, an estimate, so the ideal source does not
-* drive a bare node.
+* Give the pin its pad and line, an estimate. The whole-circuit stops name
+* this node, but the pad alone did not end them.
 iibias 0 ibias dc 10u
 cpad_ibias ibias vss 1p
 

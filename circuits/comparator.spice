@@ -214,7 +214,8 @@ xh_mb hout hb vdd vdd sg13_lv_pmos w=1u l=0.5u            ; sources side b's cur
 * Keep the mirror alive
 * Bleed a matched small current into hm and into hout, so the mirror diode
 * never sits at zero current. Without it the diode node jumped from 0.04 to
-* 0.38 V within a few steps as side a turned on, and the transient stopped.
+* 0.38 V within a few steps as side a turned on. The whole-circuit decks still
+* stop at some clean edges with it (see the note on the transient stops).
 xh_bleed_m hm pbias vdd vdd sg13_lv_pmos w=0.6u l=1u       ; about 0.5 uA, a tenth of the tail
 xh_bleed_o hout pbias vdd vdd sg13_lv_pmos w=0.6u l=1u     ; matches the bleed in the sunk copy
 xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum, squares up hout
