@@ -37,7 +37,9 @@ vread read_level 0 pwl(0 0 6.6u 0 6.601u 1 7.9u 1 7.901u 0 24.1u 0 24.101u 1 24.
 .control
 set num_threads=1
 save v(vint) v(mag_p) v(mag_n) v(done) v(xdut.nbias) v(vdd)
-tran 5n 42.75u
+* Limit the step to 2 ns, because a comparator crossing taken in 5 ns steps
+* stopped the transient (see the note on the transient stops).
+tran 5n 42.75u 0 2n
 let magnitude_difference = v(mag_p) - v(mag_n)
 
 * Measurements

@@ -30,30 +30,46 @@ vlevel_s3 level_s3 0 dc 0
 vlevel_s2 level_s2 0 dc 0
 vlevel_s1 level_s1 0 dc 0
 vlevel_s0 level_s0 0 dc 0
+* Trim pins' tester lines
+* Give each trim pin a 1 kohm, 1 pF line, so that a code altered at a stop
+* arrives as an edge. A code applied through 100 ohm moved every trim gate
+* within the first step after the stop, and ngspice stopped there.
 btu5 tu5_drive 0 v = v(level_u5)*v(vdd)
-rtu5 tu5_drive tu5 100
+rtu5 tu5_drive tu5 1k
+ctu5 tu5 vss 1p
 btu4 tu4_drive 0 v = v(level_u4)*v(vdd)
-rtu4 tu4_drive tu4 100
+rtu4 tu4_drive tu4 1k
+ctu4 tu4 vss 1p
 btu3 tu3_drive 0 v = v(level_u3)*v(vdd)
-rtu3 tu3_drive tu3 100
+rtu3 tu3_drive tu3 1k
+ctu3 tu3 vss 1p
 btu2 tu2_drive 0 v = v(level_u2)*v(vdd)
-rtu2 tu2_drive tu2 100
+rtu2 tu2_drive tu2 1k
+ctu2 tu2 vss 1p
 btu1 tu1_drive 0 v = v(level_u1)*v(vdd)
-rtu1 tu1_drive tu1 100
+rtu1 tu1_drive tu1 1k
+ctu1 tu1 vss 1p
 btu0 tu0_drive 0 v = v(level_u0)*v(vdd)
-rtu0 tu0_drive tu0 100
+rtu0 tu0_drive tu0 1k
+ctu0 tu0 vss 1p
 bts5 ts5_drive 0 v = v(level_s5)*v(vdd)
-rts5 ts5_drive ts5 100
+rts5 ts5_drive ts5 1k
+cts5 ts5 vss 1p
 bts4 ts4_drive 0 v = v(level_s4)*v(vdd)
-rts4 ts4_drive ts4 100
+rts4 ts4_drive ts4 1k
+cts4 ts4 vss 1p
 bts3 ts3_drive 0 v = v(level_s3)*v(vdd)
-rts3 ts3_drive ts3 100
+rts3 ts3_drive ts3 1k
+cts3 ts3 vss 1p
 bts2 ts2_drive 0 v = v(level_s2)*v(vdd)
-rts2 ts2_drive ts2 100
+rts2 ts2_drive ts2 1k
+cts2 ts2 vss 1p
 bts1 ts1_drive 0 v = v(level_s1)*v(vdd)
-rts1 ts1_drive ts1 100
+rts1 ts1_drive ts1 1k
+cts1 ts1 vss 1p
 bts0 ts0_drive 0 v = v(level_s0)*v(vdd)
-rts0 ts0_drive ts0 100
+rts0 ts0_drive ts0 1k
+cts0 ts0 vss 1p
 
 * Triangles at the channel inputs
 * Each measurement is one period from a peak or a trough, whose slopes are
@@ -181,9 +197,10 @@ foreach run 1 2
   stop when time = 10.5u
   stop when time = 12u
   stop when time = 17u
-  * Limit the step to 0.2 us, because a level altered or released after a
-  * long quiet step stopped ngspice in some mismatch samples.
-  tran 10n 18.8u 0 0.2u
+  * Limit the step to 10 ns, because ngspice restarts a failed Newton step of
+  * the kit's OSDI devices from the failed iterate, so a comparator that had to
+  * switch within one longer step stopped the transient for good.
+  tran 10n 18.8u 0 10n
   repeat 6
     let last = length(time) - 1
     let sign_u = v(u)[last]
@@ -333,7 +350,8 @@ stop when time = 13.24u
 stop when time = 21.24u
 stop when time = 29.24u
 stop when time = 37.24u
-tran 10n 45.3u 0 0.2u
+* Limit the step to 10 ns, as in the trim condition's runs.
+tran 10n 45.3u 0 10n
 
 * Apply the held codes once test has fallen
 let weight = 32

@@ -39,10 +39,11 @@ vread read_level 0 pwl(0 0 6.6u 0 6.601u 1 7.9u 1 7.901u 0 24.1u 0 24.101u 1 24.
 .control
 set num_threads=1
 save v(vint) v(done) vsupply#branch v(vdd) v(xdut.nbias)
+* Limit the step to 2 ns, as in the function deck.
 if xor_windows eq 2
-  tran 5n 60.75u
+  tran 5n 60.75u 0 2n
 else
-  tran 5n 42.75u
+  tran 5n 42.75u 0 2n
 end
 let supply_power = -v(vdd)*vsupply#branch
 

@@ -37,7 +37,10 @@ stop when time = 6.5u
 stop when time = 7u
 stop when time = 7.5u
 stop when time = 8u
-tran 50n 8.5u
+* Limit the step to 10 ns, because ngspice restarts a failed Newton step of
+* the kit's OSDI devices from the failed iterate, so a comparator that had to
+* switch within one longer step stopped the transient for good.
+tran 50n 8.5u 0 10n
 let read_due_us = 6
 repeat 6
   let last = length(time) - 1

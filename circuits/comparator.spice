@@ -190,34 +190,36 @@ xoutb2_n outb outb_m vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Clean copy
 * Take it from stage 2 through a pair with a cross-coupled load, whose
-* hysteresis rejects noise chatter near the 50 kHz crossings. Its tail current
-* and a real capacitance bound the regeneration, because an unbounded snap
-* stops the simulator.
+* hysteresis rejects noise chatter near the 50 kHz crossings.
+* Keep the snap's regeneration time constant, C over the net negative
+* conductance, near 30 ns, five times the whole-circuit decks' largest step.
+* ngspice restarts a failed Newton step of the kit's OSDI devices from the
+* failed iterate, so a snap that had to complete within one step stopped the
+* transient for good.
 xh_a ha o2n hs vss sg13_lv_nmos w=1u l=0.5u               ; two thirds of stage 3's pair, a light load on o2
 xh_b hb o2p hs vss sg13_lv_nmos w=1u l=0.5u
-xh_tail hs nbias vss vss sg13_lv_nmos w=2u l=1u           ; 5 uA bounds the snap
+xh_tail hs nbias vss vss sg13_lv_nmos w=0.4u l=1u         ; 1 uA, about 12 uS of net negative conductance at the fold
 xh_da ha ha vdd vdd sg13_lv_pmos w=1u l=0.5u              ; diode loads
 xh_db hb hb vdd vdd sg13_lv_pmos w=1u l=0.5u
 xh_xa ha hb vdd vdd sg13_lv_pmos w=1.8u l=0.5u            ; 1.8 times the diode, about ten noise sigmas wide
 xh_xb hb ha vdd vdd sg13_lv_pmos w=1.8u l=0.5u
-xh_ca ha vdd cap_cmim w=4u l=4u                           ; 24 fF slows the snap to about 0.2 V/ns
-xh_cb hb vdd cap_cmim w=4u l=4u
+xh_ca ha vdd cap_cmim w=16u l=16u                         ; 0.38 pF, a 30 ns regeneration time constant
+xh_cb hb vdd cap_cmim w=16u l=16u
 
 * Rail output
 * Mirror each diode's current to one node, so the output swings rail to rail
 * at any supply without a second pair's headroom.
 xh_ma hm ha vdd vdd sg13_lv_pmos w=1u l=0.5u              ; copies side a's diode current
-xh_md hm hm vss vss sg13_lv_nmos w=0.5u l=0.5u            ; small mirror, 5 uA at most
+xh_md hm hm vss vss sg13_lv_nmos w=0.5u l=0.5u            ; small mirror, 1 uA at most
 xh_mn hout hm vss vss sg13_lv_nmos w=0.5u l=0.5u          ; sinks side a's current
 xh_mb hout hb vdd vdd sg13_lv_pmos w=1u l=0.5u            ; sources side b's current
 
 * Keep the mirror alive
 * Bleed a matched small current into hm and into hout, so the mirror diode
 * never sits at zero current. Without it the diode node jumped from 0.04 to
-* 0.38 V within a few steps as side a turned on. The whole-circuit decks still
-* stop at some clean edges with it (see the note on the transient stops).
-xh_bleed_m hm pbias vdd vdd sg13_lv_pmos w=0.6u l=1u       ; about 0.5 uA, a tenth of the tail
-xh_bleed_o hout pbias vdd vdd sg13_lv_pmos w=0.6u l=1u     ; matches the bleed in the sunk copy
+* 0.38 V within a few steps as side a turned on.
+xh_bleed_m hm pbias vdd vdd sg13_lv_pmos w=0.15u l=1.25u  ; about 0.1 uA, a tenth of the tail
+xh_bleed_o hout pbias vdd vdd sg13_lv_pmos w=0.15u l=1.25u ; matches the bleed in the sunk copy
 xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum, squares up hout
 xcl1_n clean_m hout vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcl_p clean clean_m vdd vdd sg13_lv_pmos w=1u l=0.13u     ; drives the sequencer's clock line

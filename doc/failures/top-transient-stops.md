@@ -30,3 +30,25 @@ With the coupling networks, the follower and the smaller input network in place,
 | function, merged circuit | 1e-4 | bias current from a PMOS mirror as well | stops at 22.02 us |
 
 The committed decks are the form that ran through at tt. Because ngspice is deterministic, CI repeats that run, but a deck that runs through at one corner or sample does not show that the next one will. Finding the state that sends the iterations out, and removing it, is the next work on the decks.
+
+## The cause
+
+When the Newton iterations of a time point fail, ngspice retries the point with a step one eighth as long, but it leaves the solution vector at the failed attempt's last iterate. Its own device models start a retry from their stored states, while the kit's OSDI models (PSP 103 and r3_cmc) evaluate at that vector. So after one failed attempt every retry starts from an iterate that can be volts away, each shorter step fails as well, and ngspice gives up with the first node in its list (ibias or rst), which says nothing about the cause. An iteration limit of 100 instead of 10 did not move the offset bench's stop at 10.5 us, which fits a diverged start and not a slow one.
+
+So the question is what makes the first attempt fail. Saved nodes of copies of the stopping runs show each time an event that had to complete within one step.
+
+| Run (schematic, tt) | Steps before the stop | Event in the failing step |
+|---|---|---|
+| function, reltol 1e-3, stop at 7.52 us | 5 ns each, the deck's print step, which bounds the step | the sense comparator's clean pair at its fold, ha less hb passing zero at 13 mV/ns |
+| the same with 0.38 pF on ha and hb, stop at 12.50 us | 5 ns each | the main path's stages 4 to 6 switching, o4 moving 0.18 V a step |
+| offset, sample 1, stop at 10.5 us | the first step after the search's last stop | six trim bits altered at once through 100 ohm |
+
+Beyond a fold a bistable stage regenerates with a time constant of its capacitance over its net negative conductance, about 0.5 ns in the clean pair as first drawn. Backward-difference steps longer than that time constant give a Jacobian that is singular or of the wrong sign there, so Newton must land on the far state in one step. Three changes follow from that.
+
+| Change | Reason |
+|---|---|
+| The clean pair's tail falls from 5 to 1 uA and its two capacitors grow from 24 fF to 0.38 pF | its regeneration time constant grows to about 30 ns, five times the longest step of the whole-circuit decks |
+| The function and phase decks limit the step to 2 ns, the search and the offset bench to 10 ns | the main path has no fold, but at 5 ns a step carried the last stages' whole swing |
+| The trim pins are driven through 1 kohm and 1 pF in the offset bench too, as in the harness | a code altered at a stop then arrives as an edge |
+
+Other remedies only moved the stops. Plain resistors in place of every rppd and rhigh (a diagnostic copy only) moved the reltol 1e-3 stop from 7.52 to 26.02 us, and in place of the rhigh units or of the rppd units alone to 18.02 us. vntol of 10 uV with abstol of 10 pA moved it to 7.520 us. A 2 ns step with the first clean pair stopped at 9.52 us, and with the 0.38 pF pair but a 5 uA tail (a 5 ns time constant) at 7.55 us, where a 1 ns step ran on. KLU instead of Sparse ran several times slower and was stopped.
