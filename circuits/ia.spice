@@ -10,10 +10,13 @@ xnetwork in_p in_n out_p out_n sum_p sum_n cm_sense vss ia_network
 .subckt ia_amplifier sum_p sum_n out_p out_n cm_sense cm_ia nbias pbias vdd vss
 
 * Input pair, 112 uA each
-* The pair sets most of the summing node's capacitance, so it is kept to 48 um2.
-* Its offset no longer counts, because the coupling network blocks it.
-xm_in_p drain_p sum_p tail vss sg13_lv_nmos w=64u l=0.75u ng=8        ; gm/Id near 16, cgg about 0.24 pF
-xm_in_n drain_n sum_n tail vss sg13_lv_nmos w=64u l=0.75u ng=8        ; same as the p side
+* The pair sets most of the summing node's capacitance, and that capacitance
+* sets how small the lead capacitors may be, so the pair is kept to 28 um2.
+* Its offset no longer counts, because the coupling network blocks it. Keep
+* W/L near 110, because a narrower pair needs more gate voltage and takes it
+* from the tail's headroom at ss_cold.
+xm_in_p drain_p sum_p tail vss sg13_lv_nmos w=56u l=0.5u ng=7         ; gm/Id near 17, cgg about 0.12 pF
+xm_in_n drain_n sum_n tail vss sg13_lv_nmos w=56u l=0.5u ng=7         ; same as the p side
 
 * Input cascodes
 * Shield the fold nodes from the pair's drain conductance (about 95 uS), which
@@ -83,71 +86,78 @@ xm_cm_diode cmfb cmfb vdd vdd sg13_lv_pmos w=48u l=1u ng=4               ; cmfb 
 .subckt ia_network in_p in_n out_p out_n sum_p sum_n cm_sense vss
 
 * Feedback and input arms
-* Each arm is four 100 kohm rppd units, 1 um wide, in series with a 92 fF cap_cmim
+* Each arm is four 100 kohm rppd units, 0.5 um wide, with a 38 fF cap_cmim
 * lead capacitor across it. Rf is one arm and Rin is four arms in parallel, so the
 * input and feedback admittances keep a ratio of exactly 4 with the units'
-* distributed capacitance included, and the gain stays flat at 1 MHz. Rin
-* carries 0.37 pF of lead capacitance a side.
+* distributed capacitance included, and the gain stays flat at 1 MHz.
+* Each input shows about 0.25 pF at 1 MHz, 0.15 pF of lead capacitance and
+* about 0.10 pF of the Rin units' own. The electrodes drive that through about
+* 1 kohm, so every 0.1 pF costs about 0.035 deg of pin phase against the sense
+* channel, and the pin phase row allows 0.10 deg.
 * The lead capacitors keep the feedback factor up where the arms' own
-* capacitance would cut it. Size them in proportion to a unit's distributed
-* capacitance (55 fF at 1 um, mostly area, partly perimeter) and to the
-* summing node, because a smaller lead capacitor lets the feedback factor dip
-* near 10 MHz and widens the band of the resistors' noise.
+* capacitance and the summing node would cut it. Keep them at least twice a
+* unit's distributed capacitance (19 fF at 0.5 um) and at least a quarter of
+* the summing node's 0.15 pF, or the feedback factor dips near 10 MHz and the
+* differential margin falls toward 45 degrees. They also set the band of the
+* resistors' noise at 1/(2 pi Rf Cf), near 10 MHz.
+* The units are at the kit's minimum width, because their capacitance and
+* area fall with width. One unit matches another to about 0.2% (one sigma),
+* and the gain's ratio, with 4 units in Rf and 16 in Rin, to about 0.1%.
 * Each unit is its own instance so that mismatch is drawn per unit.
 
 * Rf
-xrf_p_1 out_p f_p_1 vss rppd w=1u l=389u b=0          ; 100 kohm, 1 um for a quarter of the 2 um area
-xrf_p_2 f_p_1 f_p_2 vss rppd w=1u l=389u b=0
-xrf_p_3 f_p_2 f_p_3 vss rppd w=1u l=389u b=0
-xrf_p_4 f_p_3 sum_n vss rppd w=1u l=389u b=0
-xcf_p out_p sum_n cap_cmim w=7.8u l=7.8u           ; 92 fF, about 1.7 x a unit's distributed capacitance
-xrf_n_1 out_n f_n_1 vss rppd w=1u l=389u b=0
-xrf_n_2 f_n_1 f_n_2 vss rppd w=1u l=389u b=0
-xrf_n_3 f_n_2 f_n_3 vss rppd w=1u l=389u b=0
-xrf_n_4 f_n_3 sum_p vss rppd w=1u l=389u b=0
-xcf_n out_n sum_p cap_cmim w=7.8u l=7.8u
+xrf_p_1 out_p f_p_1 vss rppd w=0.5u l=195.5u b=0      ; 100 kohm at the kit's minimum width
+xrf_p_2 f_p_1 f_p_2 vss rppd w=0.5u l=195.5u b=0
+xrf_p_3 f_p_2 f_p_3 vss rppd w=0.5u l=195.5u b=0
+xrf_p_4 f_p_3 sum_n vss rppd w=0.5u l=195.5u b=0
+xcf_p out_p sum_n cap_cmim w=5u l=5u               ; 38 fF, about 2 x a unit's distributed capacitance
+xrf_n_1 out_n f_n_1 vss rppd w=0.5u l=195.5u b=0
+xrf_n_2 f_n_1 f_n_2 vss rppd w=0.5u l=195.5u b=0
+xrf_n_3 f_n_2 f_n_3 vss rppd w=0.5u l=195.5u b=0
+xrf_n_4 f_n_3 sum_p vss rppd w=0.5u l=195.5u b=0
+xcf_n out_n sum_p cap_cmim w=5u l=5u
 
 * Rin, four arms per side
-xrin_p1_1 in_p in_p1_1 vss rppd w=1u l=389u b=0
-xrin_p1_2 in_p1_1 in_p1_2 vss rppd w=1u l=389u b=0
-xrin_p1_3 in_p1_2 in_p1_3 vss rppd w=1u l=389u b=0
-xrin_p1_4 in_p1_3 sum_p vss rppd w=1u l=389u b=0
-xcin_p1 in_p sum_p cap_cmim w=7.8u l=7.8u          ; equal to the Rf lead capacitor
-xrin_p2_1 in_p in_p2_1 vss rppd w=1u l=389u b=0
-xrin_p2_2 in_p2_1 in_p2_2 vss rppd w=1u l=389u b=0
-xrin_p2_3 in_p2_2 in_p2_3 vss rppd w=1u l=389u b=0
-xrin_p2_4 in_p2_3 sum_p vss rppd w=1u l=389u b=0
-xcin_p2 in_p sum_p cap_cmim w=7.8u l=7.8u
-xrin_p3_1 in_p in_p3_1 vss rppd w=1u l=389u b=0
-xrin_p3_2 in_p3_1 in_p3_2 vss rppd w=1u l=389u b=0
-xrin_p3_3 in_p3_2 in_p3_3 vss rppd w=1u l=389u b=0
-xrin_p3_4 in_p3_3 sum_p vss rppd w=1u l=389u b=0
-xcin_p3 in_p sum_p cap_cmim w=7.8u l=7.8u
-xrin_p4_1 in_p in_p4_1 vss rppd w=1u l=389u b=0
-xrin_p4_2 in_p4_1 in_p4_2 vss rppd w=1u l=389u b=0
-xrin_p4_3 in_p4_2 in_p4_3 vss rppd w=1u l=389u b=0
-xrin_p4_4 in_p4_3 sum_p vss rppd w=1u l=389u b=0
-xcin_p4 in_p sum_p cap_cmim w=7.8u l=7.8u
-xrin_n1_1 in_n in_n1_1 vss rppd w=1u l=389u b=0
-xrin_n1_2 in_n1_1 in_n1_2 vss rppd w=1u l=389u b=0
-xrin_n1_3 in_n1_2 in_n1_3 vss rppd w=1u l=389u b=0
-xrin_n1_4 in_n1_3 sum_n vss rppd w=1u l=389u b=0
-xcin_n1 in_n sum_n cap_cmim w=7.8u l=7.8u
-xrin_n2_1 in_n in_n2_1 vss rppd w=1u l=389u b=0
-xrin_n2_2 in_n2_1 in_n2_2 vss rppd w=1u l=389u b=0
-xrin_n2_3 in_n2_2 in_n2_3 vss rppd w=1u l=389u b=0
-xrin_n2_4 in_n2_3 sum_n vss rppd w=1u l=389u b=0
-xcin_n2 in_n sum_n cap_cmim w=7.8u l=7.8u
-xrin_n3_1 in_n in_n3_1 vss rppd w=1u l=389u b=0
-xrin_n3_2 in_n3_1 in_n3_2 vss rppd w=1u l=389u b=0
-xrin_n3_3 in_n3_2 in_n3_3 vss rppd w=1u l=389u b=0
-xrin_n3_4 in_n3_3 sum_n vss rppd w=1u l=389u b=0
-xcin_n3 in_n sum_n cap_cmim w=7.8u l=7.8u
-xrin_n4_1 in_n in_n4_1 vss rppd w=1u l=389u b=0
-xrin_n4_2 in_n4_1 in_n4_2 vss rppd w=1u l=389u b=0
-xrin_n4_3 in_n4_2 in_n4_3 vss rppd w=1u l=389u b=0
-xrin_n4_4 in_n4_3 sum_n vss rppd w=1u l=389u b=0
-xcin_n4 in_n sum_n cap_cmim w=7.8u l=7.8u
+xrin_p1_1 in_p in_p1_1 vss rppd w=0.5u l=195.5u b=0
+xrin_p1_2 in_p1_1 in_p1_2 vss rppd w=0.5u l=195.5u b=0
+xrin_p1_3 in_p1_2 in_p1_3 vss rppd w=0.5u l=195.5u b=0
+xrin_p1_4 in_p1_3 sum_p vss rppd w=0.5u l=195.5u b=0
+xcin_p1 in_p sum_p cap_cmim w=5u l=5u              ; equal to the Rf lead capacitor
+xrin_p2_1 in_p in_p2_1 vss rppd w=0.5u l=195.5u b=0
+xrin_p2_2 in_p2_1 in_p2_2 vss rppd w=0.5u l=195.5u b=0
+xrin_p2_3 in_p2_2 in_p2_3 vss rppd w=0.5u l=195.5u b=0
+xrin_p2_4 in_p2_3 sum_p vss rppd w=0.5u l=195.5u b=0
+xcin_p2 in_p sum_p cap_cmim w=5u l=5u
+xrin_p3_1 in_p in_p3_1 vss rppd w=0.5u l=195.5u b=0
+xrin_p3_2 in_p3_1 in_p3_2 vss rppd w=0.5u l=195.5u b=0
+xrin_p3_3 in_p3_2 in_p3_3 vss rppd w=0.5u l=195.5u b=0
+xrin_p3_4 in_p3_3 sum_p vss rppd w=0.5u l=195.5u b=0
+xcin_p3 in_p sum_p cap_cmim w=5u l=5u
+xrin_p4_1 in_p in_p4_1 vss rppd w=0.5u l=195.5u b=0
+xrin_p4_2 in_p4_1 in_p4_2 vss rppd w=0.5u l=195.5u b=0
+xrin_p4_3 in_p4_2 in_p4_3 vss rppd w=0.5u l=195.5u b=0
+xrin_p4_4 in_p4_3 sum_p vss rppd w=0.5u l=195.5u b=0
+xcin_p4 in_p sum_p cap_cmim w=5u l=5u
+xrin_n1_1 in_n in_n1_1 vss rppd w=0.5u l=195.5u b=0
+xrin_n1_2 in_n1_1 in_n1_2 vss rppd w=0.5u l=195.5u b=0
+xrin_n1_3 in_n1_2 in_n1_3 vss rppd w=0.5u l=195.5u b=0
+xrin_n1_4 in_n1_3 sum_n vss rppd w=0.5u l=195.5u b=0
+xcin_n1 in_n sum_n cap_cmim w=5u l=5u
+xrin_n2_1 in_n in_n2_1 vss rppd w=0.5u l=195.5u b=0
+xrin_n2_2 in_n2_1 in_n2_2 vss rppd w=0.5u l=195.5u b=0
+xrin_n2_3 in_n2_2 in_n2_3 vss rppd w=0.5u l=195.5u b=0
+xrin_n2_4 in_n2_3 sum_n vss rppd w=0.5u l=195.5u b=0
+xcin_n2 in_n sum_n cap_cmim w=5u l=5u
+xrin_n3_1 in_n in_n3_1 vss rppd w=0.5u l=195.5u b=0
+xrin_n3_2 in_n3_1 in_n3_2 vss rppd w=0.5u l=195.5u b=0
+xrin_n3_3 in_n3_2 in_n3_3 vss rppd w=0.5u l=195.5u b=0
+xrin_n3_4 in_n3_3 sum_n vss rppd w=0.5u l=195.5u b=0
+xcin_n3 in_n sum_n cap_cmim w=5u l=5u
+xrin_n4_1 in_n in_n4_1 vss rppd w=0.5u l=195.5u b=0
+xrin_n4_2 in_n4_1 in_n4_2 vss rppd w=0.5u l=195.5u b=0
+xrin_n4_3 in_n4_2 in_n4_3 vss rppd w=0.5u l=195.5u b=0
+xrin_n4_4 in_n4_3 sum_n vss rppd w=0.5u l=195.5u b=0
+xcin_n4 in_n sum_n cap_cmim w=5u l=5u
 
 * Common-mode sense, 5 Mohm rhigh bypassed by 100 fF cap_cmim
 xr_sense_p out_p cm_sense vss rhigh w=0.5u l=1300u b=0 ; 5 Mohm, light against Rf
@@ -155,10 +165,10 @@ xr_sense_n out_n cm_sense vss rhigh w=0.5u l=1300u b=0
 xc_sense_p out_p cm_sense cap_cmim w=8u l=8u       ; bypass for the common-mode loop
 xc_sense_n out_n cm_sense cap_cmim w=8u l=8u
 
-* Output compensation, 0.8 pF
+* Output compensation, 1.2 pF
 * Limit the band of the resistors' noise, which the small lead capacitors no longer filter.
-xc_comp_p out_p vss cap_cmim w=23u l=23u           ; gain-bandwidth 160 to 170 MHz
-xc_comp_n out_n vss cap_cmim w=23u l=23u
+xc_comp_p out_p vss cap_cmim w=28u l=28u           ; gain-bandwidth near 140 MHz
+xc_comp_n out_n vss cap_cmim w=28u l=28u
 
 * Wire loads, estimates
 c_wire_out_p out_p vss 20f
