@@ -11,15 +11,15 @@ xnetwork in_p in_n out_p out_n sum_p sum_n cm_sense vss ia_network
 
 * Input pair, 112 uA each
 * The pair sets most of the summing node's capacitance, and that capacitance
-* sets how small the lead capacitors may be, so the pair is kept to 28 um2.
+* sets how small the lead capacitors may be, so the pair is kept to 32 um2.
 * Its offset no longer counts, because the coupling network blocks it. Keep
-* W/L near 110, because a narrower pair needs more gate voltage and takes it
+* W/L near 128, because a narrower pair needs more gate voltage and takes it
 * from the tail's headroom at ss_cold.
-xm_in_p drain_p sum_p tail vss sg13_lv_nmos w=56u l=0.5u ng=7         ; gm/Id near 17, cgg about 0.12 pF
-xm_in_n drain_n sum_n tail vss sg13_lv_nmos w=56u l=0.5u ng=7         ; same as the p side
+xm_in_p drain_p sum_p tail vss sg13_lv_nmos w=64u l=0.5u ng=8         ; gm/Id near 18, cgg about 0.13 pF
+xm_in_n drain_n sum_n tail vss sg13_lv_nmos w=64u l=0.5u ng=8         ; same as the p side
 
 * Input cascodes
-* Shield the fold nodes from the pair's drain conductance (about 95 uS), which
+* Shield the fold nodes from the pair's drain conductance (about 120 uS), which
 * otherwise costs 2 dB of open-loop gain.
 xm_ic_p fold_n vic drain_p vss sg13_lv_nmos w=64u l=0.75u ng=8        ; pair's density, 0.4 V of Vds
 xm_ic_n fold_p vic drain_n vss sg13_lv_nmos w=64u l=0.75u ng=8

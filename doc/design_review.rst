@@ -186,8 +186,10 @@ carries, or the work that is still open.
    * - DR16
      - The stages' rppd arms were 2 um wide, about 0.12 mm² for both stages.
      - low
-     - The units are 1 um wide, a quarter of the area.
-     - ia_gain row; the area in the README
+     - The units are 0.5 um wide, the kit's minimum, an eighth of the 2 um
+       bodies' area. The gain's ratio matches to about 0.12% (one sigma).
+     - ia_gain row, and the gain bench with mismatch samples; the area in the
+       README
    * - DR17
      - At the first cut's cost the phase rows' runs alone exceed CI's time.
      - high
@@ -223,9 +225,10 @@ carries, or the work that is still open.
      - About 1.2 pF of lead capacitance across Rin turns the electrodes'
        series resistance into 0.16 deg at 1 MHz.
      - medium
-     - A smaller input pair with cascodes and 92 fF lead capacitors, 0.37 pF
-       across Rin. Smaller leads let the feedback factor dip and nearly
-       doubled the noise.
+     - A 32 um² input pair with cascodes and 38 fF lead capacitors, 0.15 pF
+       across Rin. The smaller pair keeps the feedback factor up with the
+       smaller leads, which widen the band of the resistors' noise by about a
+       quarter of its rms.
      - input_phase bench (stage_phase_error_deg, reported); function row
    * - DR22
      - The reset level came from an 83 kohm divider, so a 1.25 us rst left
@@ -248,9 +251,11 @@ carries, or the work that is still open.
      - The stages' input networks load the excitation path, and in the first
        cut the pins already differed by 1.69 deg for a 1.01 deg load.
      - high
-     - Smaller lead capacitors, 1 um rppd units and a smaller input pair.
+     - Smaller lead capacitors, rppd units at the kit's minimum width and a
+       smaller input pair, about 0.25 pF a side at 1 MHz.
      - input_phase bench, row input_phase (at most 0.10 deg, every corner). It
-       reads 0.22 to 0.24 deg, so it stands in the pending list
+       reads 0.080 to 0.085 deg at the sign-off corners and 0.077 to 0.087 deg
+       at the crossings
    * - DR25
      - The DC across the load moved the crossings apart, so one XOR pulse a
        period was 1 ns wide, and a charge error per pulse did not cancel.

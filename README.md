@@ -27,25 +27,25 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.311 to 0.317 tt, 0.288 to 0.292 ff_hot; the ss_cold run stops | schematic | offset at each corner |
 | electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0067 mV in every finished run | schematic | offset at each corner with samples |
 | offset_after_electrodes, 2 ms after test falls, reported | none | -0.186 to 0.040 mV over 4 samples at tt | schematic | offset_electrodes at tt |
-| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.984 tt, 3.993 ss_cold, 3.966 ff_hot | schematic | gain at each corner |
-| ia_dm_phase_margin | at least 45 deg | 89.5 tt, 92.3 ss_cold, 81.6 ff_hot | schematic | loop at each corner |
-| ia_cm_phase_margin | at least 45 deg | 60.5 tt, 59.4 ss_cold, 65.1 ff_hot | schematic | loop at each corner |
+| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.971 tt, 3.977 ss_cold, 3.956 ff_hot | schematic | gain at each corner |
+| ia_dm_phase_margin | at least 45 deg | 56.9 tt, 61.3 ss_cold, 51.7 ff_hot | schematic | loop at each corner |
+| ia_cm_phase_margin | at least 45 deg | 60.6 tt, 59.8 ss_cold, 65.0 ff_hot | schematic | loop at each corner |
 | follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 71.8 tt, 75.4 ss_cold, 67.6 ff_hot | schematic | loop at each corner |
 | follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0009 tt, 0.0009 ss_cold, 0.0004 ff_hot | schematic | follower at each corner |
-| input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.229 tt, 0.235 ss_cold, 0.223 ff_hot (missed) | schematic | input_phase at each corner |
-| input_phase_stage, the same at the stage outputs, reported | none | 0.227 to 0.238 deg | schematic | input_phase at each corner |
+| input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.081 ff_hot | schematic | input_phase at each corner |
+| input_phase_stage, the same at the stage outputs, reported | none | 0.084 to 0.087 deg | schematic | input_phase at each corner |
 | comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.17 tt, 0.21 ss_cold, 0.38 ff_hot | schematic | comparator_delay at each corner |
 | integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.75 tt, 0.60 ss_cold, 11.6 ff_hot | schematic | integrator_hold at each corner |
-| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 76.8 tt, -55.6 ss_cold, -28.0 ff_hot (missed) | schematic | headroom at each corner |
+| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 76.8 tt, -28.0 ff_hot (missed). The ss_cold run stops at the search's first read point on this version, and read -55.6 on the version before | schematic | headroom at each corner |
 | clean_hysteresis, reported | none | 1.64 tt, 1.36 ss_cold, 2.32 ff_hot mV at the channel input | schematic | hysteresis at each corner |
-| input_noise, reported | none | 0.23 tt, 0.20 ss_cold, 0.26 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at each corner |
-| phase_jitter, one measurement at 40 mV, reported | none | 0.081 tt, 0.073 ss_cold, 0.094 ff_hot deg rms | schematic, .noise estimate | noise at each corner |
+| input_noise, reported | none | 0.29 tt, 0.26 ss_cold, 0.33 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at each corner |
+| phase_jitter, one measurement at 40 mV, reported | none | 0.103 tt, 0.093 ss_cold, 0.118 ff_hot deg rms | schematic, .noise estimate | noise at each corner |
 | phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run on this version; two samples before the coupling networks read 0.125 and 0.188 deg at tt | schematic | phase_equal at tt, outside CI |
 | phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI |
 | power at tt | at most 2.5 mW | not run | | outside CI |
 | model, agreement, trim_search, logic rows | | not built | | |
 
-Each stage now reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 1 um rppd units, a smaller cascoded input pair and 92 fF lead capacitors, which cut the pins' extra phase from 0.68 to 0.23 deg. That still misses the 0.10 deg of the input_phase row, because each input shows about 0.64 pF. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor.
+Each stage now reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have rppd units at the kit's minimum width of 0.5 um, a 32 um² cascoded input pair and 38 fF lead capacitors, so each input shows about 0.25 pF and the pins' extra phase is 0.08 deg against the input_phase row's 0.10 deg. The smaller lead capacitors widen the band of the resistors' noise, so the channel's input noise is about a quarter higher than with 92 fF, and the phase jitter at 3 sigma fills the phase budget's noise line at ff_hot. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor.
 
 Three benches are not robust yet. The transient offset bench stops with a too small time step in some mismatch samples, at test's release or at a code change, so its rows stand in the pending list with the figures of the runs that finished. The whole-circuit decks stop at some s_clean edges and not at others, as inputs that should not matter change: the function deck at tt runs through in its committed form, but an earlier form stopped at 23.02 us and a form with the bias current from a PMOS mirror stopped at 22.02 us. At ss_cold the function deck has not run through on this version. reltol 1e-3, which would halve the cost, stops in every form tried. The document Long runs and the notes in `doc/failures/` give the runs.
 
@@ -99,6 +99,26 @@ The analog outputs hold their figures with the loads below, which the whole-circ
 | mag_p, mag_n, magref_p, magref_n | 1 Mohm rhigh and 5 pF cap_cmim a side | 1 pF, static. A sampling reader needs its own buffer | The mean over the window's whole periods |
 | vcm | 20 kohm rppd divider | The excitation's common-mode return, 1 uA | Continuous |
 
+## Area
+
+Nothing is drawn yet, so the macro's area is an estimate from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The macro comes to about 0.23 mm², against the plan's aim of 0.15 mm². The capacitors take 59% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF.
+
+| Block | Device footprint (um²) | Of which resistors (um²) |
+|---|---|---|
+| ia, each of two | 17,470 | 12,690 (rppd 9,820, rhigh 2,860) |
+| coupling, each of two | 19,740 | 3,320 |
+| integrator with its follower | 16,300 | 480 |
+| rectifier, each of two | 7,690 | 730 |
+| comparator pair | 4,840 | 1,670 |
+| bias | 1,730 | 770 |
+| sense resistor, test muxes, XOR pair, sequencer, buffers | 830 | 180 |
+| Sum | 113,500 | 36,570 |
+| Macro, with the routing factor of 2 | 227,000 (0.23 mm²) | |
+
+Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum width of 0.5 um. Their drawn bodies take 3,910 um² a stage (R w²/Rsh) and their footprints 8,690 um². The units were 1 um wide before, with bodies of 15,560 um² a stage, and the macro came to 0.29 mm² by the same estimate.
+
+The width follows from the matching that the gain row needs. By the kit's mismatch model a 0.5 um unit matches another to about 0.2% (one sigma), and the gain's ratio (4 units in Rf, 16 in Rin) to about 0.12%, or 0.35% at 3 sigma. The gain row allows 3%, and the nominal gain is at most 1.2% low (3.956 at ff_hot). Over 16 mismatch samples at tt the gain spreads by 0.07% (one sigma, 3.966 to 3.976), against 0.03% with the 1 um units (run folders final_gain_mc and base_gain_mc). So the kit's minimum width holds the gain row with room, and a narrower unit also cuts the input capacitance that the input_phase row limits.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -106,7 +126,7 @@ The analog outputs hold their figures with the loads below, which the whole-circ
 | `circuits/` | One block a file, each a SPICE subcircuit, and the top `wold_phase` |
 | `benches/` | ngspice decks, the shared harness and trim search, and `long.toml` and `crossings.toml` for runs outside CI |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `scripts/` | The headroom measurement that the headroom bench runs, and the generator of its device list |
+| `scripts/` | The headroom measurement that the headroom bench runs, the generator of its device list, and the area estimate |
 | `tests/` | Tests of the project's own measurement code, and the planted fault |
 | `doc/` | The design review table, the long runs, and a note for each design failure met (`doc/failures/`) |
 

@@ -41,14 +41,14 @@ Samples 3 and 4 were stopped to free the cores and have no figure. The circuit h
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|
-| ia_gain | 3.88 to 4.12 | 3.997 | 3.961 | 3.967 | 3.997 |
-| ia_dm_phase_margin (deg) | at least 45 | 93.0 | 79.9 | 83.8 | 90.8 |
-| ia_cm_phase_margin (deg) | at least 45 | 59.3 | 63.4 | 58.4 | 65.6 |
+| ia_gain | 3.88 to 4.12 | 3.983 | 3.950 | 3.957 | 3.980 |
+| ia_dm_phase_margin (deg) | at least 45 | 61.9 | 51.5 | 52.9 | 59.9 |
+| ia_cm_phase_margin (deg) | at least 45 | 59.9 | 63.0 | 58.2 | 66.1 |
 | follower_phase_margin (deg) | at least 45 | 75.4 | 67.7 | 70.2 | 72.5 |
 | follower_error (deg) | at most 0.05 | 0.0007 | 0.0006 | 0.0016 | 0.00003 |
-| input_phase (deg) | at most 0.10 | 0.235 | 0.224 | 0.221 | 0.237 |
+| input_phase (deg) | at most 0.10 | 0.086 | 0.082 | 0.078 | 0.088 |
 | comparator_delay (ns) | at most 1.1 | 0.16 | 0.34 | 0.29 | 0.20 |
 | integrator_hold (pA) | at most 30 | 0.95 | 5.5 | 0.59 | 11.6 |
 | clean_hysteresis (mV), reported | | 1.27 | 2.45 | 1.83 | 1.75 |
 
-Every block works at every crossing. input_phase misses there as it does at the sign-off corners. The offset, headroom and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
+Every block works at every crossing, and input_phase is met there as at the sign-off corners. The rows of the instrumentation stage (ia_gain, both margins, input_phase) were rerun on the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair; the other rows come from the version before it. The offset, headroom and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
