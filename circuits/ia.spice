@@ -96,8 +96,8 @@ xm_cm_diode cmfb cmfb vdd vdd sg13_lv_pmos w=48u l=1u ng=4               ; cmfb 
 * channel, and the pin phase row allows 0.10 deg.
 * The lead capacitors keep the feedback factor up where the arms' own
 * capacitance and the summing node would cut it. Keep them at least twice a
-* unit's distributed capacitance (19 fF at 0.5 um) and at least a quarter of
-* the summing node's 0.15 pF, or the feedback factor dips near 10 MHz and the
+* unit's distributed capacitance (19 fF at 0.5 um) and at least a fifth of
+* the summing node's 0.19 pF, or the feedback factor dips near 10 MHz and the
 * differential margin falls toward 45 degrees. They also set the band of the
 * resistors' noise at 1/(2 pi Rf Cf), near 10 MHz.
 * The units are at the kit's minimum width, because their capacitance and
