@@ -20,8 +20,8 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.44 at tt (reads 1.453 deg for the load's 1.013 deg), codes 31 and 31 | schematic | function at tt |
-| function_magnitude | at most 5% | 2.73% at tt | schematic | function at tt |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.32 at tt (reads 1.335 deg for the load's 1.013 deg), codes 31 and 31 | schematic | function at tt |
+| function_magnitude | at most 5% | 3.06% at tt | schematic | function at tt |
 | offset_trimmed, channel input after trim | at most 0.4 mV | 0.246 mV worst of the runs that finished (tt 8 samples, ss_cold 2, ff_hot 4) | schematic | offset at each corner with samples |
 | offset_untrimmed_sigma | at most 2.2 mV | not measured in every sample; the finished samples spread from -2.95 to 1.90 mV | schematic | offset at tt, 8 samples |
 | trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.311 to 0.317 tt, 0.288 to 0.292 ff_hot; the ss_cold run stops | schematic | offset at each corner |

@@ -49,6 +49,8 @@ At the crossings (`signoff sim benches/crossings.toml input_phase`, run folder f
 
 Before the change the same benches read 0.229, 0.235 and 0.223 deg for input_phase, 3.984, 3.993 and 3.966 for the gain, 89.5, 92.3 and 81.6 deg of differential margin, and 227, 203 and 264 uV rms of noise (run folders base_ip, base_gain, base_loop and base_noise, and base_ip_ff for input_phase at ff_hot, run on a copy of the tree with the earlier stage).
 
+The whole circuit's function bench at tt ran through (run folder final_function). It reads 1.335 deg for the load's 1.013 deg, an error of 0.32 deg against 0.44 deg before, with codes 31 and 31, and the magnitude within 3.06% against 2.73% before, because the gain at 1 MHz is 0.3% lower. It took 45 CPU minutes at 3.5 Newton iterations a time point as before, on a machine with a load average of 8.
+
 Over 16 mismatch samples at tt the gain spreads by 0.07% (one sigma) with the 0.5 um units, against 0.03% with the 1 um units (run folders final_gain_mc and base_gain_mc).
 
 The noise is a quarter higher at every corner. At 3 sigma the phase jitter of one measurement at 40 mV is 0.35 deg at ff_hot, the whole of the phase budget's noise line (0.35 deg at 40/40 mV).
