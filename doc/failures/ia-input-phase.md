@@ -6,7 +6,7 @@ The input_phase bench drives the reference load and the sense resistor with 100 
 
 Each stage's input looked like 0.64 pF a side at 1 MHz, of which 0.37 pF was the lead capacitors across Rin and about 0.30 pF the Rin units' distributed capacitance seen from the input end. The unknown pins are driven through about 1 kohm of electrodes, the sense pins through 400 ohm, so the same input admittance shifts the two channels by different phases. The error grows by about 0.034 deg for each 0.1 pF a side, and it meets 0.10 deg near 0.29 pF.
 
-Gain flatness fixes the input capacitance at four times the feedback side's, because Rin must keep an admittance ratio of exactly 4 with Rf at every frequency. The input capacitance is therefore four lead capacitors plus four arms of units, and both must shrink.
+Gain flatness fixes the input capacitance at four times the feedback side's, because Rin must keep an admittance ratio of exactly 4 with Rf at every frequency. The input capacitance is therefore four lead capacitors plus four arms of units, and both must shrink. A single Rin arm four times as wide would hold the same area with half the perimeter, so its capacitance would no longer be four times Rf's and the gain would not stay flat. The four parallel arms stay.
 
 ## Fix
 
