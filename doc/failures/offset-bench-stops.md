@@ -39,3 +39,7 @@ The source change moves the stage's DC output by the stage offset's share, and t
 | 8 | 0.0020 | 0.0008 |
 
 The second run does not cut the cost. Both decks took about 54000 Newton iterations a sample at tt (ngspice's `rusage all`), because the 400 us wait at the 0.2 us step limit took only some 2000 of about 10000 time points, and the second run takes as many. A run cost 173 to 194 CPU seconds a sample at tt with the machine loaded by other simulations, and 128 s without mismatch, against a budget of 60 s. The search, the trains' crossings and the corner's 32 us of 20 mV trains hold the rest, which was not split further.
+
+## Cause and fix
+
+The stops were traced in the note on the whole-circuit transient stops: a failed Newton step of the kit's OSDI devices is retried from the failed iterate, so an event that had to complete within one step stopped the run for good. In this bench the first of them was the search's last stop at 10.5 us in sample 1 at tt, where code 63 was applied through 100 ohm and six trim gates had to move within the first step. With the trim pins driven through 1 kohm and 1 pF, as the harness drives them, that sample ran through, but of sixteen runs at tt and ss_cold sample 7 at tt (18.19 us) and samples 1 and 5 at ss_cold (28.5 and 21.8 us) still stopped at slow crossings, where the step was up to 0.2 us. With the clean pair's regeneration slowed to about 30 ns and the step limited to 10 ns, those three samples ran through.
