@@ -5,14 +5,17 @@
 * Take the 10 uA into ibias on the NMOS unit that every block mirrors, through
 * a stacked diode whose gate cascodes the PMOS reference's copy.
 xrin ibias nbias_cascode vss rppd w=2u l=2u b=0             ; 300 ohm, isolates the pin from the line
-xnrefcas nbias_cascode nbias_cascode nbias vss sg13_lv_nmos w=64u l=4u ng=4 ; cascode diode, pin 0.24 to 0.36 V above nbias
+xnrefcas nbias_cascode nbias_cascode nbias vss sg13_lv_nmos w=192u l=4u ng=12 ; cascode diode, three times its twin's width
 xnref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1       ; NMOS unit, 0.29 to 0.41 V at 10 uA
 
 * PMOS reference
-* Cascode the copy with the stacked diode's twin, so its drain sits at nbias
-* like the reference's. Unshielded, it saw 0.2 to 0.6 V more and carried 10.6 to 12.8 uA.
-xnpref pcopy nbias vss vss sg13_lv_nmos w=4u l=1u ng=1      ; 1:1 copy of ibias
-xnpcas pbias nbias_cascode pcopy vss sg13_lv_nmos w=64u l=4u ng=4       ; twin of the cascode diode
+* Cascode the copy with a narrower twin of the stacked diode, so its drain
+* sits near nbias like the reference's. Unshielded, it saw 0.2 to 0.6 V more
+* and carried 10.6 to 12.8 uA. The cascode has only pbias - nbias, 0.14 V at
+* ss_cold, so make it a third of the diode's width: its larger Vgs puts the
+* copy's drain 35 to 40 mV below nbias and gives the cascode 50 mV above Vdsat.
+xnpref pcopy nbias vss vss sg13_lv_nmos w=4.06u l=1u ng=1   ; 1:1 copy of ibias, 1.5% wider for its 35 to 40 mV less Vds
+xnpcas pbias nbias_cascode pcopy vss sg13_lv_nmos w=64u l=4u ng=4       ; a third of the cascode diode
 xppref pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1     ; PMOS unit, 0.41 to 0.54 V at 10 uA
 
 * Mid-supply reference

@@ -20,7 +20,9 @@ xbase_bot step_base vss vss rhigh w=0.5u l=29u b=0
 
 * Tail reference
 xref_src tail_ref pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=2   ; 10 uA copy of pbias
-xref_dio tail_ref tail_ref vss vss sg13_lv_nmos w=15.75u l=4u ng=21 ; long L keeps the tails' ratio against Vds
+* Give every tail finger 2.25/3, 0.63 uA a square, so the tails' Vdsat falls
+* from 0.144 to 0.112 V at ss_cold and the stage-1 tail keeps 50 mV above it.
+xref_dio tail_ref tail_ref vss vss sg13_lv_nmos w=47.25u l=3u ng=21 ; long L keeps the tails' ratio against Vds
 
 * Stage 1
 * Halve the pair's area at twice its W/L, so its input capacitance stays near
@@ -29,7 +31,7 @@ xref_dio tail_ref tail_ref vss vss sg13_lv_nmos w=15.75u l=4u ng=21 ; long L kee
 * is the channel's offset before trim.
 xs1_p o1n in_p s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=32   ; 32 fingers of 0.15/0.5, W/L 9.6 at 15 uA, 2.4 um2
 xs1_n o1p in_n s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=32
-xs1_tail s1 tail_ref vss vss sg13_lv_nmos w=48u l=4u ng=64  ; 30 uA, 64 unit tails of the same finger width
+xs1_tail s1 tail_ref vss vss sg13_lv_nmos w=144u l=3u ng=64  ; 30 uA, 64 unit tails of the same finger width
 xs1_rp vdd o1p vss rppd w=1u l=38u b=0   ; 10 kohm, 30 uA with the trim units
 xs1_rn vdd o1n vss rppd w=1u l=38u b=0
 
@@ -107,28 +109,28 @@ xsw5_g5n_lp g5n bit5_b step_lo vdd sg13_lv_pmos w=0.3u l=0.13u
 * draw of the bit's whole area, as for 2^bit separate units, with less than half the devices.
 xu5_p o1n g5p su5 vss sg13_lv_nmos w=4.80u l=1u ng=32   ; 32 unit fingers
 xu5_n o1p g5n su5 vss sg13_lv_nmos w=4.80u l=1u ng=32
-xu5_t su5 tail_ref vss vss sg13_lv_nmos w=24.00u l=4u ng=32   ; 32 x 0.476 uA
+xu5_t su5 tail_ref vss vss sg13_lv_nmos w=72.00u l=3u ng=32   ; 32 x 0.476 uA
 xu4_p o1n g4p su4 vss sg13_lv_nmos w=2.40u l=1u ng=16   ; 16 unit fingers
 xu4_n o1p g4n su4 vss sg13_lv_nmos w=2.40u l=1u ng=16
-xu4_t su4 tail_ref vss vss sg13_lv_nmos w=12.00u l=4u ng=16   ; 16 x 0.476 uA
+xu4_t su4 tail_ref vss vss sg13_lv_nmos w=36.00u l=3u ng=16   ; 16 x 0.476 uA
 xu3_p o1n g3p su3 vss sg13_lv_nmos w=1.20u l=1u ng=8   ; 8 unit fingers
 xu3_n o1p g3n su3 vss sg13_lv_nmos w=1.20u l=1u ng=8
-xu3_t su3 tail_ref vss vss sg13_lv_nmos w=6.00u l=4u ng=8   ; 8 x 0.476 uA
+xu3_t su3 tail_ref vss vss sg13_lv_nmos w=18.00u l=3u ng=8   ; 8 x 0.476 uA
 xu2_p o1n g2p su2 vss sg13_lv_nmos w=0.60u l=1u ng=4   ; 4 unit fingers
 xu2_n o1p g2n su2 vss sg13_lv_nmos w=0.60u l=1u ng=4
-xu2_t su2 tail_ref vss vss sg13_lv_nmos w=3.00u l=4u ng=4   ; 4 x 0.476 uA
+xu2_t su2 tail_ref vss vss sg13_lv_nmos w=9.00u l=3u ng=4   ; 4 x 0.476 uA
 xu1_p o1n g1p su1 vss sg13_lv_nmos w=0.30u l=1u ng=2   ; 2 unit fingers
 xu1_n o1p g1n su1 vss sg13_lv_nmos w=0.30u l=1u ng=2
-xu1_t su1 tail_ref vss vss sg13_lv_nmos w=1.50u l=4u ng=2   ; 2 x 0.476 uA
+xu1_t su1 tail_ref vss vss sg13_lv_nmos w=4.50u l=3u ng=2   ; 2 x 0.476 uA
 xu0_p o1n g0p su0 vss sg13_lv_nmos w=0.15u l=1u ng=1   ; 1 unit fingers
 xu0_n o1p g0n su0 vss sg13_lv_nmos w=0.15u l=1u ng=1
-xu0_t su0 tail_ref vss vss sg13_lv_nmos w=0.75u l=4u ng=1   ; 1 x 0.476 uA
+xu0_t su0 tail_ref vss vss sg13_lv_nmos w=2.25u l=3u ng=1   ; 1 x 0.476 uA
 
 * Half-step cell
 xhalf_p o1n step_hi shalf vss sg13_lv_nmos w=0.15u l=1u
 xhalf_n o1p step_lo shalf vss sg13_lv_nmos w=0.15u l=1u
 xhalf_sw shalf test_b half_t vss sg13_lv_nmos w=0.5u l=0.13u   ; off while test is high
-xhalf_t half_t tail_ref vss vss sg13_lv_nmos w=0.75u l=4u
+xhalf_t half_t tail_ref vss vss sg13_lv_nmos w=2.25u l=3u
 
 * Stage 2
 xs2_p o2n o1p s2 vss sg13_lv_nmos w=1.5u l=0.5u   ; gm/Id near 10 at 12 uA
@@ -167,16 +169,36 @@ xs6_rn vdd o6n vss rppd w=0.5u l=49u b=0
 
 * Rail converters
 * Convert each side to rail levels, because an rppd-loaded pair can't pull below vdd - Vgs.
+* Load both input devices with PMOS diodes and mirror each side's current to
+* the output, one side sourcing and the other sunk through an NMOS mirror, so
+* the output swings rail to rail while the tail node follows the higher input.
+* With a single mirror load the output device went into triode whenever the
+* output rested low, and the tail node followed the output down to 0.09 V at
+* ss_cold, below the tail's saturation voltage.
+* Keep each diode alive with a small bleed, as in the clean copy's rail output,
+* so no mirror node sits at zero current.
 xyp_a yp_m o6p yp_s vss sg13_lv_nmos w=1u l=0.5u
-xyp_b yp o6n yp_s vss sg13_lv_nmos w=1u l=0.5u
+xyp_b yp_d o6n yp_s vss sg13_lv_nmos w=1u l=0.5u
 xyp_t yp_s nbias vss vss sg13_lv_nmos w=4u l=1u     ; 10 uA
 xyp_pm yp_m yp_m vdd vdd sg13_lv_pmos w=2u l=0.5u
-xyp_po yp yp_m vdd vdd sg13_lv_pmos w=2u l=0.5u
+xyp_po yp yp_m vdd vdd sg13_lv_pmos w=2u l=0.5u    ; sources side a's current
+xyp_pd yp_d yp_d vdd vdd sg13_lv_pmos w=2u l=0.5u
+xyp_pb yp_n yp_d vdd vdd sg13_lv_pmos w=2u l=0.5u  ; copies side b's current
+xyp_nd yp_n yp_n vss vss sg13_lv_nmos w=1u l=0.5u
+xyp_no yp yp_n vss vss sg13_lv_nmos w=1u l=0.5u    ; sinks side b's current
+xyp_ka yp_m nbias vss vss sg13_lv_nmos w=0.4u l=2u ; bleed, about 0.5 uA
+xyp_kb yp_d nbias vss vss sg13_lv_nmos w=0.4u l=2u ; bleed, matches side a's
 xyn_a yn_m o6n yn_s vss sg13_lv_nmos w=1u l=0.5u
-xyn_b yn o6p yn_s vss sg13_lv_nmos w=1u l=0.5u
+xyn_b yn_d o6p yn_s vss sg13_lv_nmos w=1u l=0.5u
 xyn_t yn_s nbias vss vss sg13_lv_nmos w=4u l=1u     ; 10 uA
 xyn_pm yn_m yn_m vdd vdd sg13_lv_pmos w=2u l=0.5u
-xyn_po yn yn_m vdd vdd sg13_lv_pmos w=2u l=0.5u
+xyn_po yn yn_m vdd vdd sg13_lv_pmos w=2u l=0.5u    ; as the yp converter
+xyn_pd yn_d yn_d vdd vdd sg13_lv_pmos w=2u l=0.5u
+xyn_pb yn_n yn_d vdd vdd sg13_lv_pmos w=2u l=0.5u
+xyn_nd yn_n yn_n vss vss sg13_lv_nmos w=1u l=0.5u
+xyn_no yn yn_n vss vss sg13_lv_nmos w=1u l=0.5u
+xyn_ka yn_m nbias vss vss sg13_lv_nmos w=0.4u l=2u
+xyn_kb yn_d nbias vss vss sg13_lv_nmos w=0.4u l=2u
 
 * Output inverters
 xout1_p out_m yp vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -16,7 +16,7 @@ xsink9 sink9 nbias vss vss sg13_lv_nmos w=1.6u l=1u
 
 * reference diode, then the cascode gate one narrower diode below it
 xrefdiode reference reference vdd vdd sg13_lv_pmos w=20u l=1u          ; 20 units of 25 nA, weak inversion
-xcasdiode cascode cascode reference reference sg13_lv_pmos w=2u l=1u   ; sets range-cell headroom of 0.12 to 0.26 V
+xcasdiode cascode cascode reference reference sg13_lv_pmos w=1.1u l=1u ; narrow for range-cell headroom, 2u left 0.12 V at ff_hot
 
 * range cells, binary weighted 25 nA units
 * Build every bit from copies of one unit, a stack of two 1.7u cells, since
@@ -67,8 +67,14 @@ xsteerdummy spill in_p tail vdd sg13_lv_pmos w=0.3u l=0.13u            ; matches
 
 * Hold both steering drains at one level with matched cascodes, so the tail
 * node does not move when the current is steered and no charge is shared.
-xcascap integral cascode charge vdd sg13_lv_pmos w=1u l=1u             ; long, so the integral barely moves the tail
-xcasdummy sink cascode spill vdd sg13_lv_pmos w=1u l=1u                ; matches the capacitor side
+* Give the cascodes a small Vsg and the cascode diode a large one, so the
+* range cells get 0.21 V at ff_hot and 0.28 V at tt, while the sink stack's
+* top device keeps 50 mV above Vdsat at ss_cold on the lower cascode line.
+* Keep the cascodes narrow, because the capacitor side's drain junction leaks
+* into the integral when held, about 5 pA a micron at ff_hot: at 6/1 the hold
+* leakage read 55 pA. A PMOS threshold falls at short L, so L sets the Vsg.
+xcascap integral cascode charge vdd sg13_lv_pmos w=2u l=0.35u          ; Vsg 0.05 V below a 1/1 device at ff_hot, hold leakage 21 pA
+xcasdummy sink cascode spill vdd sg13_lv_pmos w=2u l=0.35u             ; matches the capacitor side
 xsinkdiode sink sink vss vss sg13_lv_nmos w=1u l=1u                    ; parks the dummy drain near the integral's range
 
 * Decouple the mirror gate to vdd, because the steering edges kick it
@@ -122,9 +128,14 @@ cwirevint vint vss 10f                                                 ; estimat
 xtail tail pbias vdd vdd sg13_lv_pmos w=2.4u l=1u                     ; 2 uA from the 10 uA pbias unit
 xpairp first in_p tail tail sg13_lv_pmos w=4u l=1u                    ; small, its gate current reaches the integral
 xpairn mirror in_n tail tail sg13_lv_pmos w=4u l=1u
-xmirror mirror mirror vss vss sg13_lv_nmos w=4u l=2u                  ; 1 uA, weak inversion like the drive
-xmirrorcopy first mirror vss vss sg13_lv_nmos w=4u l=2u
-xdrive out first vss vss sg13_lv_nmos w=16u l=2u                      ; 4 uA at the mirror's density, saturated 70 mV above Vdsat at 0.18 V
+xmirror mirror mirror vss vss sg13_lv_nmos w=2u l=2u                  ; 1 uA, at the drive's density and finger width
+xmirrorcopy first mirror vss vss sg13_lv_nmos w=2u l=2u
+* Draw the drive as four of the mirror's 2/2 fingers, so first, the mirror
+* copy's drain, sits at the mirror diode's Vgs. At 1 uA a square that is
+* 0.21 V at ff_hot, 57 mV above the copy's Vdsat. The former 16/2 drive, one
+* finger at half this density, had a threshold 35 mV below the 4 um
+* mirror's from the narrow-width shift, and first sat 10 mV below Vdsat.
+xdrive out first vss vss sg13_lv_nmos w=8u l=2u ng=4                  ; 4 uA, saturated 69 mV above Vdsat at 0.22 V
 xsource out pbias vdd vdd sg13_lv_pmos w=4.8u l=1u                    ; 4 uA, recharges the pin's 2 pF within 0.5 us
 xnull first zero vss rppd w=1u l=38u b=0                              ; 10 kohm, about 1/gm of the drive
 xmiller zero out cap_cmim w=31.6u l=31.6u                             ; 1.5 pF, crossover near 1.8 MHz with 2 pF on the pin
