@@ -88,8 +88,8 @@ that covers it now. A row whose test is not built yet says so.
      - cm_ia = VDD/2 + 0.1 V from a divider. Comparator pairs of L 0.5 to
        1 um in moderate inversion with about 0.3 V of load drop.
      - headroom bench, row headroom at every corner (50 mV), measured at
-       balance since DR15. It misses at ss_cold and ff_hot and stands in the
-       pending list
+       balance since DR15. Met after the resize of the comparator, bias and
+       integrator: 67.5 mV at tt, 55.8 mV at ss_cold, 57.2 mV at ff_hot
    * - DR8
      - The phase budget left out noise and the sense channel's duty cycle,
        which together bring the 1 MHz sum to 1.0 to 1.3 deg.
@@ -180,9 +180,11 @@ carries, or the work that is still open.
      - The bench takes the devices' state at balance (test high, the held
        code) at the end of a transient, names every device in full, and
        judges bias sources, cascodes and the linear stages' devices by role.
-     - headroom bench, row headroom at every corner. It is met at tt and
-       missed at ss_cold (comparator tails) and ff_hot (range cells), so it
-       stands in the pending list
+     - headroom bench, row headroom at every corner. Met at every corner
+       since the comparator's rail converters fold each side through its own
+       mirror, its tails run at a lower density, the bias cascode's source sits
+       below nbias, and the integrator's cascodes and follower drive were
+       resized
    * - DR16
      - The stages' rppd arms were 2 um wide, about 0.12 mm² for both stages.
      - low

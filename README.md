@@ -24,26 +24,28 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | function_magnitude | at most 5% | 2.73% at tt | schematic | function at tt |
 | offset_trimmed, channel input after trim | at most 0.4 mV | 0.246 mV worst of the runs that finished (tt 8 samples, ss_cold 2, ff_hot 4) | schematic | offset at each corner with samples |
 | offset_untrimmed_sigma | at most 2.2 mV | not measured in every sample; the finished samples spread from -2.95 to 1.90 mV | schematic | offset at tt, 8 samples |
-| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.311 to 0.317 tt, 0.288 to 0.292 ff_hot; the ss_cold run stops | schematic | offset at each corner |
+| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.312 to 0.316 tt, 0.288 to 0.292 ff_hot; the ss_cold run stops | schematic | offset at each corner |
 | electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0067 mV in every finished run | schematic | offset at each corner with samples |
 | offset_after_electrodes, 2 ms after test falls, reported | none | -0.186 to 0.040 mV over 4 samples at tt | schematic | offset_electrodes at tt |
 | ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.984 tt, 3.993 ss_cold, 3.966 ff_hot | schematic | gain at each corner |
 | ia_dm_phase_margin | at least 45 deg | 89.5 tt, 92.3 ss_cold, 81.6 ff_hot | schematic | loop at each corner |
 | ia_cm_phase_margin | at least 45 deg | 60.5 tt, 59.4 ss_cold, 65.1 ff_hot | schematic | loop at each corner |
-| follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 71.8 tt, 75.4 ss_cold, 67.6 ff_hot | schematic | loop at each corner |
-| follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0009 tt, 0.0009 ss_cold, 0.0004 ff_hot | schematic | follower at each corner |
+| follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 67.2 tt, 71.0 ss_cold, 62.2 ff_hot | schematic | loop at each corner |
+| follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0050 tt, 0.0057 ss_cold, 0.0049 ff_hot | schematic | follower at each corner |
 | input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.229 tt, 0.235 ss_cold, 0.223 ff_hot (missed) | schematic | input_phase at each corner |
 | input_phase_stage, the same at the stage outputs, reported | none | 0.227 to 0.238 deg | schematic | input_phase at each corner |
-| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.17 tt, 0.21 ss_cold, 0.38 ff_hot | schematic | comparator_delay at each corner |
-| integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.75 tt, 0.60 ss_cold, 11.6 ff_hot | schematic | integrator_hold at each corner |
-| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 76.8 tt, -55.6 ss_cold, -28.0 ff_hot (missed) | schematic | headroom at each corner |
-| clean_hysteresis, reported | none | 1.64 tt, 1.36 ss_cold, 2.32 ff_hot mV at the channel input | schematic | hysteresis at each corner |
+| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.16 tt, 0.12 ss_cold, 0.42 ff_hot | schematic | comparator_delay at each corner |
+| integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.92 tt, 0.58 ss_cold, 20.7 ff_hot | schematic | integrator_hold at each corner |
+| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 55.8 ss_cold, 57.2 ff_hot | schematic | headroom at each corner |
+| clean_hysteresis, reported | none | 1.60 tt, 1.36 ss_cold, 2.22 ff_hot mV at the channel input | schematic | hysteresis at each corner |
 | input_noise, reported | none | 0.23 tt, 0.20 ss_cold, 0.26 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at each corner |
 | phase_jitter, one measurement at 40 mV, reported | none | 0.081 tt, 0.073 ss_cold, 0.094 ff_hot deg rms | schematic, .noise estimate | noise at each corner |
 | phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run on this version; two samples before the coupling networks read 0.125 and 0.188 deg at tt | schematic | phase_equal at tt, outside CI |
 | phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI |
 | power at tt | at most 2.5 mW | not run | | outside CI |
 | model, agreement, trim_search, logic rows | | not built | | |
+
+The comparator, the bias block and the integrator were resized for the headroom row, and every row above was run again on the new circuit except function, offset_electrodes and the offset bench at ss_cold and ff_hot, whose figures come from the version before. At tt the offset bench ran two mismatch samples through, trimmed to at most 0.073 mV, and its run without mismatch reads a trim step of 0.312 to 0.316 mV against 0.311 to 0.317 mV before. The comparator's input capacitance stays at 21 to 22 fF. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the changes and their runs.
 
 Each stage now reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 1 um rppd units, a smaller cascoded input pair and 92 fF lead capacitors, which cut the pins' extra phase from 0.68 to 0.23 deg. That still misses the 0.10 deg of the input_phase row, because each input shows about 0.64 pF. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor.
 
