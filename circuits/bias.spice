@@ -5,7 +5,7 @@
 * Take the 10 uA into ibias on the NMOS unit that every block mirrors, through
 * a stacked diode whose gate cascodes the PMOS reference's copy.
 xrin ibias nbias_cascode vss rppd w=2u l=2u b=0             ; 300 ohm, isolates the pin from the line
-xnrefcas nbias_cascode nbias_cascode nbias vss sg13_lv_nmos w=192u l=4u ng=12 ; cascode diode, three times its twin's width
+xnrefcas nbias_cascode nbias_cascode nbias vss sg13_lv_nmos w=192u l=4u ng=12 ; cascode diode, pin 0.14 to 0.26 V above nbias
 xnref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1       ; NMOS unit, 0.29 to 0.41 V at 10 uA
 
 * PMOS reference

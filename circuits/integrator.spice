@@ -73,7 +73,7 @@ xsteerdummy spill in_p tail vdd sg13_lv_pmos w=0.3u l=0.13u            ; matches
 * Keep the cascodes narrow, because the capacitor side's drain junction leaks
 * into the integral when held, about 5 pA a micron at ff_hot: at 6/1 the hold
 * leakage read 55 pA. A PMOS threshold falls at short L, so L sets the Vsg.
-xcascap integral cascode charge vdd sg13_lv_pmos w=2u l=0.35u          ; Vsg 0.05 V below a 1/1 device at ff_hot, hold leakage 21 pA
+xcascap integral cascode charge vdd sg13_lv_pmos w=2u l=0.35u          ; Vsg 0.07 V below a 1/1 device at ff_hot, hold leakage 21 pA
 xcasdummy sink cascode spill vdd sg13_lv_pmos w=2u l=0.35u             ; matches the capacitor side
 xsinkdiode sink sink vss vss sg13_lv_nmos w=1u l=1u                    ; parks the dummy drain near the integral's range
 
@@ -135,7 +135,7 @@ xmirrorcopy first mirror vss vss sg13_lv_nmos w=2u l=2u
 * 0.21 V at ff_hot, 57 mV above the copy's Vdsat. The former 16/2 drive, one
 * finger at half this density, had a threshold 35 mV below the 4 um
 * mirror's from the narrow-width shift, and first sat 10 mV below Vdsat.
-xdrive out first vss vss sg13_lv_nmos w=8u l=2u ng=4                  ; 4 uA, saturated 69 mV above Vdsat at 0.22 V
+xdrive out first vss vss sg13_lv_nmos w=8u l=2u ng=4                  ; 4 uA, saturated 66 mV above Vdsat at ff_hot's 0.22 V
 xsource out pbias vdd vdd sg13_lv_pmos w=4.8u l=1u                    ; 4 uA, recharges the pin's 2 pF within 0.5 us
 xnull first zero vss rppd w=1u l=38u b=0                              ; 10 kohm, about 1/gm of the drive
 xmiller zero out cap_cmim w=31.6u l=31.6u                             ; 1.5 pF, crossover near 1.8 MHz with 2 pF on the pin

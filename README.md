@@ -79,7 +79,7 @@ The window counter is clocked by s_clean, a copy of the sense comparator taken f
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ibias | input | 10 uA into the pin from the system's reference. The pin sits 0.5 to 0.8 V above vss |
+| ibias | input | 10 uA into the pin from the system's reference. The pin sits 0.4 to 0.7 V above vss |
 | zin_p, zin_n | analog input | Unknown channel, from the sensing electrodes, common mode at vcm |
 | sense_p, sense_n | analog | The 400 ohm sense resistor, in series with the excitation |
 | vcm | analog output | Mid-supply reference for the excitation's common mode, 20 kohm |
