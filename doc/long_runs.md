@@ -42,13 +42,14 @@ Samples 3 and 4 were stopped to free the cores and have no figure. The circuit h
 | Row | Limit | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|
 | ia_gain | 3.88 to 4.12 | 3.997 | 3.961 | 3.967 | 3.997 |
-| ia_dm_phase_margin (deg) | at least 45 | 93.0 | 79.9 | 83.8 | 90.8 |
-| ia_cm_phase_margin (deg) | at least 45 | 59.3 | 63.4 | 58.4 | 65.6 |
-| follower_phase_margin (deg) | at least 45 | 75.4 | 67.7 | 70.2 | 72.5 |
-| follower_error (deg) | at most 0.05 | 0.0007 | 0.0006 | 0.0016 | 0.00003 |
+| ia_dm_phase_margin (deg) | at least 45 | 93.0 | 79.8 | 83.8 | 90.8 |
+| ia_cm_phase_margin (deg) | at least 45 | 59.3 | 63.3 | 58.4 | 65.6 |
+| follower_phase_margin (deg) | at least 45 | 70.7 | 62.4 | 65.7 | 67.3 |
+| follower_error (deg) | at most 0.05 | 0.0041 | 0.0070 | 0.0067 | 0.0043 |
 | input_phase (deg) | at most 0.10 | 0.235 | 0.224 | 0.221 | 0.237 |
-| comparator_delay (ns) | at most 1.1 | 0.16 | 0.34 | 0.29 | 0.20 |
-| integrator_hold (pA) | at most 30 | 0.95 | 5.5 | 0.59 | 11.6 |
-| clean_hysteresis (mV), reported | | 1.27 | 2.45 | 1.83 | 1.75 |
+| comparator_delay (ns) | at most 1.1 | 0.09 | 0.44 | 0.24 | 0.20 |
+| integrator_hold (pA) | at most 30 | 1.09 | 12.2 | 0.57 | 20.7 |
+| clean_hysteresis (mV), reported | | 1.26 | 2.37 | 1.84 | 1.68 |
+| headroom (mV) | at least 50 | 95.7 | 28.1 (missed) | 49.6 (missed) | 57.3 |
 
-Every block works at every crossing. input_phase misses there as it does at the sign-off corners. The offset, headroom and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
+The rows of the loop, comparator_delay, hysteresis, integrator_hold, follower and headroom benches come from the circuit after the headroom resize (run folders build/s/x5_BENCH and build/s/xhr5), the ia_gain and input_phase rows from the version before it. Every block works at every crossing. input_phase misses there as it does at the sign-off corners. Headroom misses at two crossings: at ff_hot_low the follower drive keeps 28.1 mV, because vint's reset level of vdd/6 leaves it only 0.18 V, and at ss_fast_passives the comparators' stage-1 tails keep 49.6 mV. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the causes. The offset and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.

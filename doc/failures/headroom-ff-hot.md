@@ -36,3 +36,7 @@ Schematic, signoff sim at each corner.
 | integrator_hold (pA), at most 30 | 1.92 | 0.58 | 20.7 | 1.75, 0.60, 11.6 | build/s/hold4 |
 | follower_error (deg), at most 0.05 | 0.0050 | 0.0057 | 0.0049 | 0.0009, 0.0009, 0.0004 | build/s/fol4 |
 | follower_phase_margin (deg), at least 45 | 67.2 | 71.0 | 62.2 | 71.8, 75.4, 67.6 | build/s/loop4 |
+
+## Crossings
+
+At ff_hot_low (ff, 1.08 V, 85 C) the headroom bench reads 28.1 mV from the follower drive (run folder build/s/xhr5). Its drain is vint at the reset level, vdd/6, which is 0.183 V at 1.08 V, and its Vdsat is 0.155 V at 85 C. The former 16/2 drive, at half the density, kept about 41 mV there in a block run, so that crossing missed before the resize as well. A drive at a lower density would lower its Vdsat, but its Vgs too, and the mirror copy's drain with it, which the ff_hot corner does not allow. Meeting both needs a higher reset level or a different output stage, and neither is made here.

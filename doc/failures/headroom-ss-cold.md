@@ -43,3 +43,16 @@ Schematic, signoff sim headroom at each corner, run folder build/s/hr5, codes 31
 ## A stop on the way
 
 The first version of these changes, with an integrator since revised, stopped the ss_cold run at 0.58 us of the supply ramp with "Timestep too small", trouble with node rst (run folder build/s/hr1). Saved nodes show the sequencer's flops taking a clock edge there at about 0.6 V of supply. With the former comparator, or with only the tail or only the converter change, the same deck ran through, and with the present integrator the whole change runs through. The stop therefore follows small changes anywhere in the circuit and is no sign of a fault in the resized blocks. It is the marginal convergence of the kit flops that the note Whole-circuit transient stopped at clean edges describes.
+
+## Crossings
+
+Schematic, signoff sim of the crossings configuration's headroom bench, run folder build/s/xhr5, codes 31 and 31.
+
+| Crossing | Headroom | Least device |
+|---|---|---|
+| ss_cold_high | 95.7 mV | |
+| ff_hot_low | 28.1 mV (missed) | integrator, follower drive, as the note Headroom misses at ff_hot gives |
+| ss_fast_passives | 49.6 mV (missed by 0.4 mV) | both comparators, stage-1 tail |
+| ff_slow_passives | 57.3 mV | |
+
+With fast passives at ss_cold, cm_ia falls by about 10 mV and the stage-1 tail keeps 0.162 V against its Vdsat of 0.113 V. Tail fingers of 3/2 instead of 2.25/3 would give it about 7 mV more in a block run, at a shorter L whose current moved by 7% between the corners, so the fingers stay 2.25/3.
