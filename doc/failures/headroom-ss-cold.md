@@ -26,7 +26,7 @@ The stage-1 pair and the trim pairs need 0.47 V of Vgs from an input common mode
 | bias | Stacked diode three times its twin's width, so the cascode's Vgs is 35 to 40 mV larger and the copy's drain sits that much below nbias | cascode 0.175 V of Vds |
 | bias | PMOS reference's copy 4.06 um instead of 4 um | makes up the 1.2% that the lower drain cost |
 
-The tails take 2.25 times their former area, about 0.0006 mm² for each comparator. The converters add six devices each and about 20 uW for each comparator at tt (328 uW against 310 uW in the comparator_delay bench).
+The tails take 2.25 times their former area, about 0.0006 mm² for each comparator. The converters add six devices each, and each comparator draws 328 uW at tt against 302 uW before (comparator_delay bench at tt, run folders build/s/delay5 and, for the former circuit, build/scratch/proj/build/s/dbase).
 
 A first fix kept the single mirror load and instead cut stage 6's load to 16 kohm and widened the converter's input devices to 4/0.5, which held the tail node at 0.24 V at ss_cold. At ff_hot it held the node, and with it the output's low level, at 0.60 V, just under the output inverter's threshold. The comparator_delay bench then read 5.7 ns at ff_hot against 1.1 ns (run folder build/s/delay4). With one mirror load the output's low level is the tail node, so no sizing keeps it both above the tail's Vdsat at ss_cold and well below vdd/2 at ff_hot.
 
@@ -42,7 +42,7 @@ Schematic, signoff sim headroom at each corner, run folder build/s/hr5, codes 31
 
 ## A stop on the way
 
-The first version of these changes, with an integrator since revised, stopped the ss_cold run at 0.58 us of the supply ramp with "Timestep too small", trouble with node rst (run folder build/s/hr1). Saved nodes show the sequencer's flops taking a clock edge there at about 0.6 V of supply. With the former comparator, or with only the tail or only the converter change, the same deck ran through, and with the present integrator the whole change runs through. The stop therefore follows small changes anywhere in the circuit and is no sign of a fault in the resized blocks. It is the marginal convergence of the kit flops that the note Whole-circuit transient stopped at clean edges describes.
+The first fix above, with an integrator since revised, stopped the ss_cold run at 0.58 us of the supply ramp with "Timestep too small", trouble with node rst (run folder build/s/hr1). Saved nodes show the sequencer's flops taking a clock edge there at about 0.6 V of supply. With the former comparator, or with only the tail change or only that converter change, the same deck ran through, and with the present integrator the whole change runs through. The stop therefore follows small changes anywhere in the circuit and is no sign of a fault in the resized blocks. It is the marginal convergence of the kit flops that the note Whole-circuit transient stopped at clean edges describes.
 
 ## Crossings
 
