@@ -26,7 +26,7 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | offset_untrimmed_sigma | at most 2.2 mV | not measured in every sample; the finished samples spread from -2.95 to 1.90 mV | schematic | offset at tt, 8 samples |
 | trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.312 to 0.316 tt, 0.288 to 0.290 ff_hot; the ss_cold run stops | schematic | offset at each corner |
 | electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0067 mV in every finished run | schematic | offset at each corner with samples |
-| offset_after_electrodes, 2 ms after test falls, reported | none | -0.186 to 0.040 mV over 4 samples at tt | schematic | offset_electrodes at tt |
+| offset_after_electrodes, 2 ms after test falls, reported | none | -0.018 to 0.140 mV over 4 samples at tt | schematic | offset_electrodes at tt |
 | ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.984 tt, 3.993 ss_cold, 3.966 ff_hot | schematic | gain at each corner |
 | ia_dm_phase_margin | at least 45 deg | 89.5 tt, 92.3 ss_cold, 81.6 ff_hot | schematic | loop at each corner |
 | ia_cm_phase_margin | at least 45 deg | 60.5 tt, 59.4 ss_cold, 65.1 ff_hot | schematic | loop at each corner |
@@ -45,7 +45,7 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | power at tt | at most 2.5 mW | not run | | outside CI |
 | model, agreement, trim_search, logic rows | | not built | | |
 
-The comparator, the bias block and the integrator were resized for the headroom row, and every row above was run again on the new circuit except function, offset_electrodes, the offset bench at ss_cold and its mismatch samples at ff_hot, whose figures come from the version before. At tt the offset bench ran two mismatch samples through, trimmed to at most 0.073 mV, and its run without mismatch reads a trim step of 0.312 to 0.316 mV against 0.311 to 0.317 mV before. At ff_hot the run without mismatch reads 0.288 to 0.290 mV against 0.288 to 0.292 mV. The comparator's input capacitance stays at 21 to 22 fF. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the changes and their runs.
+The comparator, the bias block and the integrator were resized for the headroom row, and every row above was run again on the new circuit except function, the offset bench at ss_cold and its mismatch samples at ff_hot, whose figures come from the version before. At tt the offset bench ran two mismatch samples through, trimmed to at most 0.073 mV, and its run without mismatch reads a trim step of 0.312 to 0.316 mV against 0.311 to 0.317 mV before. At ff_hot the run without mismatch reads 0.288 to 0.290 mV against 0.288 to 0.292 mV. The comparator's input capacitance stays at 21 to 22 fF. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the changes and their runs.
 
 Each stage now reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 1 um rppd units, a smaller cascoded input pair and 92 fF lead capacitors, which cut the pins' extra phase from 0.68 to 0.23 deg. That still misses the 0.10 deg of the input_phase row, because each input shows about 0.64 pF. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor.
 
