@@ -20,7 +20,7 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.44 at tt (reads 1.453 deg for the load's 1.013 deg), codes 31 and 31 | schematic | function at tt |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.51 at tt (reads 1.523 deg for the load's 1.013 deg), codes 31 and 31 | schematic | function at tt |
 | function_magnitude | at most 5% | 2.73% at tt | schematic | function at tt |
 | offset_trimmed, channel input after trim | at most 0.4 mV | 0.246 mV worst of the runs that finished (tt 8 samples, ss_cold 2, ff_hot 4) | schematic | offset at each corner with samples |
 | offset_untrimmed_sigma | at most 2.2 mV | not measured in every sample; the finished samples spread from -2.95 to 1.90 mV | schematic | offset at tt, 8 samples |
@@ -45,7 +45,7 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | power at tt | at most 2.5 mW | not run | | outside CI |
 | model, agreement, trim_search, logic rows | | not built | | |
 
-The comparator, the bias block and the integrator were resized for the headroom row, and every row above was run again on the new circuit except function, the offset bench at ss_cold and its mismatch samples at ff_hot, whose figures come from the version before. At tt the offset bench ran two mismatch samples through, trimmed to at most 0.073 mV, and its run without mismatch reads a trim step of 0.312 to 0.316 mV against 0.311 to 0.317 mV before. At ff_hot the run without mismatch reads 0.288 to 0.290 mV against 0.288 to 0.292 mV. The comparator's input capacitance stays at 21 to 22 fF. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the changes and their runs.
+The comparator, the bias block and the integrator were resized for the headroom row, and every row above was run again on the new circuit except the offset bench at ss_cold and its mismatch samples at ff_hot, whose figures come from the version before. The function deck ran through at tt in 44 CPU minutes and reads 0.51 deg of phase error against 0.44 deg before, and 2.73% of magnitude error as before. At tt the offset bench ran two mismatch samples through, trimmed to at most 0.073 mV, and its run without mismatch reads a trim step of 0.312 to 0.316 mV against 0.311 to 0.317 mV before. At ff_hot the run without mismatch reads 0.288 to 0.290 mV against 0.288 to 0.292 mV. The comparator's input capacitance stays at 21 to 22 fF. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the changes and their runs.
 
 Each stage now reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 1 um rppd units, a smaller cascoded input pair and 92 fF lead capacitors, which cut the pins' extra phase from 0.68 to 0.23 deg. That still misses the 0.10 deg of the input_phase row, because each input shows about 0.64 pF. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor.
 
