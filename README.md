@@ -123,7 +123,7 @@ The CPU minutes below were measured on this machine with one ngspice thread a ru
 | gain, loop, input_phase | 3 each | under 0.5 min | 0.5 min | signoff sim at each corner |
 | comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 1 min | | signoff sim at each corner |
 | headroom | 3 | about 5 min, most of it the search and the settling | | signoff sim at each corner |
-| function | 1 (tt) | 32 min (51 us simulated, 29 ms of CPU a time point, 3.5 Newton iterations a point) | 8 min, missed | signoff sim function at tt |
+| function | 1 (tt) | 44 min after the headroom resize, 32 min before it (51 us simulated, 29 ms of CPU a time point, 3.5 Newton iterations a point, before) | 8 min, missed | signoff sim function at tt |
 | planted fault (gain) | 3 | 5 s | | signoff sim |
 | phase_equal, phase_small | outside CI | 35 to 39 min for phase_equal at tt | 8 and 12 min, missed | signoff sim phase_equal at tt, two samples |
 | window_50k | outside CI | 32 min | | make window-50k at tt |
