@@ -31,7 +31,8 @@ set width=400
 * fall back to a transient op.
 alter vtrim_mode dc = 1
 save v(cmp_u) v(cmp_s)
-tran 50n 8.5u
+* Limit the step to 10 ns, as the search does.
+tran 50n 8.5u 0 10n
 let last = length(time) - 1
 let sign_u = v(cmp_u)[last]
 let sign_s = v(cmp_s)[last]

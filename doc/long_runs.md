@@ -44,11 +44,12 @@ Samples 3 and 4 were stopped to free the cores and have no figure. The circuit h
 | ia_gain | 3.88 to 4.12 | 3.983 | 3.950 | 3.957 | 3.980 |
 | ia_dm_phase_margin (deg) | at least 45 | 61.9 | 51.5 | 52.9 | 59.9 |
 | ia_cm_phase_margin (deg) | at least 45 | 59.9 | 63.0 | 58.2 | 66.1 |
-| follower_phase_margin (deg) | at least 45 | 75.4 | 67.7 | 70.2 | 72.5 |
-| follower_error (deg) | at most 0.05 | 0.0007 | 0.0006 | 0.0016 | 0.00003 |
+| follower_phase_margin (deg) | at least 45 | 70.7 | 62.4 | 65.7 | 67.3 |
+| follower_error (deg) | at most 0.05 | 0.0041 | 0.0070 | 0.0067 | 0.0043 |
 | input_phase (deg) | at most 0.10 | 0.086 | 0.082 | 0.078 | 0.088 |
-| comparator_delay (ns) | at most 1.1 | 0.16 | 0.34 | 0.29 | 0.20 |
-| integrator_hold (pA) | at most 30 | 0.95 | 5.5 | 0.59 | 11.6 |
-| clean_hysteresis (mV), reported | | 1.27 | 2.45 | 1.83 | 1.75 |
+| comparator_delay (ns) | at most 1.1 | 0.09 | 0.44 | 0.24 | 0.20 |
+| integrator_hold (pA) | at most 30 | 1.09 | 12.2 | 0.57 | 20.7 |
+| clean_hysteresis (mV), reported | | 1.26 | 2.37 | 1.84 | 1.68 |
+| headroom (mV) | at least 50 | 95.7 | 28.1 (missed) | 49.6 (missed) | 57.3 |
 
-Every block works at every crossing, and input_phase is met there as at the sign-off corners. The rows of the instrumentation stage (ia_gain, both margins, input_phase) were rerun on the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair; the other rows come from the version before it. The offset, headroom and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
+The rows of the instrumentation stage (ia_gain, both margins, input_phase) come from the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair, run before the other blocks' headroom resize. The rows of the follower's margin, comparator_delay, hysteresis, integrator_hold, follower and headroom benches come from the circuit after that resize (run folders build/s/x5_BENCH and build/s/xhr5), run before the stage's change. Every block works at every crossing, and input_phase is met there as at the sign-off corners. Headroom misses at two crossings: at ff_hot_low the follower drive keeps 28.1 mV, because vint's reset level of vdd/6 leaves it only 0.18 V, and at ss_fast_passives the comparators' stage-1 tails keep 49.6 mV. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the causes. The offset and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
