@@ -167,11 +167,17 @@ carries, or the work that is still open.
        integrator's steering pair also broke before it made at each pulse
        start, so its tail node flew.
      - high
-     - s_clean comes from a pair with a cross-coupled load on stage 2, whose
-       tail current and 24 fF on each load node bound the regeneration. The
-       decks set chgtol to 1e-15. Cross-coupled nors drive the steering pair,
-       so the side that turns on always switches first.
-     - function bench at tt in CI
+     - s_clean comes from a pair with a cross-coupled load on stage 2 whose
+       1 uA tail and 0.38 pF on each load node give its snap a regeneration
+       time constant near 30 ns, five times the decks' longest step, because
+       ngspice retries a failed Newton step of the kit's OSDI models from the
+       failed iterate and a snap within one step stopped the run for good.
+       The function and phase decks limit the step to 2 ns, the search and
+       the offset bench to 10 ns, and set chgtol to 1e-15. Cross-coupled nors
+       drive the steering pair, so the side that turns on always switches
+       first.
+     - function bench at tt in CI; offset bench at every corner and sample in
+       CI
    * - DR15
      - The headroom row counted the on devices of the comparator's limiting
        stages, which leave saturation by design, so it could not show a

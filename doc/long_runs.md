@@ -35,6 +35,17 @@ The window closed after 16 periods with one clean edge a period, from `make wind
 
 Samples 3 and 4 were stopped to free the cores and have no figure. The circuit has changed since, so these figures show only that the deck runs through with mismatch.
 
+## Function deck at ss_cold
+
+The function deck is judged at tt in CI. With the slowed clean pair and the 2 ns step, before the headroom resize and the smaller input network were merged, it ran through at tt and, for the first time on this version, at ss_cold (schematic, run folders build/s/fn_clean).
+
+| Corner | Codes (u, s) | Phase read for 1.013 deg | Phase error | Magnitude read for 200.0 ohm | Magnitude error | CPU |
+|---|---|---|---|---|---|---|
+| tt | 31, 31 | 1.459 deg | 0.446 deg | 194.6 ohm | 2.70% | 52 min |
+| ss_cold | 31, 31 | 1.524 deg | 0.510 deg | 187.7 ohm | 6.16%, missed | 51 min |
+
+The magnitude misses its 5% at ss_cold, a corner that the locked row does not judge. The note Magnitude low at ss_cold has what is known of it. The CPU times were taken with the machine loaded by about eight other simulations.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench once at four crossings that the specification's ranges allow, besides the three sign-off corners: slow and cold at the high supply (ss_cold_high: ss, wcs passives, 0 C, 1.32 V), fast and hot at the low supply (ff_hot_low: ff, bcs passives, 85 C, 1.08 V), slow transistors with fast passives (ss_fast_passives: 0 C, 1.08 V) and fast transistors with slow passives (ff_slow_passives: 85 C, 1.32 V). The corners are defined in `benches/crossings.toml`. The figures below come from the schematic, without mismatch, with the coupling networks, the follower and the smaller input network in place.
