@@ -45,13 +45,11 @@ Every figure comes from the schematic with estimated wire loads, through `signof
 | power at tt | at most 2.5 mW | not run | | outside CI |
 | model, agreement, trim_search, logic rows | | not built | | |
 
-The comparator, the bias block and the integrator were resized for the headroom row, and every row above was run again on the new circuit except the offset bench at ss_cold and its mismatch samples at ff_hot, whose figures come from the version before. The function deck ran through at tt in 44 CPU minutes and reads 0.51 deg of phase error against 0.44 deg before, and 2.73% of magnitude error as before. At tt the offset bench ran two mismatch samples through, trimmed to at most 0.073 mV, and its run without mismatch reads a trim step of 0.312 to 0.316 mV against 0.311 to 0.317 mV before. At ff_hot the run without mismatch reads 0.288 to 0.290 mV against 0.288 to 0.292 mV. The comparator's input capacitance stays at 21 to 22 fF. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the changes and their runs.
+Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at every corner.
 
-Each stage now reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 1 um rppd units, a smaller cascoded input pair and 92 fF lead capacitors, which cut the pins' extra phase from 0.68 to 0.23 deg. That still misses the 0.10 deg of the input_phase row, because each input shows about 0.64 pF. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor.
+The transient stops are understood and mended for the decks in CI. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any switching event that had to complete within one time step stopped a run for good. The clean pair's snap now has a regeneration time constant near 30 ns, the function and phase decks limit the step to 2 ns, and the search and the offset bench to 10 ns. With that the offset bench ran through all 34 runs at tt and ss_cold and the function deck ran through at tt and at ss_cold (the note on the whole-circuit transient stops). The function deck at ss_cold reads 6.2% of magnitude error, outside the 5% that the row sets at tt (the note Magnitude low at ss_cold).
 
-Three benches are not robust yet. The transient offset bench stops with a too small time step in some mismatch samples, at test's release or at a code change, so its rows stand in the pending list with the figures of the runs that finished. The whole-circuit decks stop at some s_clean edges and not at others, as inputs that should not matter change: the function deck at tt runs through in its committed form, but an earlier form stopped at 23.02 us and a form with the bias current from a PMOS mirror stopped at 22.02 us. At ss_cold the function deck has not run through on this version. reltol 1e-3, which would halve the cost, stops in every form tried. The document Long runs and the notes in `doc/failures/` give the runs.
-
-The phase decks stay outside CI, because a run costs about 40 CPU minutes at reltol 1e-4, and the 15 runs of the phase rows do not fit. You run them with `make phase`. Every row that is not met stands in `signoff/pending` with its reason. The crossings of the block benches are in the document Long runs.
+The phase decks stay outside CI, because a run costs about 50 CPU minutes at reltol 1e-4 with the 2 ns step, and the 15 runs of the phase rows do not fit. reltol 1e-3 still stops where the clean path's first inverter switches within one step. You run them with `make phase`. Every row that is not met stands in `signoff/pending` with its reason. The crossings of the block benches are in the document Long runs.
 
 ## Set-up
 
