@@ -2,12 +2,13 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/wold_phase.toml
+PAIR_CONFIG := signoff/comparator_pair.toml
 PYTHON ?= python3
 VENV := build/venv
 
 LONG := benches/long.toml
 
-.PHONY: sim test signoff unit window-50k phase back-end crossings clean
+.PHONY: sim test signoff layout extracted layout-picture unit window-50k phase back-end crossings clean
 
 # Main job: the whole circuit on the reference load at tt
 sim:
@@ -17,11 +18,49 @@ sim:
 # Sign-off, then the project's own tests
 test: signoff unit
 
-signoff:
+signoff: layout extracted
 	@mkdir -p build
+	@echo "signoff: running $(PAIR_CONFIG)"
+	signoff run $(PAIR_CONFIG) | tee build/signoff_pair.txt; test $${PIPESTATUS[0]} -eq 0
+	@tail -n 1 build/signoff_pair.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: the pair's verdict is not PASS or OPEN"; exit 1; }
 	@echo "signoff: running $(CONFIG)"
 	signoff run $(CONFIG) | tee build/signoff_run.txt; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff_run.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: verdict is not PASS or OPEN"; exit 1; }
+
+# Comparator pair layout in batch Magic, with the resistor layers that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/comparator_pair.gds
+
+build/layout/comparator_pair.gds: layout/comparator_pair.tcl layout/resistor_layers.py circuits/comparator.spice
+	@mkdir -p build/layout
+	@echo "layout: drawing comparator_pair in Magic"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_pair.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep '^comparator_pair:' build/layout/magic.log
+	$(PYTHON_EXE) layout/resistor_layers.py build/layout/comparator_pair_magic.gds $@
+
+# Pair's schematic for LVS
+# Leave out the wire-load estimates that the whole-circuit benches simulate,
+# because the drawn pair brings its own wiring and LVS refuses ideal capacitors.
+LVS_SCHEMATIC := build/lvs/comparator_pair.spice build/lvs/comparator.spice
+
+build/lvs/%.spice: circuits/%.spice
+	@mkdir -p build/lvs
+	@echo "lvs: $< without its wire-load estimates"
+	sed '/^cw_/d' $< > $@
+
+# Extracted pair with its parallel fingers merged, the netlist that the pair's bench simulates
+extracted: build/extracted/comparator_pair_merged.spice
+
+build/extracted/comparator_pair_merged.spice: build/layout/comparator_pair.gds layout/merge_fingers.py $(LVS_SCHEMATIC)
+	@echo "extracted: comparator_pair from Magic, fingers merged"
+	signoff extract -D extracted= $(PAIR_CONFIG) comparator_pair --out build/signoff/extract --to build/extracted/magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/comparator_pair.spice $@
+
+# Picture of the layout for the documents
+layout-picture: build/layout/comparator_pair.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/comparator_pair.gds doc/comparator_pair.png
 
 unit: $(VENV)/bin/pytest
 	@echo "unit: the project's own tests"

@@ -59,6 +59,8 @@ The project needs the sign-off command `signoff`, ngspice 45 and the IHP SG13G2 
 |---|---|
 | `make sim` | The main job: the function bench at tt, the whole circuit on the reference load through the electrodes at 1 MHz. It prints the measured phase and magnitude beside the load's own. |
 | `make test` | Runs `signoff run` on each configuration in `signoff/`, then the project's own tests. `.ci/run` installs what it needs and calls it. |
+| `make layout` | Draws the comparator pair in batch Magic and writes `build/layout/comparator_pair.gds`. `make test` runs it first. |
+| `make extracted` | Extracts the drawn pair and writes its netlist with the fingers merged, `build/extracted/comparator_pair_merged.spice`. |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the run ends in `SIGNOFF OPEN`, which CI accepts and prints beside the pending list.
 
@@ -119,6 +121,37 @@ Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum
 
 The width follows from the matching that the gain row needs. By the kit's mismatch model a 0.5 um unit matches another to about 0.2% (one sigma), and the gain's ratio (4 units in Rf, 16 in Rin) to about 0.12%, or 0.35% at 3 sigma. The gain row allows 3%, and the nominal gain is at most 1.2% low (3.956 at ff_hot). Over 16 mismatch samples at tt the gain spreads by 0.07% (one sigma, 3.966 to 3.976), against 0.03% with the 1 um units (run folders final_gain_mc and base_gain_mc). So the kit's minimum width holds the gain row with room, and a narrower unit also cuts the input capacitance that the input_phase row limits.
 
+## Comparator pair layout
+
+The two comparators and their trim arrays are drawn as one cell, `comparator_pair`, by a Magic script that reads the comparator's device list from `circuits/comparator.spice`. You build it with `make layout`, which runs Magic in batch and writes `build/layout/comparator_pair.gds` and the `.mag` views beside it. Neither is committed. `make extracted` extracts it through `signoff extract` and merges each device's parallel fingers back into one device of the schematic's size. LVS compares the drawing with a copy of the schematic without its wire-load estimates, which `make extracted` writes under `build/lvs/`.
+
+![Comparator pair](doc/comparator_pair.png)
+
+The picture comes from `make layout-picture`. Its bottom row holds the resistors and MIM capacitors, then one row of PMOS and two of NMOS, then the stage-1 array, the two rows of the trim array, and the bias tails on top.
+
+| Part | How it is drawn |
+|---|---|
+| Stage-1 pairs | 128 single fingers of 0.15/0.5 um in one row, in blocks of unknown p, unknown n, sense p, sense n and back, so every side of both channels has its centroid at each block's centre. Two dummy fingers on vss at each end. |
+| Trim unit pairs | The same blocks of 0.15/1 um fingers in two rows, each bit's blocks placed in mirror order about the rows' centre line. Bit 1, bit 0 and the half-step cell sit at the centres. Two dummy fingers at each end of each row. |
+| Other devices | The unknown channel in the left half of each row and the sense channel mirrored in the right half, all rows centred on one axis. Tails of more than 16 fingers are split into parallel pieces. |
+| Wiring | Each terminal reaches a Metal3 track in the channel beside its row on a Metal2 stub. Nets that meet in more than one channel, and the ports, join on Metal4 spines, each with a free column beside it. The sense channel's tracks and spines mirror the unknown channel's. |
+| Ports | Labels on the Metal4 spines, in the order of `circuits/comparator_pair.spice`. |
+
+Two small steps follow Magic. `layout/resistor_layers.py` adds EXTBlock over every poly resistor and nSD over every rhigh, which Magic does not write. `layout/merge_fingers.py`, besides merging the fingers, moves each coupling capacitor under 1 fF between two signal nets to vss from both of its nets, which keeps every net's total capacitance and halves a bench's time per point.
+
+`signoff run signoff/comparator_pair.toml` judges the drawn cell: DRC, LVS and extraction, one row of its own and a planted layout fault (two crossed stage-1 gate wires, which LVS catches). Its row, the delay difference between the two channels at equal inputs, misses at ss_cold and stands in the pending list.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area, CELL.area_um2 | 119,657 um² | signoff run signoff/comparator_pair.toml |
+| channel_delay, unknown against sense channel at equal 80 mV inputs, at most 278 ps | 148 ps tt, 620 ps ss_cold (missed), 59 ps ff_hot | signoff run signoff/comparator_pair.toml, extracted |
+| Wiring on each stage-1 output | 153 to 197 fF (the schematic's estimate is 8 fF) | make extracted, Magic's netlist, the version before the headroom resize |
+| Wiring on each stage-1 input | 33 to 43 fF (the schematic's estimate is 4 fF) | the same |
+| comparator_delay, 20 against 40 mV, at most 1.1 ns | 1.402 ns at tt, missed (schematic 0.17 ns) | signoff sim comparator_delay at tt on the extracted pair, the version before the headroom resize |
+| function_phase and function_magnitude | 0.540 deg and 2.97% at tt, both met | signoff sim function at tt on the extracted pair, the same version |
+
+The whole-circuit rows in the results table still run on the schematic with its estimated wire loads. The stage-1 outputs carry 20 to 25 times the wiring that the schematic estimates, because each joins 95 fingers spread over three rows, and on the extracted pair the comparator_delay row, which the schematic meets, missed. So the pair's layout key stays out of `signoff/wold_phase.toml` until the stage-1 array is drawn more compactly. The notes on the pair in `doc/failures/` give the drawings tried and why the channels still differ.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -128,7 +161,8 @@ The width follows from the matching that the gain row needs. By the kit's mismat
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `scripts/` | The headroom measurement that the headroom bench runs, the generator of its device list, and the area estimate |
 | `tests/` | Tests of the project's own measurement code, and the planted fault |
-| `doc/` | The design review table, the long runs, and a note for each design failure met (`doc/failures/`) |
+| `layout/` | The comparator pair's Magic script, its resistor layers and finger merge, and the picture script |
+| `doc/` | The design review table, the long runs, the layout picture, and a note for each design failure met (`doc/failures/`) |
 
 ## Run time
 
