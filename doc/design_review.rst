@@ -203,9 +203,10 @@ carries, or the work that is still open.
      - high
      - Budget from measured minutes, one reference window and only the XOR
        windows a row needs, reltol 1e-3 once it agrees with 1e-4.
-     - README's run-time table. Still open: reltol 1e-3 stops, and the deck
-       costs about 42 CPU s per simulated us, so the phase rows stay outside
-       CI
+     - README's run-time table. Still open: reltol 1e-3 still stops where
+       the clean path's first inverter switches within one 2 ns step, and at
+       reltol 1e-4 with the 2 ns step the function deck takes about 50 CPU
+       minutes at tt, so the phase rows stay outside CI
    * - DR18
      - The coupling network passes Cc/(Cc + Cin), which with the first cut's
        stage 1 would raise the channel-referred step past 0.35 mV.

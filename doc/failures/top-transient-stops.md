@@ -52,3 +52,7 @@ Beyond a fold a bistable stage regenerates with a time constant of its capacitan
 | The trim pins are driven through 1 kohm and 1 pF in the offset bench too, as in the harness | a code altered at a stop then arrives as an edge |
 
 Other remedies only moved the stops. Plain resistors in place of every rppd and rhigh (a diagnostic copy only) moved the reltol 1e-3 stop from 7.52 to 26.02 us, and in place of the rhigh units or of the rppd units alone to 18.02 us. vntol of 10 uV with abstol of 10 pA moved it to 7.520 us. A 2 ns step with the first clean pair stopped at 9.52 us, and with the 0.38 pF pair but a 5 uA tail (a 5 ns time constant) at 7.55 us, where a 1 ns step ran on. KLU instead of Sparse ran several times slower and was stopped.
+
+## What remains at reltol 1e-3
+
+With the slowed clean pair and the 2 ns step, the function deck at tt with reltol 1e-3 ran the search and stopped at 8.22 us, about 0.2 us after the first window opened (build/s/fn_r3). Saved nodes show hout rising at about 30 mV/ns, because the clean pair now has 1 uA to drive it, and the first inverter after it (0.3/0.15 um) taking clean_m from 1.14 to 0.68 V within two 2 ns steps, with s_clean and the sequencer's flops next. So a high-gain stage whose input is slow is the next event that must not fall within one step. At reltol 1e-4 the truncation error keeps the steps near 0.7 ns there, and the decks in CI run through. Giving the clean path's rail output a faster edge, for example a second small gain stage between hout and the inverters, is the next step towards reltol 1e-3.
