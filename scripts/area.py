@@ -3,8 +3,8 @@
 
 # Flatten circuits/*.spice under the top wold_phase, give every device a
 # footprint and print the sum by block and by kind, then the macro's area with
-# a routing factor. Nothing is drawn yet, so this is an estimate from the
-# schematic.
+# a routing factor. Only the comparator pair is drawn, and its own sign-off
+# gives its drawn area, so this is an estimate from the schematic.
 #
 # Footprints, in um2:
 #   MOS          (W/ng + 0.6) x (ng (L + 0.6) + 0.6) x m, a finger's width and
@@ -22,6 +22,8 @@ import os
 import re
 import sys
 from collections import defaultdict
+
+from headroom_devices import logical_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CIRCUITS = os.path.join(ROOT, "circuits", "*.spice")
@@ -53,24 +55,6 @@ def value_um(text):
     number, suffix = match.groups()
     scale = SCALE.get(suffix[:1], 1.0) if suffix else 1.0
     return float(number) * scale * 1e6
-
-
-def logical_lines(path):
-    """Yield the lines of a SPICE file with continuations joined and comments cut."""
-    current = None
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.split(";", 1)[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+"):
-                current += " " + line[1:].strip()
-                continue
-            if current is not None:
-                yield current
-            current = line.strip()
-    if current is not None:
-        yield current
 
 
 def read_subcircuits(paths):
