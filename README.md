@@ -103,19 +103,19 @@ The analog outputs hold their figures with the loads below, which the whole-circ
 
 ## Area
 
-Nothing is drawn yet, so the macro's area is an estimate from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The macro comes to about 0.23 mm², against the plan's aim of 0.15 mm². The capacitors take 59% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF.
+Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.22 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.34 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 58% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF.
 
 | Block | Device footprint (um²) | Of which resistors (um²) |
 |---|---|---|
 | ia, each of two | 17,470 | 12,690 (rppd 9,820, rhigh 2,860) |
 | coupling, each of two | 19,740 | 3,320 |
-| integrator with its follower | 16,300 | 480 |
+| integrator with its follower | 16,260 | 480 |
 | rectifier, each of two | 7,690 | 730 |
-| comparator pair | 4,840 | 1,670 |
-| bias | 1,730 | 770 |
+| comparator pair, drawn 119,657 um² (signoff run signoff/comparator_pair.toml) | 7,210 | 1,670 |
+| bias | 2,340 | 770 |
 | sense resistor, test muxes, XOR pair, sequencer, buffers | 830 | 180 |
-| Sum | 113,500 | 36,570 |
-| Macro, with the routing factor of 2 | 227,000 (0.23 mm²) | |
+| Sum | 116,450 | 36,570 |
+| Macro, the other blocks with the routing factor of 2 and the drawn pair | 338,100 (0.34 mm²) | |
 
 Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum width of 0.5 um. Their drawn bodies take 3,910 um² a stage (R w²/Rsh) and their footprints 8,690 um². The units were 1 um wide before, with bodies of 15,560 um² a stage, and the macro came to 0.29 mm² by the same estimate.
 
