@@ -16,30 +16,31 @@ This version is the whole circuit on transistors, as hand-written SPICE. Each st
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads, through `signoff sim signoff/wold_phase.toml BENCH --corner CORNER` (the runs named in the last column) on this version of the circuit. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C). The CI run repeats these benches on the same decks.
+Every figure in this table comes from the CI run of this version on a fresh clone (`signoff run signoff/wold_phase.toml`), on the schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C). Offset rows hold 8 mismatch samples at each corner and 30 at tt for the sigma.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.32 at tt (reads 1.335 deg for the load's 1.013 deg), codes 31 and 31 | schematic | function at tt |
-| function_magnitude | at most 5% | 3.06% at tt | schematic | function at tt |
-| offset_trimmed, channel input after trim | at most 0.4 mV | 0.246 mV worst of the runs that finished (tt 8 samples, ss_cold 2, ff_hot 4) | schematic | offset at each corner with samples |
-| offset_untrimmed_sigma | at most 2.2 mV | not measured in every sample; the finished samples spread from -2.95 to 1.90 mV | schematic | offset at tt, 8 samples |
-| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.312 to 0.316 tt, 0.288 to 0.290 ff_hot; the ss_cold run stops | schematic | offset at each corner |
-| electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0067 mV in every finished run | schematic | offset at each corner with samples |
-| offset_after_electrodes, 2 ms after test falls, reported | none | -0.018 to 0.140 mV over 4 samples at tt | schematic | offset_electrodes at tt |
-| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.971 tt, 3.977 ss_cold, 3.956 ff_hot | schematic | gain at each corner |
-| ia_dm_phase_margin | at least 45 deg | 56.9 tt, 61.3 ss_cold, 51.7 ff_hot | schematic | loop at each corner |
-| ia_cm_phase_margin | at least 45 deg | 60.6 tt, 59.8 ss_cold, 65.0 ff_hot | schematic | loop at each corner |
-| follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 67.2 tt, 71.0 ss_cold, 62.2 ff_hot | schematic | loop at each corner |
-| follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0050 tt, 0.0057 ss_cold, 0.0049 ff_hot | schematic | follower at each corner |
-| input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.081 ff_hot | schematic | input_phase at each corner |
-| input_phase_stage, the same at the stage outputs, reported | none | 0.084 to 0.087 deg | schematic | input_phase at each corner |
-| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.16 tt, 0.12 ss_cold, 0.42 ff_hot | schematic | comparator_delay at each corner |
-| integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.92 tt, 0.58 ss_cold, 20.7 ff_hot | schematic | integrator_hold at each corner |
-| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 55.8 ss_cold, 57.2 ff_hot | schematic | headroom at each corner |
-| clean_hysteresis, reported | none | 1.60 tt, 1.36 ss_cold, 2.22 ff_hot mV at the channel input | schematic | hysteresis at each corner |
-| input_noise, reported | none | 0.29 tt, 0.26 ss_cold, 0.33 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | noise at each corner |
-| phase_jitter, one measurement at 40 mV, reported | none | 0.103 tt, 0.093 ss_cold, 0.118 ff_hot deg rms | schematic, .noise estimate | noise at each corner |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.398 at tt (reads 1.412 deg for the load's 1.013 deg), codes 31 and 31 | schematic | CI, function at tt |
+| function_magnitude | at most 5% | 3.04% at tt (reads 194.0 ohm for 200.0 ohm) | schematic | CI, function at tt |
+| offset_trimmed, channel input after trim | at most 0.4 mV | at most 0.165 tt, 0.150 ss_cold, 0.245 ff_hot mV | schematic | CI, offset with samples |
+| offset_untrimmed_sigma | at most 2.2 mV | 1.315 mV at tt over 30 samples | schematic | CI, offset at tt |
+| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.310 to 0.316 tt, 0.341 to 0.343 ss_cold, 0.288 to 0.289 ff_hot | schematic | CI, offset at each corner |
+| electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0004 tt, 0.0033 ss_cold, 0.0013 ff_hot mV | schematic | CI, offset with samples |
+| offset_drift, reported | none | 0.003 to 0.005 tt, -0.076 to 0.065 ss_cold, -0.265 to 0.331 ff_hot mV | schematic | CI, offset with samples |
+| offset_after_electrodes, 2 ms after test falls, reported | none | -0.019 to 0.136 mV over 4 samples at tt | schematic | CI, offset_electrodes at tt |
+| ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.971 tt, 3.977 ss_cold, 3.955 ff_hot | schematic | CI, gain |
+| ia_dm_phase_margin | at least 45 deg | 56.9 tt, 61.3 ss_cold, 51.7 ff_hot | schematic | CI, loop |
+| ia_cm_phase_margin | at least 45 deg | 60.6 tt, 59.8 ss_cold, 64.9 ff_hot | schematic | CI, loop |
+| follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 67.2 tt, 71.0 ss_cold, 62.2 ff_hot (least of each) | schematic | CI, loop |
+| follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0050 tt, 0.0057 ss_cold, 0.0049 ff_hot | schematic | CI, follower |
+| input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.080 ff_hot | schematic | CI, input_phase |
+| input_phase_stage, the same at the stage outputs, reported | none | 0.084 tt, 0.087 ss_cold, 0.084 ff_hot deg | schematic | CI, input_phase |
+| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.148 tt, 0.107 ss_cold, 0.414 ff_hot | schematic | CI, comparator_delay |
+| integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.92 tt, 0.58 ss_cold, 20.7 ff_hot | schematic | CI, integrator_hold |
+| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.0 ss_cold, 57.3 ff_hot | schematic | CI, headroom |
+| clean_hysteresis, reported | none | 1.84 tt, 1.87 ss_cold, 2.12 ff_hot mV at the channel input | schematic | CI, hysteresis |
+| input_noise, reported | none | not measured at tt, where the bench's operating point failed (the note Noise bench's operating point at tt); 0.260 ss_cold, 0.330 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | CI, noise |
+| phase_jitter, one measurement at 40 mV, reported | none | not measured at tt, as above; 0.093 ss_cold, 0.118 ff_hot deg rms | schematic, .noise estimate | CI, noise |
 | phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run on this version; two samples before the coupling networks read 0.125 and 0.188 deg at tt | schematic | phase_equal at tt, outside CI |
 | phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI |
 | power at tt | at most 2.5 mW | not run | | outside CI |
@@ -166,19 +167,20 @@ The whole-circuit rows in the results table still run on the schematic with its 
 
 ## Run time
 
-The CPU minutes below were measured on this machine with one ngspice thread a run, from `rusage` or the run's wall time on a loaded machine. Sign-off runs one bench at a time and spreads a bench's corners and samples over the cores. The budget is the CPU time a run that the plan allows.
+The CPU minutes below were measured on this machine with one ngspice thread a run, from `rusage` in the CI run of this version unless named. Sign-off spreads a bench's corners and samples over the cores. The budget is the CPU time a run that the plan allows.
 
 | Bench | Runs in CI | CPU a run | Budget | Measured on |
 |---|---|---|---|---|
-| offset | 3 corners x 8 samples, 30 at tt | 3.9 min on average in CI, 2.1 to 3.6 min alone | 1 min, missed | the CI run's rusage, and signoff sim offset with samples |
-| offset_electrodes | 4 samples at tt | 1.3 to 1.5 min | | signoff sim offset_electrodes at tt |
+| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 5.6 min on average (4.3 to 6.6), 275 min in all | 1 min, missed | CI, rusage |
+| offset_electrodes | 4 samples at tt | 1.6 min | | CI, rusage |
 | gain, loop, input_phase | 3 each | under 0.5 min | 0.5 min | signoff sim at each corner |
 | comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 1 min | | signoff sim at each corner |
-| headroom | 3 | about 5 min, most of it the search and the settling | | signoff sim at each corner |
-| function | 1 (tt) | 44 min after the headroom resize, 32 min before it (51 us simulated, 29 ms of CPU a time point, 3.5 Newton iterations a point, before) | 8 min, missed | signoff sim function at tt |
-| planted fault (gain) | 3 | 5 s | | signoff sim |
-| phase_equal, phase_small | outside CI | 35 to 39 min for phase_equal at tt | 8 and 12 min, missed | signoff sim phase_equal at tt, two samples |
-| window_50k | outside CI | 32 min | | make window-50k at tt |
+| headroom | 3 | about 6 min, most of it the search and the settling at the 10 ns step | | signoff sim at each corner |
+| function | 1 (tt) | 47 min (51 us simulated, 69,515 time points of which 16,525 rejected, 3.4 Newton iterations a point, 55 CPU s a simulated us) | 8 min, missed | CI, rusage |
+| comparator pair's configuration (DRC, LVS, extraction, channel_delay, fault) | 1 | about 3 min | | CI, wall time |
+| planted faults (gain, layout) | 3 and 1 | under 0.5 min | | CI |
+| phase_equal, phase_small | outside CI | about 50 min for the function deck's length at reltol 1e-4 with the 2 ns step | 8 and 12 min, missed | signoff sim function at tt and ss_cold |
+| window_50k | outside CI | 32 min, before the clean pair was slowed | | make window-50k at tt |
 | back_end | outside CI | about 4 min | | signoff sim back_end at each corner |
 
-The whole-circuit deck runs at reltol 1e-4 with about 1500 accepted and 500 rejected time points a simulated microsecond, and spends most of its time in device evaluation, about 42 CPU seconds a simulated microsecond against a budget of 13. The CI run of this version on a fresh clone with an empty HOME took 53 minutes on 8 cores. The benches that print their own rusage (offset, offset_electrodes, function, follower, input_phase) took 196 CPU minutes of it, the offset bench 157 of those at 3.9 minutes a run on the loaded machine, and the other benches add roughly 30 more by the per-run figures above, so the whole run is about 225 CPU minutes against the 240 allowed. The function deck runs last and alone for its 33 minutes.
+The CI run of this version on a fresh clone with an empty HOME took 84 minutes on 8 cores and 347 CPU minutes, against the 240 allowed. The offset bench took 275 of them, at 5.6 minutes a run where the plan allows 1, because its 10 ns step limit and its 83 us of simulated time a run cost about as many time points as its crossings need. The function deck ran last, alone for about its last 30 minutes. The decks are robust now, but not fast: the next work on run time is the offset bench's length and the whole-circuit deck's reltol.
