@@ -214,7 +214,7 @@ xoutb2_n outb outb_m vss vss sg13_lv_nmos w=1u l=0.13u
 * Take it from stage 2 through a pair with a cross-coupled load, whose
 * hysteresis rejects noise chatter near the 50 kHz crossings.
 * Keep the snap's regeneration time constant, C over the net negative
-* conductance, near 30 ns, five times the whole-circuit decks' largest step.
+* conductance, near 30 ns, three times the offset bench's 10 ns step limit.
 * ngspice restarts a failed Newton step of the kit's OSDI devices from the
 * failed iterate, so a snap that had to complete within one step stopped the
 * transient for good.

@@ -169,7 +169,7 @@ carries, or the work that is still open.
      - high
      - s_clean comes from a pair with a cross-coupled load on stage 2 whose
        1 uA tail and 0.38 pF on each load node give its snap a regeneration
-       time constant near 30 ns, five times the decks' longest step, because
+       time constant near 30 ns, three times the offset bench's 10 ns step limit, because
        ngspice retries a failed Newton step of the kit's OSDI models from the
        failed iterate and a snap within one step stopped the run for good.
        The function and phase decks limit the step to 2 ns, the search and

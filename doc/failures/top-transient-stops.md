@@ -47,7 +47,7 @@ Beyond a fold a bistable stage regenerates with a time constant of its capacitan
 
 | Change | Reason |
 |---|---|
-| The clean pair's tail falls from 5 to 1 uA and its two capacitors grow from 24 fF to 0.38 pF | its regeneration time constant grows to about 30 ns, five times the longest step of the whole-circuit decks |
+| The clean pair's tail falls from 5 to 1 uA and its two capacitors grow from 24 fF to 0.38 pF | its regeneration time constant grows to about 30 ns, three times the 10 ns step limit of the offset bench and the search |
 | The function and phase decks limit the step to 2 ns, the search and the offset bench to 10 ns | the main path has no fold, but at 5 ns a step carried the last stages' whole swing |
 | The trim pins are driven through 1 kohm and 1 pF in the offset bench too, as in the harness | a code altered at a stop then arrives as an edge |
 
