@@ -37,9 +37,7 @@ stop when time = 6.5u
 stop when time = 7u
 stop when time = 7.5u
 stop when time = 8u
-* Limit the step to 10 ns, because ngspice restarts a failed Newton step of
-* the kit's OSDI devices from the failed iterate, so a comparator that had to
-* switch within one longer step stopped the transient for good.
+* Limit the step to 10 ns, as the offset bench does and for its reason.
 tran 50n 8.5u 0 10n
 let read_due_us = 6
 repeat 6

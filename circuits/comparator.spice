@@ -130,7 +130,7 @@ xu0_t su0 tail_ref vss vss sg13_lv_nmos w=2.25u l=3u ng=1   ; 1 x 0.476 uA
 xhalf_p o1n step_hi shalf vss sg13_lv_nmos w=0.15u l=1u
 xhalf_n o1p step_lo shalf vss sg13_lv_nmos w=0.15u l=1u
 xhalf_sw shalf test_b half_t vss sg13_lv_nmos w=0.5u l=0.13u   ; off while test is high
-xhalf_t half_t tail_ref vss vss sg13_lv_nmos w=2.25u l=3u
+xhalf_t half_t tail_ref vss vss sg13_lv_nmos w=2.25u l=3u   ; one unit tail finger of stage 1
 
 * Stage 2
 xs2_p o2n o1p s2 vss sg13_lv_nmos w=1.5u l=0.5u   ; gm/Id near 10 at 12 uA
@@ -182,9 +182,9 @@ xyp_b yp_d o6n yp_s vss sg13_lv_nmos w=1u l=0.5u
 xyp_t yp_s nbias vss vss sg13_lv_nmos w=4u l=1u     ; 10 uA
 xyp_pm yp_m yp_m vdd vdd sg13_lv_pmos w=2u l=0.5u
 xyp_po yp yp_m vdd vdd sg13_lv_pmos w=2u l=0.5u    ; sources side a's current
-xyp_pd yp_d yp_d vdd vdd sg13_lv_pmos w=2u l=0.5u
+xyp_pd yp_d yp_d vdd vdd sg13_lv_pmos w=2u l=0.5u    ; matches side a's diode
 xyp_pb yp_n yp_d vdd vdd sg13_lv_pmos w=2u l=0.5u  ; copies side b's current
-xyp_nd yp_n yp_n vss vss sg13_lv_nmos w=1u l=0.5u
+xyp_nd yp_n yp_n vss vss sg13_lv_nmos w=1u l=0.5u    ; 1:1 mirror, folds side b to the output
 xyp_no yp yp_n vss vss sg13_lv_nmos w=1u l=0.5u    ; sinks side b's current
 xyp_ka yp_m nbias vss vss sg13_lv_nmos w=0.4u l=2u ; bleed, about 0.5 uA
 xyp_kb yp_d nbias vss vss sg13_lv_nmos w=0.4u l=2u ; bleed, matches side a's
