@@ -8,17 +8,17 @@ VENV := build/venv
 
 LONG := benches/long.toml
 
-.PHONY: sim test signoff layout extracted layout-picture unit window-50k phase back-end crossings clean
+.PHONY: sim test signoff rtl layout extracted layout-picture unit window-50k phase back-end crossings clean
 
 # Main job: the whole circuit on the reference load at tt
-sim:
+sim: rtl
 	@echo "sim: function bench at tt, the whole circuit on the reference load through electrodes at 1 MHz"
 	signoff sim $(CONFIG) function --corner tt
 
 # Sign-off, then the project's own tests
 test: signoff unit
 
-signoff: layout extracted
+signoff: rtl layout extracted
 	@mkdir -p build
 	@echo "signoff: running $(PAIR_CONFIG)"
 	signoff run $(PAIR_CONFIG) | tee build/signoff_pair.txt; test $${PIPESTATUS[0]} -eq 0
@@ -26,6 +26,16 @@ signoff: layout extracted
 	@echo "signoff: running $(CONFIG)"
 	signoff run $(CONFIG) | tee build/signoff_run.txt; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff_run.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: verdict is not PASS or OPEN"; exit 1; }
+
+# Sequencer RTL, compiled for the co-simulation in ngspice
+# The sequencer's cell reaches the compiled file from its run folder,
+# build/signoff/NAME/spec/BENCH/RUN, so keep it at this path.
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	@echo "rtl: compiling $< for d_cosim"
+	iverilog -g2012 -Wall -o $@ $<
 
 # Comparator pair layout in batch Magic, with the resistor layers that Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -72,18 +82,18 @@ $(VENV)/bin/pytest:
 	$(VENV)/bin/pip install --quiet pytest
 
 # Long runs outside CI, recorded in the document Long runs
-window-50k:
+window-50k: rtl
 	@mkdir -p build
 	@echo "window-50k: sense channel and sequencer at 50 kHz, seeded noise from .noise"
 	signoff sim $(LONG) window_50k --corner tt | tee build/window_50k.txt
 
-phase:
+phase: rtl
 	@mkdir -p build
 	@echo "phase: phase_small and phase_equal at tt"
 	signoff sim $(LONG) phase_small --corner tt | tee build/phase_small.txt
 	signoff sim $(LONG) phase_equal --corner tt --samples 0 | tee build/phase_equal.txt
 
-back-end:
+back-end: rtl
 	@mkdir -p build
 	@echo "back-end: xor_pair, sequencer and integrator from ideal-edged drives"
 	for corner in tt ss_cold ff_hot; do signoff sim $(LONG) back_end --corner $$corner | tee -a build/back_end.txt; done
@@ -93,7 +103,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
 CROSSING_BENCHES := gain loop input_phase offset comparator_delay hysteresis integrator_hold follower back_end
 JOBS ?= 4
 
-crossings:
+crossings: rtl
 	@mkdir -p build
 	@echo "crossings: $(CROSSING_BENCHES) at $(CROSSINGS)"
 	@rm -f build/crossings.txt

@@ -1,35 +1,30 @@
 * Window sequencer
 .subckt sequencer clean s x rst sel gated gatedb done vdd vss
 
-* reset, active low at the flops
-xrstinv resetb rst vdd vss sg13g2_inv_1
+* logic inputs through kit buffers
+xcleanbuffer clean_logic clean vdd vss sg13g2_buf_1
+xrstbuffer rst_logic rst vdd vss sg13g2_buf_1
 
-* window flop
-* Open and close the window through this one flop's clock-to-Q, so the
-* window's delay is the same at both ends and cancels.
-xwindow window window_n clean window_next resetb vdd vss sg13g2_dfrbp_1
-xwindownext window_next done_n last_n window vdd vss sg13g2_mux2_1
+* bridges into the logic, threshold at half the corner's supply
+.model logic_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+acleanbridge [%vd(clean_logic vss)] [clean_digital] logic_input
+arstbridge [%vd(rst_logic vss)] [rst_digital] logic_input
 
-* period counter, counts the clean edges while the window is open
-xcount0 count0 count0_n clean count0_next resetb vdd vss sg13g2_dfrbp_1
-xcount1 count1 count1_n clean count1_next resetb vdd vss sg13g2_dfrbp_1
-xcount2 count2 count2_n clean count2_next resetb vdd vss sg13g2_dfrbp_1
-xcount3 count3 count3_n clean count3_next resetb vdd vss sg13g2_dfrbp_1
-xcarry0 carry0 window count0 vdd vss sg13g2_and2_1
-xcarry1 carry1 carry0 count1 vdd vss sg13g2_and2_1
-xcarry2 carry2 carry1 count2 vdd vss sg13g2_and2_1
-xtoggle0 count0_next count0 window vdd vss sg13g2_xor2_1
-xtoggle1 count1_next count1 carry0 vdd vss sg13g2_xor2_1
-xtoggle2 count2_next count2 carry1 vdd vss sg13g2_xor2_1
-xtoggle3 count3_next count3 carry2 vdd vss sg13g2_xor2_1
+* window flop, period counter and done, in RTL
+* Icarus runs the compiled sequencer RTL, which make builds under build/rtl.
+* The delay stands for a kit flop's clock-to-Q.
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["../../../../../../build/rtl/sequencer.vvp"] delay=100p
+alogic [clean_digital rst_digital] [window_digital done_digital] logic_rtl
 
-* last period, count 15 with the window open
-xlast last carry2 count3 vdd vss sg13g2_and2_1
-xlastinv last_n last vdd vss sg13g2_inv_1
+* bridges out of the logic, between vss and the corner's supply
+* An unknown output sits at mid-supply, so an unreset flop shows at the buffers.
+.model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
+awindowbridge [window_digital] [%vd(window_drive vss)] logic_output
+adonebridge [done_digital] [%vd(done_drive vss)] logic_output
 
-* done flop, set at the 17th edge and held until rst
-xdone done done_n clean done_next resetb vdd vss sg13g2_dfrbp_1
-xdonenext done_next last done vdd vss sg13g2_or2_1
+* logic outputs through kit buffers
+xwindowbuffer window window_drive vdd vss sg13g2_buf_1
+xdonebuffer done done_drive vdd vss sg13g2_buf_1
 
 * select, x while sel is low and s while it is high
 xselect selected x s sel vdd vss sg13g2_mux2_1
@@ -46,6 +41,8 @@ xgatedb gatedb pulse gated vdd vss sg13g2_nor2_2                 ; drive 2, the 
 
 * estimated wire loads
 cwireclean clean vss 5f                                          ; estimate
+cwirecleanlogic clean_logic vss 20f                              ; estimate, clock pins of six kit flops and their wire
+cwirerstlogic rst_logic vss 34f                                  ; estimate, reset pins of six kit flops and their wire
 cwiregated gated vss 5f                                          ; estimate, line to the integrator
 cwiregatedb gatedb vss 5f                                        ; estimate, line to the integrator
 cwirewindow window vss 3f                                        ; estimate
