@@ -66,6 +66,9 @@ xloadxb loadxb xb xb sel vdd vss sg13g2_mux2_1
 + i(vsupplyxor) i(vsupplysequencer) i(vsupplyintegrator)
 .control
 set num_threads=1
+* Keep trtol at 7, because the sequencer's XSPICE bridges would lower it to 1
+* and multiply the time points.
+set xtrtol=7
 tran 10n 39.1u
 
 * Preset every reading, so a measure that fails leaves a value the checks refuse
@@ -128,6 +131,7 @@ echo error_signed_deg = $&error_signed
 echo power_xor_uw = $&power_xor
 echo power_sequencer_uw = $&power_sequencer
 echo power_integrator_uw = $&power_integrator
+rusage all
 quit 0
 .endc
 .end
