@@ -28,14 +28,14 @@ signoff: rtl layout extracted
 	@tail -n 1 build/signoff_run.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: verdict is not PASS or OPEN"; exit 1; }
 
 # Sequencer RTL, compiled for the co-simulation in ngspice
-# The sequencer's cell reaches the compiled file from its run folder,
-# build/signoff/NAME/spec/BENCH/RUN, so keep it at this path.
+# The decks name the compiled file in their d_cosim model, and signoff links
+# it into each run folder, so keep it at this path.
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p build/rtl
-	@echo "rtl: compiling $< for d_cosim"
-	iverilog -g2012 -Wall -o $@ $<
+	@echo "rtl: compiling $^ for d_cosim"
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
 
 # Comparator pair layout in batch Magic, with the resistor layers that Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,4 +1,5 @@
 Back end phase from XOR and reference windows
+.include $ROOT/benches/sequencer_rtl.inc
 
 * Supply ramp, one ammeter per block, bias current
 vdd vdd 0 pwl(0 0 1u {vdd})

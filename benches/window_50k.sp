@@ -1,6 +1,7 @@
 window_50k: window length at 50 kHz with seeded noise sized from .noise
 * The sense channel and the sequencer alone: the window counter is clocked by
 * s_clean, so the rest of the macro does not bear on the window's length.
+.include $ROOT/benches/sequencer_rtl.inc
 
 * Supply from a ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -41,6 +42,8 @@ bnoise vcm_return sense_p i = v(noise_scale)*v(unit_noise)/0.7385
 .option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
+* Keep trtol at 7, because the sequencer's XSPICE bridges would lower it to 1.
+set xtrtol=7
 
 * Size the noise
 * Refer the channel's output noise, up to 10 MHz, to a current in parallel with the excitation.

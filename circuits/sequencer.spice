@@ -11,14 +11,16 @@ acleanbridge [%vd(clean_logic vss)] [clean_digital] logic_input
 arstbridge [%vd(rst_logic vss)] [rst_digital] logic_input
 
 * window flop, period counter and done, in RTL
-* Icarus runs the compiled sequencer RTL, which make builds under build/rtl.
-* The delay stands for a kit flop's clock-to-Q.
-.model logic_rtl d_cosim simulation="ivlng" sim_args=["../../../../../../build/rtl/sequencer.vvp"] delay=100p
-alogic [clean_digital rst_digital] [window_digital done_digital] logic_rtl
+* Take the d_cosim model sequencer_rtl from the deck, which includes it from
+* the benches, because signoff links the compiled RTL into the run folder only
+* for a path in the deck. A path in this file can't reach a planted copy.
+alogic [clean_digital rst_digital] [window_digital done_digital] sequencer_rtl
 
 * bridges out of the logic, between vss and the corner's supply
 * An unknown output sits at mid-supply, so an unreset flop shows at the buffers.
-.model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
+* The ramps differ so that the window rises and falls as late after clean as
+* the kit flop's Q did, together with the delay of the model sequencer_rtl.
+.model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=40p)
 awindowbridge [window_digital] [%vd(window_drive vss)] logic_output
 adonebridge [done_digital] [%vd(done_drive vss)] logic_output
 
