@@ -8,4 +8,4 @@ The back-end bench and the reset checks run one analysis each and are not affect
 |---|---|---|
 | Verilator through ngspice's vlnggen | a build step that makes a shared library of the RTL, and `simulation=` naming it | two transients in one deck, each window 16 periods, and no reset at the start needed |
 | The search in its own ngspice run | the search and the measurement as separate runs of one bench | not tried |
-| XSPICE digital gates in place of the RTL | no co-simulation | earlier runs of the function deck, recorded in the tool notes |
+| XSPICE digital gates in place of the RTL | no co-simulation | earlier runs of the function deck, in the Tool notes, section ngspice |
