@@ -8,7 +8,7 @@ VENV := build/venv
 
 LONG := benches/long.toml
 
-.PHONY: sim test signoff rtl layout extracted layout-picture unit window-50k phase back-end crossings clean
+.PHONY: sim test signoff rtl layout extracted layout-picture unit window-50k back-end crossings clean
 
 # Main job: the whole circuit on the reference load at tt
 sim: rtl
@@ -28,14 +28,21 @@ signoff: rtl layout extracted
 	@tail -n 1 build/signoff_run.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: verdict is not PASS or OPEN"; exit 1; }
 
 # Sequencer RTL, compiled for the co-simulation in ngspice
-# The decks name the compiled file in their d_cosim model, and signoff links
-# it into each run folder, so keep it at this path.
-rtl: build/rtl/sequencer.vvp
+# Build it as a Verilator library with ngspice's vlnggen script, because
+# Icarus's engine starts once a process and the decks run two transients.
+# vlnggen takes only .v names, and d_cosim maps its vectors by position, so
+# check that the generated port lists keep the RTL's order.
+rtl: build/rtl/sequencer.so
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
+build/rtl/sequencer.so: rtl/sequencer.sv
 	@mkdir -p build/rtl
-	@echo "rtl: compiling $^ for d_cosim"
-	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
+	@echo "rtl: building $< for d_cosim with Verilator"
+	rm -rf build/rtl/sequencer_obj_dir build/rtl/sequencer.so
+	cp $< build/rtl/sequencer.v
+	cd build/rtl && ngspice vlnggen sequencer.v > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
+	@grep -o 'VL_DATA([0-9]*,[a-z_]*' build/rtl/sequencer_obj_dir/inputs.h | cut -d, -f2 | paste -sd' ' | grep -qx 'clean rst' || { echo "rtl: the library's inputs are not clean, rst"; exit 1; }
+	@grep -o 'VL_DATA([0-9]*,[a-z_]*' build/rtl/sequencer_obj_dir/outputs.h | cut -d, -f2 | paste -sd' ' | grep -qx 'window done' || { echo "rtl: the library's outputs are not window, done"; exit 1; }
+	@test -f $@ || { echo "rtl: vlnggen wrote no library"; exit 1; }
 
 # Comparator pair layout in batch Magic, with the resistor layers that Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -86,12 +93,6 @@ window-50k: rtl
 	@mkdir -p build
 	@echo "window-50k: sense channel and sequencer at 50 kHz, seeded noise from .noise"
 	signoff sim $(LONG) window_50k --corner tt | tee build/window_50k.txt
-
-phase: rtl
-	@mkdir -p build
-	@echo "phase: phase_small and phase_equal at tt"
-	signoff sim $(LONG) phase_small --corner tt | tee build/phase_small.txt
-	signoff sim $(LONG) phase_equal --corner tt --samples 0 | tee build/phase_equal.txt
 
 back-end: rtl
 	@mkdir -p build

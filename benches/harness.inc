@@ -28,12 +28,13 @@ vtrim_mode trim_mode 0 dc 0
 vsearch_marks search_marks 0 pwl(0 0 6u 0 6.5u 0 7u 0 7.5u 0 8u 0 8.5u 0)
 
 * Network settling
-* Hold test high for the first 6.25 us of a measurement too, so the coupling
-* networks charge to the stages' outputs and settle their common mode.
+* Hold test high for the first 5.25 us of a measurement too, so the coupling
+* networks charge to the stages' outputs through their 100 kohm ties, four
+* time constants after the supply ramp.
 * test_level gates the decks' drives, which start as test falls, at a peak of
 * the sine, so the load's capacitor starts without a DC offset. An op keeps
 * test low.
-vsettle settle_level 0 dc 0 pwl(0 1 6.25u 1 6.251u 0)
+vsettle settle_level 0 dc 0 pwl(0 1 5.25u 1 5.251u 0)
 btest_level test_level 0 v = max(v(trim_mode), v(settle_level))
 
 * Logic pins

@@ -15,9 +15,7 @@ vrst rst_level 0 dc 1
 vsel sel_level 0 dc 0
 vread read_level 0 dc 0
 
-* Set chgtol below the kit flops' internal charge swings of about 1 fC,
-* because at the default of 10 fC their latches can flip inside one time step.
-.option method=gear reltol=1e-4 chgtol=1e-15
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

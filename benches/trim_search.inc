@@ -10,6 +10,11 @@
 * the corner's temperature and supply.
 .control
 
+* Keep trtol at 7
+* ngspice drops trtol to 1 whenever an XSPICE device is present, which the
+* co-simulated sequencer is, and that multiplies the time points.
+set xtrtol=7
+
 * Keep the corner's conditions
 let supply_wave = @vsupply[pwl]
 let corner_supply = supply_wave[3]

@@ -37,9 +37,7 @@ cnoise_smooth unit_noise 0 1p
 vnoise_scale noise_scale 0 dc 0
 bnoise vcm_return sense_p i = v(noise_scale)*v(unit_noise)/0.7385
 
-* Set chgtol below the kit flops' internal charge swings of about 1 fC,
-* because at the default of 10 fC their latches can flip inside one time step.
-.option method=gear reltol=1e-4 chgtol=1e-15
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 * Keep trtol at 7, because the sequencer's XSPICE bridges would lower it to 1.

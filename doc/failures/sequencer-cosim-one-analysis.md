@@ -1,11 +1,5 @@
 # Icarus co-simulation serves one analysis a run
 
-Icarus's simulation library runs once in a process. When a deck starts a second analysis, ngspice prints "This VVP simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts: 2/0", and the sequencer's outputs stay low. A plain deck with two `tran` lines then hung at no CPU load. A copy of the headroom bench with the sequencer RTL included ran its trim search and then failed this way at its second transient, and signoff took the run as void.
+The whole-circuit decks first run the trim search as a transient at 27 C and 1.2 V and then the measurement as a second transient at the corner's own temperature and supply. With the sequencer's RTL co-simulated through d_cosim in Icarus (`simulation="ivlng"`), the second transient printed "This VVP simulation has already run and can not be reused" twice and "mismatched XSPICE/co-simulator input counts: 2/0" for the sequencer's instance. Icarus's simulation engine, which ivlng loads as a library, starts once per process and cannot be started again, so the sequencer had no logic in the measurement transient and no window could open. The back-end bench, which runs a single transient, did not show it.
 
-The back-end bench and the reset checks run one analysis each and are not affected. Every whole-circuit deck runs the trim search as one transient and then its own, and the noise and 50 kHz benches run a noise analysis before anything else, so none of them can use this form as it stands. You have these choices.
-
-| Choice | What it takes | Seen on this machine |
-|---|---|---|
-| Verilator through ngspice's vlnggen | a build step that makes a shared library of the RTL, and `simulation=` naming it | two transients in one deck, each window 16 periods, and no reset at the start needed |
-| The search in its own ngspice run | the search and the measurement as separate runs of one bench | not tried |
-| XSPICE digital gates in place of the RTL | no co-simulation | earlier runs of the function deck, in the Tool notes, section ngspice |
+The decks now co-simulate the same `rtl/sequencer.sv` through Verilator, whose d_cosim library builds a new model for each transient. `make rtl` builds it with ngspice's `vlnggen` script as `build/rtl/sequencer.so` and checks that the generated port lists keep the order clean, rst and window, done, because vlnggen orders the ports as Verilator declares them and d_cosim maps its vectors by position. Icarus still runs the RTL in the reset test of `logic_bench`. A two-transient deck opened the window at the first clean edge after rst fell and closed it 16 periods later in both transients with the Verilator library (a diagnostic deck, not committed), and the co-simulation test in `tests/` runs the same check.
