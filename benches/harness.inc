@@ -1,9 +1,10 @@
 * Whole-circuit harness
-* Shared by the phase and function decks: supply, bias current, logic pins,
-* output loads and the macro itself. The deck adds the analog drive, gated off
-* by test_level, the rst, sel and read sequences as 0 or 1 sources vrst (node
-* rst_level), vsel (node sel_level) and vread (node read_level), and the
-* parameter range_code.
+* Shared by the whole-circuit decks: supply, bias current, logic pins, output
+* loads, the sequencer's RTL model and the macro itself. The deck adds the
+* analog drive, gated off by test_level, the rst, sel and read sequences as 0
+* or 1 sources vrst (node rst_level), vsel (node sel_level) and vread (node
+* read_level), and the parameter range_code.
+.include $ROOT/benches/sequencer_rtl.inc
 
 * Supply from a ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -59,18 +60,29 @@ vtrim_s3 ts3_level 0 dc 0
 vtrim_s2 ts2_level 0 dc 0
 vtrim_s1 ts1_level 0 dc 0
 vtrim_s0 ts0_level 0 dc 0
-btu5 trim_u5_drive 0 v = v(tu5_level)*v(vdd)
-btu4 trim_u4_drive 0 v = v(tu4_level)*v(vdd)
-btu3 trim_u3_drive 0 v = v(tu3_level)*v(vdd)
-btu2 trim_u2_drive 0 v = v(tu2_level)*v(vdd)
-btu1 trim_u1_drive 0 v = v(tu1_level)*v(vdd)
-btu0 trim_u0_drive 0 v = v(tu0_level)*v(vdd)
-bts5 trim_s5_drive 0 v = v(ts5_level)*v(vdd)
-bts4 trim_s4_drive 0 v = v(ts4_level)*v(vdd)
-bts3 trim_s3_drive 0 v = v(ts3_level)*v(vdd)
-bts2 trim_s2_drive 0 v = v(ts2_level)*v(vdd)
-bts1 trim_s1_drive 0 v = v(ts1_level)*v(vdd)
-bts0 trim_s0_drive 0 v = v(ts0_level)*v(vdd)
+
+* Code hold
+* Hold code 63 on both channels until 5.3 us, just after test falls, in the
+* search and in the measurement. While test is high each comparator's inputs
+* are tied and its common mode settles, and a comparator within a step of
+* balance drifted through its threshold there and stopped the search's
+* transient (the sense comparator at 4.56 us in one mismatch sample at tt).
+* Code 63 keeps each chain at a rail until the search's first trial code,
+* and in the measurement until the excitation drives it. An op keeps the
+* codes as set.
+vcode_hold code_hold 0 dc 0 pwl(0 1 5.3u 1 5.301u 0)
+btu5 trim_u5_drive 0 v = max(v(tu5_level), v(code_hold))*v(vdd)
+btu4 trim_u4_drive 0 v = max(v(tu4_level), v(code_hold))*v(vdd)
+btu3 trim_u3_drive 0 v = max(v(tu3_level), v(code_hold))*v(vdd)
+btu2 trim_u2_drive 0 v = max(v(tu2_level), v(code_hold))*v(vdd)
+btu1 trim_u1_drive 0 v = max(v(tu1_level), v(code_hold))*v(vdd)
+btu0 trim_u0_drive 0 v = max(v(tu0_level), v(code_hold))*v(vdd)
+bts5 trim_s5_drive 0 v = max(v(ts5_level), v(code_hold))*v(vdd)
+bts4 trim_s4_drive 0 v = max(v(ts4_level), v(code_hold))*v(vdd)
+bts3 trim_s3_drive 0 v = max(v(ts3_level), v(code_hold))*v(vdd)
+bts2 trim_s2_drive 0 v = max(v(ts2_level), v(code_hold))*v(vdd)
+bts1 trim_s1_drive 0 v = max(v(ts1_level), v(code_hold))*v(vdd)
+bts0 trim_s0_drive 0 v = max(v(ts0_level), v(code_hold))*v(vdd)
 
 * Tester lines
 * Give each trim pin a 1 kohm, 1 pF line, so a code that the search applies

@@ -2,12 +2,12 @@
 * Included by the phase and function decks after the harness. The search is a
 * transient at 27 C and 1.2 V in trim mode (inputs tied, rst high, excitation
 * off), because an op of the whole circuit can fail and silently fall back to
-* a transient op that leaves the comparators reading low. The first read waits
-* 5 us after the supply ramp, for the coupling networks' common mode to settle
-* through their 100 kohm ties. Each step applies a code, waits 0.5 us and
-* reads cmp_u and cmp_s. The codes stay on the trim
-* pins for the deck's own transient, which starts again from a supply ramp at
-* the corner's temperature and supply.
+* a transient op that leaves the comparators reading low. The harness holds
+* code 63 until 5.3 us, while the coupling networks' common mode settles
+* through their 100 kohm ties, and the first read of code 32 follows at 6 us.
+* Each later step applies a code, waits 0.5 us and reads cmp_u and cmp_s. The
+* codes stay on the trim pins for the deck's own transient, which starts again
+* from a supply ramp at the corner's temperature and supply.
 .control
 
 * Keep trtol at 7
