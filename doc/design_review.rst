@@ -284,3 +284,71 @@ carries, or the work that is still open.
      - function bench prints code_u and code_s (31 and 31 at tt and at
        ss_cold without mismatch, on the schematic)
 
+
+A third round reviewed the landed corners work: a CI run on a fresh clone,
+the netlists and the layout script, and runs on copies that changed one thing
+at a time. The rows below are the cases that the decks and the logic answer.
+The layout's cases (DR29, DR30), the back end's narrow pulses (DR38), the
+magnitude's settling (DR32), the crossings (DR31, DR37) and the folding floor
+(DR34) are not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - The whole-circuit deck cost about 55 CPU seconds for each simulated
+       microsecond, so phase_equal, phase_small and power stayed outside CI
+       with no figure at ss_cold, ff_hot or with mismatch. The kit-cell
+       sequencer's flops cost a third of every Newton iteration.
+     - high
+     - The window flop, the counter and done are RTL (``rtl/sequencer.sv``),
+       co-simulated through d_cosim from a Verilator library, with kit cells
+       for the select, gating and steering and a kit buffer at each bridge.
+       Icarus serves one analysis a process, and the decks run two. The
+       decks keep trtol at 7, drop the flops' chgtol and settle 1 us
+       shorter.
+     - phase_equal (4 samples at every corner), phase_small, power and
+       function in CI, each bench's CPU minutes in the README
+   * - DR28
+     - The offset bench simulated 83 us a run at a 10 ns step limit, 5.6 CPU
+       minutes, 275 of the CI's 347 CPU minutes.
+     - high
+     - A shorter bench, described in the README's run-time section.
+     - the offset bench's CPU minutes in the README
+   * - DR33
+     - The phase read depends on the numerics at the scale of the stretch
+       row: 1e-3 read 0.14 deg high and trapezoidal integration at 1e-3
+       0.24 deg low.
+     - high
+     - Every whole-circuit deck runs gear at reltol 1e-4. The function deck
+       at tt read 1.40803 deg and 3.0208% at 1e-4 and 1.41107 deg and
+       3.0207% at 5e-5, 0.003 deg and 0.0001% apart (schematic). reltol
+       2e-4 read within 0.001 deg of 1e-4 on the deck before the code hold
+       but stopped in a mismatch sample's search, so it was not taken.
+     - the convergence runs, recorded in the README
+   * - DR35
+     - A deck that starts from an operating point puts every comparator at
+       balance and the clean pair inside its hysteresis, where the first
+       cut's ops failed.
+     - high
+     - No deck starts from an op. The decks keep the supply ramp with the
+       settling 1 us shorter, and the harness holds code 63 until test has
+       fallen, so no comparator sits at balance while its network settles.
+     - function and phase decks at every corner and sample
+   * - DR36
+     - If a counter could leave reset on another clean edge than the window
+       flop, a window would span 15 or 17 periods and done would still
+       rise.
+     - medium
+     - The RTL counts only while the window is open. The logic bench
+       releases rst 500, 5, 2 and 1 ns and 1 ps before a clean edge, on it
+       and the same times after it, and during an open window, and checks
+       16 periods each time.
+     - logic_bench in CI, row logic_reset and its printed
+       reset_window_failures

@@ -2,7 +2,7 @@
 
 wold-phase is a hard macro for IHP SG13G2 that measures the magnitude and phase of a bioimpedance from 50 kHz to 1 MHz. It runs on sg13_lv devices from one supply of 1.08 to 1.32 V over 0 to 85 C, in the front end of a wearable body-composition chip. The system drives a 100 uA-peak excitation current through the unknown and through an on-chip 400 ohm rppd sense resistor in series. Two identical channels, each an instrumentation stage of gain 4 and a clockless comparator, turn the two voltages into square waves whose delays match, so the delay of the analog path cancels in the phase. An XOR pair pulses at both edges, and a Gm-C integrator integrates those pulses over 16 whole periods (Vxor), then the sense comparator's output over another 16 (Vref). The phase is 90 Vxor/Vref. The unknown channel's comparator also drives a switch modulator that rectifies the amplified signal into an rhigh/cap_cmim low-pass, and the magnitude is M = pi Vdc/(2 A I) with A = 4 and I = 100 uA.
 
-This version is the whole circuit on transistors, as hand-written SPICE. Each stage reaches its comparator through a matched AC coupling network, so the stage's own offset never reaches the comparator and the production trim code holds behind any source. A unity-gain follower drives vint. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+This version is the whole circuit on transistors, as hand-written SPICE, with the sequencer's window flop, counter and done as SystemVerilog RTL that the whole-circuit decks co-simulate. Each stage reaches its comparator through a matched AC coupling network, so the stage's own offset never reaches the comparator and the production trim code holds behind any source. A unity-gain follower drives vint. Only the comparator pair is drawn, and every figure below comes from the schematic with estimated wire loads.
 
 ```
  zin_p/n ──┬─[test_mux]─[ia: unknown]──┬─[coupling]─[comparator u]──── u, ub ───┐
@@ -48,18 +48,19 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 
 Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at every corner.
 
-The transient stops are understood and mended for the decks in CI. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any switching event that had to complete within one time step stopped a run for good. The clean pair's snap now has a regeneration time constant near 30 ns, the function and phase decks limit the step to 2 ns, and the search and the offset bench to 10 ns. With that the offset bench ran through all 34 runs at tt and ss_cold and the function deck ran through at tt and at ss_cold (the note on the whole-circuit transient stops). The function deck at ss_cold reads 6.2% of magnitude error, outside the 5% that the row sets at tt (the note Magnitude low at ss_cold).
+Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt (the note Magnitude low at ss_cold). The crossings of the block benches are in the document Long runs.
 
-The phase decks stay outside CI, because a run costs about 50 CPU minutes at reltol 1e-4 with the 2 ns step, and the 15 runs of the phase rows do not fit. reltol 1e-3 still stops where the clean path's first inverter switches within one step. You run them with `make phase`. Every row that is not met stands in `signoff/pending` with its reason. The crossings of the block benches are in the document Long runs.
+The tolerance is shown converged on the function deck at tt. At reltol 1e-4 it reads the reference load's 1.0131 deg as 1.4080 deg and its magnitude 3.0208% low, and at 5e-5 as 1.4111 deg and 3.0207% low, 0.003 deg and 0.0001% apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function at tt, the second run with reltol 5e-5 on a copy, 10.2 and 10.6 CPU minutes). reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
 
 ## Set-up
 
-The project needs the sign-off command `signoff`, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (this machine has them). Two commands do all the work on a fresh clone:
+The project needs the sign-off command `signoff`, ngspice 45, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT` (this machine has them, and `.ci/run` installs Icarus and Verilator from Debian where they are missing). Two commands do all the work on a fresh clone:
 
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the function bench at tt, the whole circuit on the reference load through the electrodes at 1 MHz. It prints the measured phase and magnitude beside the load's own. |
 | `make test` | Runs `signoff run` on each configuration in `signoff/`, then the project's own tests. `.ci/run` installs what it needs and calls it. |
+| `make rtl` | Builds the sequencer's RTL as the Verilator library that the whole-circuit decks co-simulate, `build/rtl/sequencer.so`. `make sim` and `make test` run it first. |
 | `make layout` | Draws the comparator pair in batch Magic and writes `build/layout/comparator_pair.gds`. `make test` runs it first. |
 | `make extracted` | Extracts the drawn pair and writes its netlist with the fingers merged, `build/extracted/comparator_pair_merged.spice`. |
 
@@ -74,6 +75,14 @@ After power-up, after test falls and after the electrodes change, wait at least 
 Before use, trim each channel. Turn the excitation off, hold rst and test high, which ties each channel's inputs to vcm, ties each comparator's inputs together behind the coupling network and turns off the half-step cells, and wait 5 us for the networks to settle. Then run a six-step search on cmp_u and cmp_s at 27 C and 1.2 V. Set each bit from the MSB down, wait 0.5 us and keep the bit only while the comparator reads low. Then hold the codes and release test. Because the coupling network blocks the stage's offset, the search trims each comparator alone and the code holds with the electrodes in place. The whole-circuit benches run this search as a transient on the transistors and print the codes before they measure.
 
 The window counter is clocked by s_clean, a copy of the sense comparator taken from its second stage through a pair with hysteresis of 1.6 to 2.6 mV at the channel input. Noise near the slow crossings at 50 kHz therefore gives one clean edge a period.
+
+## Sequencer logic
+
+The sequencer's window flop, its 16-period counter and done are synthesisable SystemVerilog in `rtl/sequencer.sv`, clocked by s_clean and reset by rst. The counter counts only while the window is open, so a window always spans 16 clean periods wherever rst falls against a clean edge. The select mux, the gating nand, the pulse inverter and the cross-coupled steering nors stay kit cells as transistors in `circuits/sequencer.spice`, because their delays enter the integrated charge.
+
+The whole-circuit decks co-simulate the RTL through XSPICE `d_cosim`. A kit buffer loads s_clean and rst ahead of the bridges into the logic, and each bridge out of it drives a kit buffer, so every analog node sees a real cell's drive and load. The bridges switch at half the corner's supply and drive between vss and vdd. `make rtl` builds the RTL as a Verilator library, `build/rtl/sequencer.so`, with ngspice's `vlnggen` script. Icarus's engine starts only once in a process, and each deck runs two transients (the trim search at 27 C and 1.2 V, then the measurement at the corner), so the decks take Verilator's library, which builds a new model for each transient.
+
+The reset test runs the same RTL in Icarus. `python3 scripts/logic_bench.py` compiles `benches/logic_bench.sv`, releases rst, counts the outputs that are unknown or floating (`unknown_outputs`), and releases rst 500, 5, 2 and 1 ns and 1 ps before a clean edge, on it, the same times after it, and during an open window, checking that every window lasts 16 periods and that done holds until rst (`reset_window_failures`). Sign-off runs it as the command bench `logic_bench`.
 
 ## Pins
 
@@ -104,7 +113,7 @@ The analog outputs hold their figures with the loads below, which the whole-circ
 
 ## Area
 
-Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.22 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.34 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 58% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF.
+Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.22 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.34 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 58% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF. The sequencer's flops and counter are RTL now, and their cells are counted once the flow places them.
 
 | Block | Device footprint (um²) | Of which resistors (um²) |
 |---|---|---|
@@ -114,9 +123,9 @@ Only the comparator pair is drawn, so the macro's area is its drawn area plus an
 | rectifier, each of two | 7,690 | 730 |
 | comparator pair, drawn 119,657 um² (signoff run signoff/comparator_pair.toml) | 7,210 | 1,670 |
 | bias | 2,340 | 770 |
-| sense resistor, test muxes, XOR pair, sequencer, buffers | 830 | 180 |
-| Sum | 116,450 | 36,570 |
-| Macro, the other blocks with the routing factor of 2 and the drawn pair | 338,100 (0.34 mm²) | |
+| sense resistor, test muxes, XOR pair, the sequencer's kit cells, buffers | 410 | 180 |
+| Sum | 116,030 | 36,570 |
+| Macro, the other blocks with the routing factor of 2 and the drawn pair | 337,300 (0.34 mm²) | |
 
 Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum width of 0.5 um. Their drawn bodies take 3,910 um² a stage (R w²/Rsh) and their footprints 8,690 um². The units were 1 um wide before, with bodies of 15,560 um² a stage, and the macro came to 0.29 mm² by the same estimate.
 
@@ -158,10 +167,11 @@ The whole-circuit rows in the results table still run on the schematic with its 
 | Folder | Content |
 |---|---|
 | `circuits/` | One block a file, each a SPICE subcircuit, and the top `wold_phase` |
-| `benches/` | ngspice decks, the shared harness and trim search, and `long.toml` and `crossings.toml` for runs outside CI |
+| `rtl/` | The sequencer's window flop, counter and done in SystemVerilog |
+| `benches/` | ngspice decks, the shared harness, trim search, sequence and window readings, the sequencer's RTL model and its reset testbench, and `long.toml` and `crossings.toml` for runs outside CI |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `scripts/` | The headroom measurement that the headroom bench runs, the generator of its device list, and the area estimate |
-| `tests/` | Tests of the project's own measurement code, and the planted fault |
+| `scripts/` | The headroom measurement that the headroom bench runs, the generator of its device list, the logic bench's runner and the area estimate |
+| `tests/` | Tests of the project's own measurement code and of the co-simulated sequencer, and the planted faults |
 | `layout/` | The comparator pair's Magic script, its resistor layers and finger merge, and the picture script |
 | `doc/` | The design review table, the long runs, the layout picture, and a note for each design failure met (`doc/failures/`) |
 
