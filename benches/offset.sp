@@ -11,11 +11,11 @@ xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-* Release test from 10.7 us to 11.5 us by a ramp that ngspice sees as
+* Release test from 4.7 us to 5.5 us by a ramp that ngspice sees as
 * breakpoints. Test released by a step, a 10 ns edge or a 100 ns ramp stopped
 * ngspice in some mismatch samples. Begin the ramp 0.2 us after the stop where
 * code 63 is applied, so that ngspice meets the two changes one at a time.
-vtest_level test_level 0 pwl(0 1 10.7u 1 11.5u 0)
+vtest_level test_level 0 pwl(0 1 4.7u 1 5.5u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -72,46 +72,50 @@ rts0 ts0_drive ts0 1k
 cts0 ts0 vss 1p
 
 * Triangles at the channel inputs
-* Each measurement is one period from a peak or a trough, whose slopes are
-* equal, so the mean of the input at the two switching instants cancels the
-* delay. Enter and leave each train at a peak or a trough within 20 ns,
-* because there the coupling network's steady state needs no charge, and a
-* train entered elsewhere leaves an error that decays only with the network's
-* 56 us. Read a short train from its first trough, after the stage's slow
-* settling from the entry step has decayed.
-* The trim condition's trains: code 32 at 10 mV, then the held code at 2 mV.
-* The electrode run doubles them, which gives the same amplitudes at the pins
-* behind 100.5 kohm.
-* Put a corner at every stop as well, so that ngspice takes a short step
-* there: a code altered after a long quiet step stopped it. Hold code 63
-* while test falls, because a comparator left at balance then stopped it.
-vtrim_train trim_train 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0 11u 0
-+ 11.5u 0 12u 0 12.5u 0 12.52u 10m 14.52u -10m 16.52u 10m 16.54u 0 17u 0
-+ 17.5u 0 17.52u 2m 17.92u -2m 18.32u 2m 18.72u -2m 18.74u 0)
+* Each measurement is one period from a peak, whose slopes are equal, so the
+* mean of the input at the two switching instants cancels the delay. Enter
+* each train at a peak within 20 ns, because there the coupling network's
+* steady state needs no charge, and a train entered elsewhere leaves an error
+* that decays only with the network's 56 us. Read from the entry peak and
+* take no period more than the reads need, because each crossing costs about
+* 65 time points.
+* Alter a code only 20 ns after a peak, at a corner on the slope, where every
+* comparator reads high before and after and ngspice takes a short step. A
+* code altered after a long quiet step stopped ngspice, and so does a
+* comparator left at balance, so hold code 63 whenever no train runs.
+* The trim condition's train: the held code at 2 mV, then code 32 at 10 mV.
+* The electrode run ends after the first of them.
+vtrim_train trim_train 0 pwl(0 0 2u 0 2.5u 0 3u 0 3.5u 0 4u 0 4.5u 0
++ 5.8u 0 5.82u 2m 5.84u 1.8m 6.22u -2m 6.62u 2m 6.64u 10m 6.66u 9.2m 7.14u -10m 7.64u 10m)
 * The corner's trains: the held code at 2 mV, then codes 0, 63, 31 and 32 in
-* one train at 20 mV, so only the first of them follows an entry step.
-vcorner_train corner_train 0 pwl(0 0 11.8u 0 12u 0 12.02u 2m 12.42u -2m 12.82u 2m 13.22u -2m
-+ 13.24u -20m 17.24u 20m 21.24u -20m 25.24u 20m 29.24u -20m
-+ 33.24u 20m 37.24u -20m 41.24u 20m 45.24u -20m 45.26u 0)
+* one train at 20 mV, so only the first of them follows an entry step. Its
+* 1 us periods cross at 80 uV/ns, eight times the slope of the 2 mV reads.
+vcorner_train corner_train 0 pwl(0 0 5.8u 0 5.82u 2m 5.84u 1.8m 6.22u -2m 6.62u 2m
++ 6.64u 20m 6.66u 18.4m 7.14u -20m 7.64u 20m 7.66u 18.4m 8.14u -20m 8.64u 20m
++ 8.66u 18.4m 9.14u -20m 9.64u 20m 9.66u 18.4m 10.14u -20m 10.64u 20m)
 vtrim_select trim_select 0 dc 1
-vtrim_scale trim_scale 0 dc 1
-btriangle triangle 0 v = v(trim_train)*v(trim_select)*v(trim_scale) + v(corner_train)*(1 - v(trim_select))
-bdrive_p drive_p 0 v = v(vcm) + v(triangle)/2
-bdrive_n drive_n 0 v = v(vcm) - v(triangle)/2
+btriangle triangle 0 v = v(trim_train)*v(trim_select) + v(corner_train)*(1 - v(trim_select))
+* The electrode run doubles the unknown channel's triangle, which gives the
+* same amplitude at its pins behind 100.5 kohm.
+vunknown_scale unknown_scale 0 dc 1
+bdrive_up drive_up 0 v = v(vcm) + v(triangle)*v(unknown_scale)/2
+bdrive_un drive_un 0 v = v(vcm) - v(triangle)*v(unknown_scale)/2
+bdrive_sp drive_sp 0 v = v(vcm) + v(triangle)/2
+bdrive_sn drive_sn 0 v = v(vcm) - v(triangle)/2
 
 * Sources
 * The unknown channel's 100 ohm grows to the electrodes' 100.5 kohm when the
 * bench's ideal switches open for the electrode run.
-rsource_up drive_p source_up 100
+rsource_up drive_up source_up 100
 relectrode_up source_up zin_p 100.4k
 sbypass_up source_up zin_p bypass 0 bypass
-rsource_un drive_n source_un 100
+rsource_un drive_un source_un 100
 relectrode_un source_un zin_n 100.4k
 sbypass_un source_un zin_n bypass 0 bypass
 vbypass bypass 0 dc 1
 .model bypass sw vt=0.5 vh=0.1 ron=1m roff=1e13
-rsource_sp drive_p sense_p 100
-rsource_sn drive_n sense_n 100
+rsource_sp drive_sp sense_p 100
+rsource_sn drive_sn sense_n 100
 
 * Channels
 * Let the electrode run hold the unknown channel's tie open.
@@ -164,12 +168,14 @@ alter @vsupply[pwl] = [ 0 0 1u 1.2 ]
 * test falls moves the stage's DC output by the stage offset's share, which
 * the network passes and lets decay only with its 56 us. Read 0.7 us after
 * such a change, the offset at tt was up to 0.96 mV off its value 400 us
-* later.
+* later. Read the electrode case at the same time after test falls as the
+* first run's held code, because the network's common mode when test falls
+* moves the offset by some uV in mismatch samples.
 foreach run 1 2
   if $run = 2
     alter vbypass dc = 0
     alter vtie_select dc = 0
-    alter vtrim_scale dc = 2
+    alter vunknown_scale dc = 2
     foreach k 5 4 3 2 1 0
       alter vlevel_u$k dc = 0
       alter vlevel_s$k dc = 0
@@ -179,28 +185,34 @@ foreach run 1 2
   end
 
   * Six-step search with test high
-  * Start 8 us after the supply ramp, when the coupling network has settled.
-  * Read each sign 0.5 us after its code, as the tester does. Keep a bit only
-  * while the comparator reads low, because a higher code pulls it high.
-  * Repeat the search in the electrode run, so that both runs pass the same
-  * codes, and keep the first run's codes.
+  * Start 1 us after the supply ramp, when the comparator's threshold with
+  * its inputs tied has settled. Read each sign 0.5 us after its code, as the
+  * tester does. Keep a bit only while the comparator reads low, because a
+  * higher code pulls it high. Repeat the search in the electrode run, so
+  * that both runs pass the same codes, and keep the first run's codes.
   let code_u = 0
   let code_s = 0
   let bit = 32
   let try_u = 32
   let try_s = 32
-  stop when time = 8u
-  stop when time = 8.5u
-  stop when time = 9u
-  stop when time = 9.5u
-  stop when time = 10u
-  stop when time = 10.5u
-  stop when time = 12u
-  stop when time = 17u
+  stop when time = 2u
+  stop when time = 2.5u
+  stop when time = 3u
+  stop when time = 3.5u
+  stop when time = 4u
+  stop when time = 4.5u
+  stop when time = 5.84u
   * Limit the step to 10 ns, because ngspice restarts a failed Newton step of
-  * the kit's OSDI devices from the failed iterate, so a comparator that had to
-  * switch within one longer step stopped the transient for good.
-  tran 10n 18.8u 0 10n
+  * the kit's OSDI devices from the failed iterate, so a comparator that had
+  * to switch within one longer step stopped the transient for good.
+  if $run = 1
+    stop when time = 6.66u
+    echo "trim condition, 100 ohm: search from 2 us, held codes at 5.84 us, code 32 at 6.66 us"
+    tran 10n 7.64u 0 10n
+  else
+    echo "trim condition, electrodes: search from 2 us, held codes at 5.84 us"
+    tran 10n 6.62u 0 10n
+  end
   repeat 6
     let last = length(time) - 1
     let sign_u = v(u)[last]
@@ -241,16 +253,7 @@ foreach run 1 2
     echo "electrode run's search: codes $&code_u $&code_s"
   end
 
-  * Apply code 32 once test has fallen
-  foreach k 5 4 3 2 1 0
-    alter vlevel_u$k dc = 0
-    alter vlevel_s$k dc = 0
-  end
-  alter vlevel_u5 dc = 1
-  alter vlevel_s5 dc = 1
-  resume
-
-  * Apply the held codes in the pause after the code-32 train
+  * Apply the held codes at the train's entry
   let weight = 32
   foreach k 5 4 3 2 1 0
     let level_u = floor($held_u/weight) - 2*floor($held_u/(2*weight))
@@ -260,7 +263,17 @@ foreach run 1 2
     let weight = weight/2
   end
   resume
-  delete all
+
+  * Apply code 32 at the 10 mV train's entry
+  if $run = 1
+    foreach k 5 4 3 2 1 0
+      alter vlevel_u$k dc = 0
+      alter vlevel_s$k dc = 0
+    end
+    alter vlevel_u5 dc = 1
+    alter vlevel_s5 dc = 1
+    resume
+  end
 
   * Show the trim condition's bias
   if $run = 1
@@ -268,9 +281,9 @@ foreach run 1 2
     foreach name $measured
       let $name = 1e99
     end
-    meas tran nbias_trim find v(nbias) at=11.9u
-    meas tran step_hi_trim find v(xpair.xu.step_hi) at=11.9u
-    meas tran step_lo_trim find v(xpair.xu.step_lo) at=11.9u
+    meas tran nbias_trim find v(nbias) at=5.7u
+    meas tran step_hi_trim find v(xpair.xu.step_hi) at=5.7u
+    meas tran step_lo_trim find v(xpair.xu.step_lo) at=5.7u
     foreach name $measured
       if $name ge 1e98
         echo "error: $name could not be measured"
@@ -286,7 +299,8 @@ foreach run 1 2
   * Read one period of each channel
   * Take the input at the pins less their quiet level just before the train,
   * because the network blocks the pins' DC and a 100.5 kohm source divides
-  * the triangle. Phase 3 is the electrode run's phase 2.
+  * the triangle. Phase 1 is code 32, phase 2 the held code, and phase 3 the
+  * electrode run's phase 2.
   let input_u = v(zin_p) - v(zin_n)
   let input_s = v(sense_p) - v(sense_n)
   let output_u = v(u) - v(ub)
@@ -297,14 +311,13 @@ foreach run 1 2
     set phases = ( 3 )
   end
   foreach phase $phases
+    set quiet = 5.78e-6
     if $phase = 1
-      set from = 12.52e-6
-      set period = 4e-6
-      set quiet = 12.48e-6
+      set from = 6.64e-6
+      set period = 1e-6
     else
-      set from = 17.92e-6
+      set from = 5.82e-6
       set period = 0.8e-6
-      set quiet = 17.48e-6
     end
     let middle = $from + $period/2
     let end = $from + $period
@@ -330,30 +343,35 @@ foreach run 1 2
       echo "phase $phase channel $channel: offset $&offset mV, switching points $&width mV apart"
     end
   end
+  delete all
 end
+let sense_moved = $offset_s3 - $offset_s2
+echo "sense channel between the two runs: moved by $&sense_moved mV"
 
 * Corner's own temperature and supply
 * Restart from a ramp with test high, so the network settles within the
-* 10.5 us of test. Hold code 63 until test has fallen, because a comparator
+* 4.7 us of test. Hold code 63 until the first train, because a comparator
 * left at balance while test falls stopped ngspice.
 option temp=$corner_temp
 alter @vsupply[pwl] = [ 0 0 1u $&corner_supply ]
 alter vtrim_select dc = 0
 alter vbypass dc = 1
 alter vtie_select dc = 1
+alter vunknown_scale dc = 1
 foreach k 5 4 3 2 1 0
   alter vlevel_u$k dc = 1
   alter vlevel_s$k dc = 1
 end
-stop when time = 11.8u
-stop when time = 13.24u
-stop when time = 21.24u
-stop when time = 29.24u
-stop when time = 37.24u
+stop when time = 5.84u
+stop when time = 6.66u
+stop when time = 7.66u
+stop when time = 8.66u
+stop when time = 9.66u
 * Limit the step to 10 ns, as in the trim condition's runs.
-tran 10n 45.3u 0 10n
+echo "corner: held codes at 5.84 us, codes 0, 63, 31 and 32 from 6.66 us"
+tran 10n 10.64u 0 10n
 
-* Apply the held codes once test has fallen
+* Apply the held codes at the first train's entry
 let weight = 32
 foreach k 5 4 3 2 1 0
   let level_u = floor($held_u/weight) - 2*floor($held_u/(2*weight))
@@ -379,9 +397,9 @@ set measured = ( nbias_corner step_hi_corner step_lo_corner )
 foreach name $measured
   let $name = 1e99
 end
-meas tran nbias_corner find v(nbias) at=11.9u
-meas tran step_hi_corner find v(xpair.xu.step_hi) at=11.9u
-meas tran step_lo_corner find v(xpair.xu.step_lo) at=11.9u
+meas tran nbias_corner find v(nbias) at=5.7u
+meas tran step_hi_corner find v(xpair.xu.step_hi) at=5.7u
+meas tran step_lo_corner find v(xpair.xu.step_lo) at=5.7u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
@@ -395,31 +413,30 @@ echo "nbias_corner_mv = $&nbias_mv"
 echo "step_drop_trim_mv = $step_drop_trim_mv"
 echo "step_drop_corner_mv = $&drop_mv"
 
+* Read one period of each channel
+* Phase 4 is the held code, phases 5 to 8 codes 0, 63, 31 and 32.
 let input_u = v(zin_p) - v(zin_n)
 let input_s = v(sense_p) - v(sense_n)
 let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach phase 4 5 6 7 8
-  set quiet = 11.98e-6
+  set quiet = 5.78e-6
+  set period = 1e-6
   if $phase = 4
-    set from = 12.42e-6
+    set from = 5.82e-6
     set period = 0.8e-6
   end
   if $phase = 5
-    set from = 13.24e-6
-    set period = 8e-6
+    set from = 6.64e-6
   end
   if $phase = 6
-    set from = 21.24e-6
-    set period = 8e-6
+    set from = 7.64e-6
   end
   if $phase = 7
-    set from = 29.24e-6
-    set period = 8e-6
+    set from = 8.64e-6
   end
   if $phase = 8
-    set from = 37.24e-6
-    set period = 8e-6
+    set from = 9.64e-6
   end
   let middle = $from + $period/2
   let end = $from + $period
