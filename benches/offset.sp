@@ -81,8 +81,9 @@ cts0 ts0 vss 1p
 * 65 time points.
 * Alter a code only 20 ns after a peak, at a corner on the slope, where every
 * comparator reads high before and after and ngspice takes a short step. A
-* code altered after a long quiet step stopped ngspice, and so does a
-* comparator left at balance, so hold code 63 whenever no train runs.
+* code altered after a long quiet step stopped ngspice, and so did a
+* comparator left at balance, so hold code 63 from the search's end until
+* the first train's entry.
 * The trim condition's train: the held code at 2 mV, then code 32 at 10 mV.
 * The electrode run ends after the first of them.
 vtrim_train trim_train 0 pwl(0 0 2u 0 2.5u 0 3u 0 3.5u 0 4u 0 4.5u 0
@@ -177,30 +178,31 @@ foreach run 1 2
     alter vtie_select dc = 0
     alter vunknown_scale dc = 2
     foreach k 5 4 3 2 1 0
-      alter vlevel_u$k dc = 0
-      alter vlevel_s$k dc = 0
+      alter vlevel_u$k dc = 1
+      alter vlevel_s$k dc = 1
     end
-    alter vlevel_u5 dc = 1
-    alter vlevel_s5 dc = 1
   end
 
   * Six-step search with test high
   * Start 1 us after the supply ramp, when the comparator's threshold with
   * its inputs tied has settled. Read each sign 0.5 us after its code, as the
   * tester does. Keep a bit only while the comparator reads low, because a
-  * higher code pulls it high. Repeat the search in the electrode run, so
-  * that both runs pass the same codes, and keep the first run's codes.
+  * higher code pulls it high. The electrode run holds code 63 instead,
+  * because the comparators' codes before test falls left its reads within
+  * 0.2 uV of a run that repeated the search.
   let code_u = 0
   let code_s = 0
   let bit = 32
   let try_u = 32
   let try_s = 32
-  stop when time = 2u
-  stop when time = 2.5u
-  stop when time = 3u
-  stop when time = 3.5u
-  stop when time = 4u
-  stop when time = 4.5u
+  if $run = 1
+    stop when time = 2u
+    stop when time = 2.5u
+    stop when time = 3u
+    stop when time = 3.5u
+    stop when time = 4u
+    stop when time = 4.5u
+  end
   stop when time = 5.84u
   * Limit the step to 10 ns, because ngspice restarts a failed Newton step of
   * the kit's OSDI devices from the failed iterate, so a comparator that had
@@ -210,47 +212,45 @@ foreach run 1 2
     echo "trim condition, 100 ohm: search from 2 us, held codes at 5.84 us, code 32 at 6.66 us"
     tran 10n 7.64u 0 10n
   else
-    echo "trim condition, electrodes: search from 2 us, held codes at 5.84 us"
+    echo "trim condition, electrodes: code 63 until the held codes at 5.84 us"
     tran 10n 6.62u 0 10n
   end
-  repeat 6
-    let last = length(time) - 1
-    let sign_u = v(u)[last]
-    let sign_s = v(s)[last]
-    if sign_u lt 0.6
-      let code_u = try_u
-    end
-    if sign_s lt 0.6
-      let code_s = try_s
-    end
-    let read_us = 1e6*time[last]
-    echo "run $run, search step $&bit at $&read_us us: u $&sign_u V, s $&sign_s V, codes $&code_u $&code_s"
-    let bit = floor(bit/2)
-    let try_u = code_u + bit
-    let try_s = code_s + bit
-
-    * Apply the next trial, or code 63 while test falls after the last step
-    if bit lt 1
-      let try_u = 63
-      let try_s = 63
-    end
-    let weight = 32
-    foreach k 5 4 3 2 1 0
-      let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
-      let level_s = floor(try_s/weight) - 2*floor(try_s/(2*weight))
-      alter vlevel_u$k dc = $&level_u
-      alter vlevel_s$k dc = $&level_s
-      let weight = weight/2
-    end
-    resume
-  end
   if $run = 1
+    repeat 6
+      let last = length(time) - 1
+      let sign_u = v(u)[last]
+      let sign_s = v(s)[last]
+      if sign_u lt 0.6
+        let code_u = try_u
+      end
+      if sign_s lt 0.6
+        let code_s = try_s
+      end
+      let read_us = 1e6*time[last]
+      echo "run $run, search step $&bit at $&read_us us: u $&sign_u V, s $&sign_s V, codes $&code_u $&code_s"
+      let bit = floor(bit/2)
+      let try_u = code_u + bit
+      let try_s = code_s + bit
+
+      * Apply the next trial, or code 63 while test falls after the last step
+      if bit lt 1
+        let try_u = 63
+        let try_s = 63
+      end
+      let weight = 32
+      foreach k 5 4 3 2 1 0
+        let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
+        let level_s = floor(try_s/weight) - 2*floor(try_s/(2*weight))
+        alter vlevel_u$k dc = $&level_u
+        alter vlevel_s$k dc = $&level_s
+        let weight = weight/2
+      end
+      resume
+    end
     set held_u = "$&code_u"
     set held_s = "$&code_s"
     echo "code_u = $held_u"
     echo "code_s = $held_s"
-  else
-    echo "electrode run's search: codes $&code_u $&code_s"
   end
 
   * Apply the held codes at the train's entry
