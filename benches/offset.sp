@@ -11,11 +11,11 @@ xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-* Release test from 4.7 us to 5.5 us by a ramp that ngspice sees as
+* Release test from 7.7 us to 8.5 us by a ramp that ngspice sees as
 * breakpoints. Test released by a step, a 10 ns edge or a 100 ns ramp stopped
 * ngspice in some mismatch samples. Begin the ramp 0.2 us after the stop where
 * code 63 is applied, so that ngspice meets the two changes one at a time.
-vtest_level test_level 0 pwl(0 1 4.7u 1 5.5u 0)
+vtest_level test_level 0 pwl(0 1 7.7u 1 8.5u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -86,14 +86,11 @@ cts0 ts0 vss 1p
 * the first train's entry.
 * The trim condition's train: the held code at 2 mV, then code 32 at 10 mV.
 * The electrode run ends after the first of them.
-vtrim_train trim_train 0 pwl(0 0 2u 0 2.5u 0 3u 0 3.5u 0 4u 0 4.5u 0
-+ 5.8u 0 5.82u 2m 5.84u 1.8m 6.22u -2m 6.62u 2m 6.64u 10m 6.66u 9.2m 7.14u -10m 7.64u 10m)
-* The corner's trains: the held code at 2 mV, then codes 0, 63, 31 and 32 in
-* one train at 20 mV, so only the first of them follows an entry step. Its
-* 1 us periods cross at 80 uV/ns, eight times the slope of the 2 mV reads.
-vcorner_train corner_train 0 pwl(0 0 5.8u 0 5.82u 2m 5.84u 1.8m 6.22u -2m 6.62u 2m
-+ 6.64u 20m 6.66u 18.4m 7.14u -20m 7.64u 20m 7.66u 18.4m 8.14u -20m 8.64u 20m
-+ 8.66u 18.4m 9.14u -20m 9.64u 20m 9.66u 18.4m 10.14u -20m 10.64u 20m)
+vtrim_train trim_train 0 pwl(0 0 5u 0 5.5u 0 6u 0 6.5u 0 7u 0 7.5u 0
++ 8.8u 0 8.82u 2m 8.84u 1.8m 9.22u -2m 9.62u 2m 9.64u 10m 9.66u 9.2m 10.14u -10m 10.64u 10m)
+* The corner's train: the held code at 2 mV. The control block appends the
+* step's trains, sized from the untrimmed offsets.
+vcorner_train corner_train 0 pwl(0 0 8.8u 0 8.82u 2m 8.84u 1.8m 9.22u -2m 9.62u 2m)
 vtrim_select trim_select 0 dc 1
 btriangle triangle 0 v = v(trim_train)*v(trim_select) + v(corner_train)*(1 - v(trim_select))
 * The electrode run doubles the unknown channel's triangle, which gives the
@@ -184,36 +181,38 @@ foreach run 1 2
   end
 
   * Six-step search with test high
-  * Start 1 us after the supply ramp, when the comparator's threshold with
-  * its inputs tied has settled. Read each sign 0.5 us after its code, as the
-  * tester does. Keep a bit only while the comparator reads low, because a
-  * higher code pulls it high. The electrode run holds code 63 instead,
-  * because the comparators' codes before test falls left its reads within
-  * 0.2 uV of a run that repeated the search.
+  * Start 4 us after the supply ramp, so that test falls with the network's
+  * common mode within about 3 mV of its end. Test released at 4.7 us left it
+  * 13 mV off, which read the trim step at ss_cold 2.5 uV high, because the
+  * stage-1 tail there sits near its saturation edge. Read each sign 0.5 us
+  * after its code, as the tester does. Keep a bit only while the comparator
+  * reads low, because a higher code pulls it high. The electrode run holds
+  * code 63 instead, because its reads came within 0.2 uV of a run that
+  * repeated the search.
   let code_u = 0
   let code_s = 0
   let bit = 32
   let try_u = 32
   let try_s = 32
   if $run = 1
-    stop when time = 2u
-    stop when time = 2.5u
-    stop when time = 3u
-    stop when time = 3.5u
-    stop when time = 4u
-    stop when time = 4.5u
+    stop when time = 5u
+    stop when time = 5.5u
+    stop when time = 6u
+    stop when time = 6.5u
+    stop when time = 7u
+    stop when time = 7.5u
   end
-  stop when time = 5.84u
+  stop when time = 8.84u
   * Limit the step to 10 ns, because ngspice restarts a failed Newton step of
   * the kit's OSDI devices from the failed iterate, so a comparator that had
   * to switch within one longer step stopped the transient for good.
   if $run = 1
-    stop when time = 6.66u
-    echo "trim condition, 100 ohm: search from 2 us, held codes at 5.84 us, code 32 at 6.66 us"
-    tran 10n 7.64u 0 10n
+    stop when time = 9.66u
+    echo "trim condition, 100 ohm: search from 5 us, held codes at 8.84 us, code 32 at 9.66 us"
+    tran 10n 10.64u 0 10n
   else
-    echo "trim condition, electrodes: code 63 until the held codes at 5.84 us"
-    tran 10n 6.62u 0 10n
+    echo "trim condition, electrodes: code 63 until the held codes at 8.84 us"
+    tran 10n 9.62u 0 10n
   end
   if $run = 1
     repeat 6
@@ -281,9 +280,9 @@ foreach run 1 2
     foreach name $measured
       let $name = 1e99
     end
-    meas tran nbias_trim find v(nbias) at=5.7u
-    meas tran step_hi_trim find v(xpair.xu.step_hi) at=5.7u
-    meas tran step_lo_trim find v(xpair.xu.step_lo) at=5.7u
+    meas tran nbias_trim find v(nbias) at=8.7u
+    meas tran step_hi_trim find v(xpair.xu.step_hi) at=8.7u
+    meas tran step_lo_trim find v(xpair.xu.step_lo) at=8.7u
     foreach name $measured
       if $name ge 1e98
         echo "error: $name could not be measured"
@@ -311,12 +310,12 @@ foreach run 1 2
     set phases = ( 3 )
   end
   foreach phase $phases
-    set quiet = 5.78e-6
+    set quiet = 8.78e-6
     if $phase = 1
-      set from = 6.64e-6
+      set from = 9.64e-6
       set period = 1e-6
     else
-      set from = 5.82e-6
+      set from = 8.82e-6
       set period = 0.8e-6
     end
     let middle = $from + $period/2
@@ -349,9 +348,10 @@ let sense_moved = $offset_s3 - $offset_s2
 echo "sense channel between the two runs: moved by $&sense_moved mV"
 
 * Corner's own temperature and supply
-* Restart from a ramp with test high, so the network settles within the
-* 4.7 us of test. Hold code 63 until the first train, because a comparator
-* left at balance while test falls stopped ngspice.
+* Restart from a ramp with test high and release test at the trim
+* condition's time, so the drift compares reads taken in the same state of
+* the network. Hold code 63 until the first train, because a comparator left
+* at balance while test falls stopped ngspice.
 option temp=$corner_temp
 alter @vsupply[pwl] = [ 0 0 1u $&corner_supply ]
 alter vtrim_select dc = 0
@@ -362,14 +362,59 @@ foreach k 5 4 3 2 1 0
   alter vlevel_u$k dc = 1
   alter vlevel_s$k dc = 1
 end
-stop when time = 5.84u
-stop when time = 6.66u
-stop when time = 7.66u
-stop when time = 8.66u
-stop when time = 9.66u
+
+* Step's trains
+* Read codes 31 and 32 at 10 uV/ns right after the held code, then codes 0
+* and 63 at 20 mV and 20 uV/ns, so the carry follows no entry step. At
+* ss_cold the mean step read 0.4 uV above a read at 10 uV/ns, and 3 uV
+* above it at 80 uV/ns, from the comparator's delay. Size the carry's train
+* from the larger untrimmed offset and widen the other above 20 mV where
+* that offset needs, so that every peak passes its threshold by at least
+* 1.3 mV and no period is longer than it needs.
+let spread = abs($offset_u1)
+if abs($offset_s1) gt spread
+  let spread = abs($offset_s1)
+end
+let narrow = 1e-3*(1.5 + spread)
+let wide = 1e-3*(13 + spread)
+if wide lt 20e-3
+  let wide = 20e-3
+end
+let period_narrow = 1e-8*ceil(1e8*4*narrow/10e3)
+let period_wide = 1e-8*ceil(1e8*4*wide/20e3)
+let start_31 = 9.64e-6
+let start_32 = start_31 + period_narrow
+let start_0 = start_32 + period_narrow + 20e-9
+let start_63 = start_0 + period_wide
+let finish = start_63 + period_wide
+let narrow_code = narrow*(1 - 80e-9/period_narrow)
+let wide_code = wide*(1 - 80e-9/period_wide)
+let code_31 = start_31 + 20e-9
+let trough_31 = start_31 + period_narrow/2
+let code_32 = start_32 + 20e-9
+let trough_32 = start_32 + period_narrow/2
+let end_32 = start_32 + period_narrow
+let code_0 = start_0 + 20e-9
+let trough_0 = start_0 + period_wide/2
+let code_63 = start_63 + 20e-9
+let trough_63 = start_63 + period_wide/2
+alter @vcorner_train[pwl] = [ 0 0 8.8e-6 0 8.82e-6 2e-3 8.84e-6 1.8e-3 9.22e-6 -2e-3 9.62e-6 2e-3 $&start_31 $&narrow $&code_31 $&narrow_code $&trough_31 -$&narrow $&start_32 $&narrow $&code_32 $&narrow_code $&trough_32 -$&narrow $&end_32 $&narrow $&start_0 $&wide $&code_0 $&wide_code $&trough_0 -$&wide $&start_63 $&wide $&code_63 $&wide_code $&trough_63 -$&wide $&finish $&wide ]
+stop when time = 8.84u
+stop when time = $&code_31
+stop when time = $&code_32
+stop when time = $&code_0
+stop when time = $&code_63
+set from_5 = "$&start_0"
+set from_6 = "$&start_63"
+set from_7 = "$&start_31"
+set from_8 = "$&start_32"
+set period_wide = "$&period_wide"
+set period_narrow = "$&period_narrow"
 * Limit the step to 10 ns, as in the trim condition's runs.
-echo "corner: held codes at 5.84 us, codes 0, 63, 31 and 32 from 6.66 us"
-tran 10n 10.64u 0 10n
+let narrow_mv = 1e3*narrow
+let wide_mv = 1e3*wide
+echo "corner: held codes at 8.84 us, codes 31 and 32 at $&narrow_mv mV, 0 and 63 at $&wide_mv mV"
+tran 10n $&finish 0 10n
 
 * Apply the held codes at the first train's entry
 let weight = 32
@@ -381,7 +426,7 @@ foreach k 5 4 3 2 1 0
   let weight = weight/2
 end
 resume
-foreach code 0 63 31 32
+foreach code 31 32 0 63
   let weight = 32
   foreach k 5 4 3 2 1 0
     let level = floor($code/weight) - 2*floor($code/(2*weight))
@@ -397,9 +442,9 @@ set measured = ( nbias_corner step_hi_corner step_lo_corner )
 foreach name $measured
   let $name = 1e99
 end
-meas tran nbias_corner find v(nbias) at=5.7u
-meas tran step_hi_corner find v(xpair.xu.step_hi) at=5.7u
-meas tran step_lo_corner find v(xpair.xu.step_lo) at=5.7u
+meas tran nbias_corner find v(nbias) at=8.7u
+meas tran step_hi_corner find v(xpair.xu.step_hi) at=8.7u
+meas tran step_lo_corner find v(xpair.xu.step_lo) at=8.7u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
@@ -420,23 +465,26 @@ let input_s = v(sense_p) - v(sense_n)
 let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach phase 4 5 6 7 8
-  set quiet = 5.78e-6
-  set period = 1e-6
+  set quiet = 8.78e-6
   if $phase = 4
-    set from = 5.82e-6
+    set from = 8.82e-6
     set period = 0.8e-6
   end
   if $phase = 5
-    set from = 6.64e-6
+    set from = $from_5
+    set period = $period_wide
   end
   if $phase = 6
-    set from = 7.64e-6
+    set from = $from_6
+    set period = $period_wide
   end
   if $phase = 7
-    set from = 8.64e-6
+    set from = $from_7
+    set period = $period_narrow
   end
   if $phase = 8
-    set from = 9.64e-6
+    set from = $from_8
+    set period = $period_narrow
   end
   let middle = $from + $period/2
   let end = $from + $period
