@@ -83,11 +83,15 @@ cts0 ts0 vss 1p
 * comparator reads high before and after and ngspice takes a short step. A
 * code altered after a long quiet step stopped ngspice, and so did a
 * comparator left at balance, so hold code 63 from the search's end until
-* the first train's entry.
+* the first train's entry. In a train, pass through code 63 20 ns before
+* each new code, so that the trim bits first only turn on and then only turn
+* off. Changed at once, the carry from 31 to 32 passed through lower codes
+* and switched the comparator at the change in four of eight samples at
+* ss_cold.
 * The trim condition's train: the held code at 2 mV, then code 32 at 10 mV.
 * The electrode run ends after the first of them.
 vtrim_train trim_train 0 pwl(0 0 5u 0 5.5u 0 6u 0 6.5u 0 7u 0 7.5u 0
-+ 8.8u 0 8.82u 2m 8.84u 1.8m 9.22u -2m 9.62u 2m 9.64u 10m 9.66u 9.2m 10.14u -10m 10.64u 10m)
++ 8.8u 0 8.82u 2m 8.84u 1.8m 9.22u -2m 9.62u 2m 9.64u 10m 9.66u 9.2m 9.68u 8.4m 10.14u -10m 10.64u 10m)
 * The corner's train: the held code at 2 mV. The control block appends the
 * step's trains, sized from the untrimmed offsets.
 vcorner_train corner_train 0 pwl(0 0 8.8u 0 8.82u 2m 8.84u 1.8m 9.22u -2m 9.62u 2m)
@@ -208,7 +212,8 @@ foreach run 1 2
   * to switch within one longer step stopped the transient for good.
   if $run = 1
     stop when time = 9.66u
-    echo "trim condition, 100 ohm: search from 5 us, held codes at 8.84 us, code 32 at 9.66 us"
+    stop when time = 9.68u
+    echo "trim condition, 100 ohm: search from 5 us, held codes at 8.84 us, code 32 at 9.68 us"
     tran 10n 10.64u 0 10n
   else
     echo "trim condition, electrodes: code 63 until the held codes at 8.84 us"
@@ -263,14 +268,17 @@ foreach run 1 2
   end
   resume
 
-  * Apply code 32 at the 10 mV train's entry
+  * Apply code 63 and then code 32 at the 10 mV train's entry
   if $run = 1
     foreach k 5 4 3 2 1 0
+      alter vlevel_u$k dc = 1
+      alter vlevel_s$k dc = 1
+    end
+    resume
+    foreach k 4 3 2 1 0
       alter vlevel_u$k dc = 0
       alter vlevel_s$k dc = 0
     end
-    alter vlevel_u5 dc = 1
-    alter vlevel_s5 dc = 1
     resume
   end
 
@@ -388,7 +396,9 @@ let start_0 = start_32 + period_narrow + 20e-9
 let start_63 = start_0 + period_wide
 let finish = start_63 + period_wide
 let narrow_code = narrow*(1 - 80e-9/period_narrow)
+let narrow_next = narrow*(1 - 160e-9/period_narrow)
 let wide_code = wide*(1 - 80e-9/period_wide)
+let wide_next = wide*(1 - 160e-9/period_wide)
 let code_31 = start_31 + 20e-9
 let trough_31 = start_31 + period_narrow/2
 let code_32 = start_32 + 20e-9
@@ -398,12 +408,20 @@ let code_0 = start_0 + 20e-9
 let trough_0 = start_0 + period_wide/2
 let code_63 = start_63 + 20e-9
 let trough_63 = start_63 + period_wide/2
-alter @vcorner_train[pwl] = [ 0 0 8.8e-6 0 8.82e-6 2e-3 8.84e-6 1.8e-3 9.22e-6 -2e-3 9.62e-6 2e-3 $&start_31 $&narrow $&code_31 $&narrow_code $&trough_31 -$&narrow $&start_32 $&narrow $&code_32 $&narrow_code $&trough_32 -$&narrow $&end_32 $&narrow $&start_0 $&wide $&code_0 $&wide_code $&trough_0 -$&wide $&start_63 $&wide $&code_63 $&wide_code $&trough_63 -$&wide $&finish $&wide ]
+let next_31 = code_31 + 20e-9
+let next_32 = code_32 + 20e-9
+let next_0 = code_0 + 20e-9
+let next_63 = code_63 + 20e-9
+alter @vcorner_train[pwl] = [ 0 0 8.8e-6 0 8.82e-6 2e-3 8.84e-6 1.8e-3 9.22e-6 -2e-3 9.62e-6 2e-3 $&start_31 $&narrow $&code_31 $&narrow_code $&next_31 $&narrow_next $&trough_31 -$&narrow $&start_32 $&narrow $&code_32 $&narrow_code $&next_32 $&narrow_next $&trough_32 -$&narrow $&end_32 $&narrow $&start_0 $&wide $&code_0 $&wide_code $&next_0 $&wide_next $&trough_0 -$&wide $&start_63 $&wide $&code_63 $&wide_code $&next_63 $&wide_next $&trough_63 -$&wide $&finish $&wide ]
 stop when time = 8.84u
 stop when time = $&code_31
+stop when time = $&next_31
 stop when time = $&code_32
+stop when time = $&next_32
 stop when time = $&code_0
+stop when time = $&next_0
 stop when time = $&code_63
+stop when time = $&next_63
 set from_5 = "$&start_0"
 set from_6 = "$&start_63"
 set from_7 = "$&start_31"
@@ -427,6 +445,11 @@ foreach k 5 4 3 2 1 0
 end
 resume
 foreach code 31 32 0 63
+  foreach k 5 4 3 2 1 0
+    alter vlevel_u$k dc = 1
+    alter vlevel_s$k dc = 1
+  end
+  resume
   let weight = 32
   foreach k 5 4 3 2 1 0
     let level = floor($code/weight) - 2*floor($code/(2*weight))
