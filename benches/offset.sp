@@ -11,11 +11,11 @@ xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
 * Logic pins
 * Scale each 0 or 1 level to the supply, so a pin never rises above vdd.
-* Release test from 7.7 us to 8.5 us by a ramp that ngspice sees as
+* Release test from 10.7 us to 11.5 us by a ramp that ngspice sees as
 * breakpoints. Test released by a step, a 10 ns edge or a 100 ns ramp stopped
 * ngspice in some mismatch samples. Begin the ramp 0.2 us after the stop where
 * code 63 is applied, so that ngspice meets the two changes one at a time.
-vtest_level test_level 0 pwl(0 1 7.7u 1 8.5u 0)
+vtest_level test_level 0 pwl(0 1 10.7u 1 11.5u 0)
 btest test_drive 0 v = v(test_level)*v(vdd)
 rtest test_drive test 100
 vlevel_u5 level_u5 0 dc 1
@@ -90,11 +90,11 @@ cts0 ts0 vss 1p
 * ss_cold.
 * The trim condition's train: the held code at 2 mV, then code 32 at 10 mV.
 * The electrode run ends after the first of them.
-vtrim_train trim_train 0 pwl(0 0 5u 0 5.5u 0 6u 0 6.5u 0 7u 0 7.5u 0
-+ 8.8u 0 8.82u 2m 8.84u 1.8m 9.22u -2m 9.62u 2m 9.64u 10m 9.66u 9.2m 9.68u 8.4m 10.14u -10m 10.64u 10m)
+vtrim_train trim_train 0 pwl(0 0 8u 0 8.5u 0 9u 0 9.5u 0 10u 0 10.5u 0
++ 11.8u 0 11.82u 2m 11.84u 1.8m 12.22u -2m 12.62u 2m 12.64u 10m 12.66u 9.2m 12.68u 8.4m 13.14u -10m 13.64u 10m)
 * The corner's train: the held code at 2 mV. The control block appends the
 * step's trains, sized from the untrimmed offsets.
-vcorner_train corner_train 0 pwl(0 0 8.8u 0 8.82u 2m 8.84u 1.8m 9.22u -2m 9.62u 2m)
+vcorner_train corner_train 0 pwl(0 0 11.8u 0 11.82u 2m 11.84u 1.8m 12.22u -2m 12.62u 2m)
 vtrim_select trim_select 0 dc 1
 btriangle triangle 0 v = v(trim_train)*v(trim_select) + v(corner_train)*(1 - v(trim_select))
 * The electrode run doubles the unknown channel's triangle, which gives the
@@ -179,82 +179,85 @@ foreach run 1 2
     alter vtie_select dc = 0
     alter vunknown_scale dc = 2
     foreach k 5 4 3 2 1 0
-      alter vlevel_u$k dc = 1
-      alter vlevel_s$k dc = 1
+      alter vlevel_u$k dc = 0
+      alter vlevel_s$k dc = 0
     end
+    alter vlevel_u5 dc = 1
+    alter vlevel_s5 dc = 1
   end
 
   * Six-step search with test high
-  * Start 4 us after the supply ramp, so that test falls with the network's
-  * common mode within about 3 mV of its end. Test released at 4.7 us left it
-  * 13 mV off, which read the trim step at ss_cold 2.5 uV high, because the
-  * stage-1 tail there sits near its saturation edge. Read each sign 0.5 us
-  * after its code, as the tester does. Keep a bit only while the comparator
-  * reads low, because a higher code pulls it high. The electrode run holds
-  * code 63 instead, because its reads came within 0.2 uV of a run that
-  * repeated the search.
+  * Start 7 us after the supply ramp, so that test falls with the network's
+  * common mode within about 0.5 mV of its end. The comparators' offsets at
+  * ss_cold follow that common mode: with test released at 7.7 us, 2.5 mV
+  * off, two of eight samples at ss_cold kept a code one lower and the drift
+  * at ss_cold moved by up to 0.12 mV. Read each sign 0.5 us after its code,
+  * as the tester does. Keep a bit only while the comparator reads low,
+  * because a higher code pulls it high. Repeat the search in the electrode
+  * run, so that both runs pass the same codes, and keep the first run's
+  * codes.
   let code_u = 0
   let code_s = 0
   let bit = 32
   let try_u = 32
   let try_s = 32
-  if $run = 1
-    stop when time = 5u
-    stop when time = 5.5u
-    stop when time = 6u
-    stop when time = 6.5u
-    stop when time = 7u
-    stop when time = 7.5u
-  end
-  stop when time = 8.84u
+  stop when time = 8u
+  stop when time = 8.5u
+  stop when time = 9u
+  stop when time = 9.5u
+  stop when time = 10u
+  stop when time = 10.5u
+  stop when time = 11.84u
   * Limit the step to 10 ns, because ngspice restarts a failed Newton step of
   * the kit's OSDI devices from the failed iterate, so a comparator that had
   * to switch within one longer step stopped the transient for good.
   if $run = 1
-    stop when time = 9.66u
-    stop when time = 9.68u
-    echo "trim condition, 100 ohm: search from 5 us, held codes at 8.84 us, code 32 at 9.68 us"
-    tran 10n 10.64u 0 10n
+    stop when time = 12.66u
+    stop when time = 12.68u
+    echo "trim condition, 100 ohm: search from 8 us, held codes at 11.84 us, code 32 at 12.68 us"
+    tran 10n 13.64u 0 10n
   else
-    echo "trim condition, electrodes: code 63 until the held codes at 8.84 us"
-    tran 10n 9.62u 0 10n
+    echo "trim condition, electrodes: search from 8 us, held codes at 11.84 us"
+    tran 10n 12.62u 0 10n
+  end
+  repeat 6
+    let last = length(time) - 1
+    let sign_u = v(u)[last]
+    let sign_s = v(s)[last]
+    if sign_u lt 0.6
+      let code_u = try_u
+    end
+    if sign_s lt 0.6
+      let code_s = try_s
+    end
+    let read_us = 1e6*time[last]
+    echo "run $run, search step $&bit at $&read_us us: u $&sign_u V, s $&sign_s V, codes $&code_u $&code_s"
+    let bit = floor(bit/2)
+    let try_u = code_u + bit
+    let try_s = code_s + bit
+
+    * Apply the next trial, or code 63 while test falls after the last step
+    if bit lt 1
+      let try_u = 63
+      let try_s = 63
+    end
+    let weight = 32
+    foreach k 5 4 3 2 1 0
+      let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
+      let level_s = floor(try_s/weight) - 2*floor(try_s/(2*weight))
+      alter vlevel_u$k dc = $&level_u
+      alter vlevel_s$k dc = $&level_s
+      let weight = weight/2
+    end
+    resume
   end
   if $run = 1
-    repeat 6
-      let last = length(time) - 1
-      let sign_u = v(u)[last]
-      let sign_s = v(s)[last]
-      if sign_u lt 0.6
-        let code_u = try_u
-      end
-      if sign_s lt 0.6
-        let code_s = try_s
-      end
-      let read_us = 1e6*time[last]
-      echo "run $run, search step $&bit at $&read_us us: u $&sign_u V, s $&sign_s V, codes $&code_u $&code_s"
-      let bit = floor(bit/2)
-      let try_u = code_u + bit
-      let try_s = code_s + bit
-
-      * Apply the next trial, or code 63 while test falls after the last step
-      if bit lt 1
-        let try_u = 63
-        let try_s = 63
-      end
-      let weight = 32
-      foreach k 5 4 3 2 1 0
-        let level_u = floor(try_u/weight) - 2*floor(try_u/(2*weight))
-        let level_s = floor(try_s/weight) - 2*floor(try_s/(2*weight))
-        alter vlevel_u$k dc = $&level_u
-        alter vlevel_s$k dc = $&level_s
-        let weight = weight/2
-      end
-      resume
-    end
     set held_u = "$&code_u"
     set held_s = "$&code_s"
     echo "code_u = $held_u"
     echo "code_s = $held_s"
+  else
+    echo "electrode run's search: codes $&code_u $&code_s"
   end
 
   * Apply the held codes at the train's entry
@@ -288,9 +291,9 @@ foreach run 1 2
     foreach name $measured
       let $name = 1e99
     end
-    meas tran nbias_trim find v(nbias) at=8.7u
-    meas tran step_hi_trim find v(xpair.xu.step_hi) at=8.7u
-    meas tran step_lo_trim find v(xpair.xu.step_lo) at=8.7u
+    meas tran nbias_trim find v(nbias) at=11.7u
+    meas tran step_hi_trim find v(xpair.xu.step_hi) at=11.7u
+    meas tran step_lo_trim find v(xpair.xu.step_lo) at=11.7u
     foreach name $measured
       if $name ge 1e98
         echo "error: $name could not be measured"
@@ -318,12 +321,12 @@ foreach run 1 2
     set phases = ( 3 )
   end
   foreach phase $phases
-    set quiet = 8.78e-6
+    set quiet = 11.78e-6
     if $phase = 1
-      set from = 9.64e-6
+      set from = 12.64e-6
       set period = 1e-6
     else
-      set from = 8.82e-6
+      set from = 11.82e-6
       set period = 0.8e-6
     end
     let middle = $from + $period/2
@@ -390,7 +393,7 @@ if wide lt 20e-3
 end
 let period_narrow = 1e-8*ceil(1e8*4*narrow/10e3)
 let period_wide = 1e-8*ceil(1e8*4*wide/20e3)
-let start_31 = 9.64e-6
+let start_31 = 12.64e-6
 let start_32 = start_31 + period_narrow
 let start_0 = start_32 + period_narrow + 20e-9
 let start_63 = start_0 + period_wide
@@ -412,8 +415,8 @@ let next_31 = code_31 + 20e-9
 let next_32 = code_32 + 20e-9
 let next_0 = code_0 + 20e-9
 let next_63 = code_63 + 20e-9
-alter @vcorner_train[pwl] = [ 0 0 8.8e-6 0 8.82e-6 2e-3 8.84e-6 1.8e-3 9.22e-6 -2e-3 9.62e-6 2e-3 $&start_31 $&narrow $&code_31 $&narrow_code $&next_31 $&narrow_next $&trough_31 -$&narrow $&start_32 $&narrow $&code_32 $&narrow_code $&next_32 $&narrow_next $&trough_32 -$&narrow $&end_32 $&narrow $&start_0 $&wide $&code_0 $&wide_code $&next_0 $&wide_next $&trough_0 -$&wide $&start_63 $&wide $&code_63 $&wide_code $&next_63 $&wide_next $&trough_63 -$&wide $&finish $&wide ]
-stop when time = 8.84u
+alter @vcorner_train[pwl] = [ 0 0 11.8e-6 0 11.82e-6 2e-3 11.84e-6 1.8e-3 12.22e-6 -2e-3 12.62e-6 2e-3 $&start_31 $&narrow $&code_31 $&narrow_code $&next_31 $&narrow_next $&trough_31 -$&narrow $&start_32 $&narrow $&code_32 $&narrow_code $&next_32 $&narrow_next $&trough_32 -$&narrow $&end_32 $&narrow $&start_0 $&wide $&code_0 $&wide_code $&next_0 $&wide_next $&trough_0 -$&wide $&start_63 $&wide $&code_63 $&wide_code $&next_63 $&wide_next $&trough_63 -$&wide $&finish $&wide ]
+stop when time = 11.84u
 stop when time = $&code_31
 stop when time = $&next_31
 stop when time = $&code_32
@@ -431,7 +434,7 @@ set period_narrow = "$&period_narrow"
 * Limit the step to 10 ns, as in the trim condition's runs.
 let narrow_mv = 1e3*narrow
 let wide_mv = 1e3*wide
-echo "corner: held codes at 8.84 us, codes 31 and 32 at $&narrow_mv mV, 0 and 63 at $&wide_mv mV"
+echo "corner: held codes at 11.84 us, codes 31 and 32 at $&narrow_mv mV, 0 and 63 at $&wide_mv mV"
 tran 10n $&finish 0 10n
 
 * Apply the held codes at the first train's entry
@@ -465,9 +468,9 @@ set measured = ( nbias_corner step_hi_corner step_lo_corner )
 foreach name $measured
   let $name = 1e99
 end
-meas tran nbias_corner find v(nbias) at=8.7u
-meas tran step_hi_corner find v(xpair.xu.step_hi) at=8.7u
-meas tran step_lo_corner find v(xpair.xu.step_lo) at=8.7u
+meas tran nbias_corner find v(nbias) at=11.7u
+meas tran step_hi_corner find v(xpair.xu.step_hi) at=11.7u
+meas tran step_lo_corner find v(xpair.xu.step_lo) at=11.7u
 foreach name $measured
   if $name ge 1e98
     echo "error: $name could not be measured"
@@ -488,9 +491,9 @@ let input_s = v(sense_p) - v(sense_n)
 let output_u = v(u) - v(ub)
 let output_s = v(s) - v(sb)
 foreach phase 4 5 6 7 8
-  set quiet = 8.78e-6
+  set quiet = 11.78e-6
   if $phase = 4
-    set from = 8.82e-6
+    set from = 11.82e-6
     set period = 0.8e-6
   end
   if $phase = 5
