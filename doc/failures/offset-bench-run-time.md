@@ -1,6 +1,6 @@
 # Offset bench run time
 
-The offset bench simulated 83 us a run at the 10 ns step limit and took 97 to 133 CPU seconds a run on this machine (45,000 to 61,000 Newton iterations). It now simulates 13.64, 12.62 and 22 to 24 us in its three transients and takes 26,000 to 28,000 iterations without mismatch and 34,000 to 40,000 with it, 1.5 to 1.7 times fewer. The three power-ups with the network's settling and the crossings bound it, as below. Five shortcuts failed on the way, and they show where the time goes and what the figures depend on.
+The offset bench simulated 83 us a run at the 10 ns step limit and took 97 to 133 CPU seconds a run on this machine (45,000 to 61,000 Newton iterations). It now simulates 13.64, 12.62 and 22 to 25 us in its three transients and takes 26,000 to 28,000 iterations without mismatch and 34,000 to 40,000 with it, 1.5 to 1.7 times fewer. The three power-ups with the network's settling and the crossings bound it, as below. Five shortcuts failed on the way, and they show where the time goes and what the figures depend on.
 
 ## Where the time goes
 
