@@ -319,7 +319,12 @@ magnitude's settling (DR32), the crossings (DR31, DR37) and the folding floor
      - The offset bench simulated 83 us a run at a 10 ns step limit, 5.6 CPU
        minutes, 275 of the CI's 347 CPU minutes.
      - high
-     - A shorter bench, described in the README's run-time section.
+     - The bench keeps its three transients and their settling, which the
+       figures at ss_cold need, and reads each triangle train for one period
+       from its entry peak. Codes 31 and 32 are read in a train sized from
+       the untrimmed offsets, and every code change passes through code 63.
+       It takes about 1.6 times fewer Newton iterations than before. The
+       budget is still missed in some runs (the note Offset bench run time).
      - the offset bench's CPU minutes in the README
    * - DR33
      - The phase read depends on the numerics at the scale of the stretch
