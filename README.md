@@ -16,17 +16,21 @@ This version is the whole circuit on transistors, as hand-written SPICE, with th
 
 ## Results
 
-Every figure in this table comes from the CI run of this version on a fresh clone (`signoff run signoff/wold_phase.toml`), on the schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C). Offset rows hold 8 mismatch samples at each corner and 30 at tt for the sigma.
+Every figure in this table comes from the CI run of this version on a fresh clone (`signoff run signoff/wold_phase.toml`, ended SIGNOFF OPEN), on the schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C). Offset rows hold 8 mismatch samples at each corner and 30 at tt for the sigma, and phase_equal 4 at each corner.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.398 at tt (reads 1.412 deg for the load's 1.013 deg), codes 31 and 31 | schematic | CI, function at tt |
-| function_magnitude | at most 5% | 3.04% at tt (reads 194.0 ohm for 200.0 ohm) | schematic | CI, function at tt |
-| offset_trimmed, channel input after trim | at most 0.4 mV | at most 0.165 tt, 0.150 ss_cold, 0.245 ff_hot mV | schematic | CI, offset with samples |
-| offset_untrimmed_sigma | at most 2.2 mV | 1.315 mV at tt over 30 samples | schematic | CI, offset at tt |
-| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.310 to 0.316 tt, 0.341 to 0.343 ss_cold, 0.288 to 0.289 ff_hot | schematic | CI, offset at each corner |
-| electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0004 tt, 0.0033 ss_cold, 0.0013 ff_hot mV | schematic | CI, offset with samples |
-| offset_drift, reported | none | 0.003 to 0.005 tt, -0.076 to 0.065 ss_cold, -0.265 to 0.331 ff_hot mV | schematic | CI, offset with samples |
+| phase_equal, 40/40 mV at 1 MHz, 1.0 deg lag | at most 1.0 deg | 0.160 to 0.260 tt, 0.128 to 0.244 ss_cold, 0.261 to 0.373 ff_hot | schematic | CI, phase_equal with samples |
+| phase_equal_stretch | at most 0.5 deg | met, the same figures | schematic | CI, phase_equal with samples |
+| phase_small, 40/20 mV at 1 MHz, 1.0 and 19.4 deg lag | at most 2.5 deg | 0.267 and 0.063 tt, 0.236 and 0.450 ss_cold, 0.428 and 0.234 ff_hot | schematic | CI, phase_small |
+| power at tt, in operation at 1 MHz | at most 2.5 mW | 1.575 mW (1.28 ss_cold, 1.92 ff_hot, reported) | schematic | CI, phase_small |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.395 at tt (reads 1.408 deg for the load's 1.013 deg), codes 31 and 31 | schematic | CI, function at tt |
+| function_magnitude | at most 5% | 3.02% at tt (reads 194.0 ohm for 200.0 ohm) | schematic | CI, function at tt |
+| offset_trimmed, channel input after trim | at most 0.4 mV | at most 0.169 tt, 0.145 ss_cold, 0.241 ff_hot mV | schematic | CI, offset with samples |
+| offset_untrimmed_sigma | at most 2.2 mV | 1.316 mV at tt over 30 samples | schematic | CI, offset at tt |
+| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.309 to 0.316 tt, 0.340 to 0.343 ss_cold, 0.287 to 0.289 ff_hot | schematic | CI, offset at each corner |
+| electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0009 tt, 0.0018 ss_cold, 0.0012 ff_hot mV | schematic | CI, offset with samples |
+| offset_drift, reported | none | -0.0003 to 0.0006 tt, -0.078 to 0.063 ss_cold, -0.267 to 0.328 ff_hot mV | schematic | CI, offset with samples |
 | offset_after_electrodes, 2 ms after test falls, reported | none | -0.019 to 0.136 mV over 4 samples at tt | schematic | CI, offset_electrodes at tt |
 | ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.971 tt, 3.977 ss_cold, 3.955 ff_hot | schematic | CI, gain |
 | ia_dm_phase_margin | at least 45 deg | 56.9 tt, 61.3 ss_cold, 51.7 ff_hot | schematic | CI, loop |
@@ -38,13 +42,11 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 | comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.148 tt, 0.107 ss_cold, 0.414 ff_hot | schematic | CI, comparator_delay |
 | integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.92 tt, 0.58 ss_cold, 20.7 ff_hot | schematic | CI, integrator_hold |
 | headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.0 ss_cold, 57.3 ff_hot | schematic | CI, headroom |
+| logic_reset, outputs unknown after reset | at most 0 | 0, and 0 reset_window_failures | RTL in Icarus | CI, logic_bench |
 | clean_hysteresis, reported | none | 1.84 tt, 1.87 ss_cold, 2.12 ff_hot mV at the channel input | schematic | CI, hysteresis |
-| input_noise, reported | none | not measured at tt, where the bench's operating point failed (the note Noise bench's operating point at tt); 0.260 ss_cold, 0.330 ff_hot mV rms, 10 kHz to 100 MHz | schematic, .noise estimate | CI, noise |
-| phase_jitter, one measurement at 40 mV, reported | none | not measured at tt, as above; 0.093 ss_cold, 0.118 ff_hot deg rms | schematic, .noise estimate | CI, noise |
-| phase_equal, 40/40 mV at 1 MHz | at most 1.0 deg | not run on this version; two samples before the coupling networks read 0.125 and 0.188 deg at tt | schematic | phase_equal at tt, outside CI |
-| phase_small, 40/20 mV at 1 MHz | at most 2.5 deg | not run | | outside CI |
-| power at tt | at most 2.5 mW | not run | | outside CI |
-| model, agreement, trim_search, logic rows | | not built | | |
+| input_noise, 10 kHz to 100 MHz, reported | none | 0.288 tt, 0.260 ss_cold, 0.330 ff_hot mV rms | schematic, .noise estimate | CI, noise |
+| phase_jitter, one measurement at 40 mV, reported | none | 0.103 tt, 0.093 ss_cold, 0.118 ff_hot deg rms | schematic, .noise estimate | CI, noise |
+| model, agreement, trim_search rows, logic_bench and the flow's rows | | not built | | |
 
 Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at every corner.
 
@@ -72,7 +74,7 @@ You reset the integrator by holding rst high for at least 1 us, choose the windo
 
 After power-up, after test falls and after the electrodes change, wait at least 2 ms before you measure. The electrodes' 10 nF charges through about 50 kohm, and the coupling networks pass part of that slow step.
 
-Before use, trim each channel. Turn the excitation off, hold rst and test high, which ties each channel's inputs to vcm, ties each comparator's inputs together behind the coupling network and turns off the half-step cells, and wait 5 us for the networks to settle. Then run a six-step search on cmp_u and cmp_s at 27 C and 1.2 V. Set each bit from the MSB down, wait 0.5 us and keep the bit only while the comparator reads low. Then hold the codes and release test. Because the coupling network blocks the stage's offset, the search trims each comparator alone and the code holds with the electrodes in place. The whole-circuit benches run this search as a transient on the transistors and print the codes before they measure.
+Before use, trim each channel. Turn the excitation off, hold rst and test high, which ties each channel's inputs to vcm, ties each comparator's inputs together behind the coupling network and turns off the half-step cells, and wait at least 7 us for the networks' common mode to settle. The comparators' offsets follow that common mode, and at the slow process corner a search begun 5 us after test rose kept a code one step lower in two of eight mismatch samples (the note Offset bench run time). The offset bench searches 7 us after its supply ramp. The whole-circuit decks search 5 us after it, which the phase rows hold with. Then run a six-step search on cmp_u and cmp_s at 27 C and 1.2 V. Set each bit from the MSB down, wait 0.5 us and keep the bit only while the comparator reads low. Then hold the codes and release test. Because the coupling network blocks the stage's offset, the search trims each comparator alone and the code holds with the electrodes in place. The whole-circuit benches run this search as a transient on the transistors and print the codes before they measure.
 
 The window counter is clocked by s_clean, a copy of the sense comparator taken from its second stage through a pair with hysteresis of 1.6 to 2.6 mV at the channel input. Noise near the slow crossings at 50 kHz therefore gives one clean edge a period.
 
@@ -177,20 +179,25 @@ The whole-circuit rows in the results table still run on the schematic with its 
 
 ## Run time
 
-The CPU minutes below were measured on this machine with one ngspice thread a run, from `rusage` in the CI run of this version unless named. Sign-off spreads a bench's corners and samples over the cores. The budget is the CPU time a run that the plan allows.
+The CPU minutes below come from the CI run of this version on a fresh clone, with one ngspice thread a run and eight runs at a time on this machine's 8 cores. The decks that end with `rusage all` give ngspice's analysis time, and the others the run's wall time, which is its CPU time for a single-threaded run. Sign-off spreads the runs over the cores. The budget is the CPU time a run that the plan allows.
 
 | Bench | Runs in CI | CPU a run | Budget | Measured on |
 |---|---|---|---|---|
-| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 5.6 min on average (4.3 to 6.6), 275 min in all | 1 min, missed | CI, rusage |
-| offset_electrodes | 4 samples at tt | 1.6 min | | CI, rusage |
-| gain, loop, input_phase | 3 each | under 0.5 min | 0.5 min | signoff sim at each corner |
-| comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 1 min | | signoff sim at each corner |
-| headroom | 3 | about 6 min, most of it the search and the settling at the 10 ns step | | signoff sim at each corner |
-| function | 1 (tt) | 47 min (51 us simulated, 69,515 time points of which 16,525 rejected, 3.4 Newton iterations a point, 55 CPU s a simulated us) | 8 min, missed | CI, rusage |
+| phase_equal | 3 corners x 4 samples | 11.1 min on average (9.1 to 14.3), 133 min in all, at most 17.1 CPU s a simulated us | 16 min, met | CI, rusage |
+| phase_small | 3 | 16.0 to 18.2 min, 50 min in all, at most 16.0 CPU s a simulated us | 23 min, met | CI, rusage |
+| function | 1 (tt) | 12.1 min (50.25 us simulated with the search, 42,040 time points, 153,360 Newton iterations, 14.4 CPU s a simulated us) | 16 min, met | CI, rusage |
+| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.46 min on average (1.01 to 2.18), 72 min in all | 1.5 min, met on average, missed by 17 of the 49 runs | CI, rusage |
+| offset_electrodes | 4 samples at tt | 0.9 min | | CI, rusage |
+| headroom | 3 | under 0.7 min | | CI, wall time |
+| gain, loop, input_phase, comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 0.5 min | 0.5 min | CI, wall time |
+| logic_bench | 1 | under 1 s | 5 min | CI, wall time |
 | comparator pair's configuration (DRC, LVS, extraction, channel_delay, fault) | 1 | about 3 min | | CI, wall time |
-| planted faults (gain, layout) | 3 and 1 | under 0.5 min | | CI |
-| phase_equal, phase_small | outside CI | about 50 min for the function deck's length at reltol 1e-4 with the 2 ns step | 8 and 12 min, missed | signoff sim function at tt and ss_cold |
-| window_50k | outside CI | 32 min, before the clean pair was slowed | | make window-50k at tt |
-| back_end | outside CI | about 4 min | | signoff sim back_end at each corner |
+| planted faults (gain, layout, logic) | 3, 1 and 1 | under 0.5 min | | CI |
+| window_50k | outside CI | 32 min with the kit-cell sequencer, before the clean pair was slowed | | make window-50k at tt |
+| back_end | outside CI | under 1 min | | signoff sim back_end at each corner |
 
-The CI run of this version on a fresh clone with an empty HOME took 84 minutes on 8 cores and 347 CPU minutes, against the 240 allowed. The offset bench took 275 of them, at 5.6 minutes a run where the plan allows 1, because its 10 ns step limit and its 83 us of simulated time a run cost about as many time points as its crossings need. The function deck ran last, alone for about its last 30 minutes. The decks are robust now, but not fast: the next work on run time is the offset bench's length and the whole-circuit deck's reltol.
+The CI run of this version on a fresh clone with an empty HOME took 40 minutes on 8 cores and about 285 CPU minutes, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 195 of them and the offset bench 72. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
+
+The offset bench misses its 1.5 minutes in 17 of its 49 runs: every mismatch sample at ff_hot, one at ss_cold and 8 of the 30 at tt. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time, which records five attempts), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
+
+Two levers of the plan were not taken, because the decks meet their budgets without them and both change the comparator cell that the drawn pair's script reads and LVS checks. The unknown comparator's clean copy still switches every period only to load its stage 2, and the trim arrays keep their 124 gate switches and inverters, which sit static in every whole-circuit deck and cost about a sixth of the circuit's device evaluations. Both belong to the pair's redraw.

@@ -14,6 +14,16 @@ These runs are too long for CI. You start each one with a make target, and its r
 
 These runs were made with `signoff sim benches/long.toml back_end` at each corner, with the integrator's 20 pF capacitor and follower, reading vint at the follower's output. The CPU is the run's wall time on an otherwise shared machine. The deck checks only the 19.4 deg lag, where each XOR pulse is 54 ns wide, so it does not yet show the width dependence of the charge per pulse at 1.0 deg.
 
+The sequencer's window flop, counter and done are now co-simulated RTL with kit cells at its boundary (the README's section Sequencer logic). The same bench read the phase within 0.002 deg of the kit-cell sequencer at every corner (schematic, `signoff sim benches/long.toml back_end` at each corner, with the kit-cell runs taken from copies of the run folder with the earlier cell).
+
+| Corner | Kit-cell sequencer (deg) | Co-simulated sequencer (deg) | CPU, kit cells | CPU, co-simulated |
+|---|---|---|---|---|
+| tt | 19.40453 | 19.40474 | 2.3 min | 0.8 min |
+| ss_cold | 19.42602 | 19.42748 | 2.4 min | 0.9 min |
+| ff_hot | 19.39991 | 19.39982 | 2.1 min | 0.9 min |
+
+The window 50 kHz run below was made with the kit-cell sequencer and has not been rerun with the co-simulated one.
+
 ## Window length at 50 kHz with noise
 
 `make window-50k` runs the sense channel and the sequencer at 50 kHz for one window, with a seeded Gaussian noise current across the sense resistor. The deck sizes the noise from its own .noise run first: 0.36 uA rms in parallel with the excitation, which is 0.14 mV rms at the channel input. It then measures the window's length in periods and counts the raw and clean rising edges inside it.
@@ -23,17 +33,6 @@ These runs were made with `signoff sim benches/long.toml back_end` at each corne
 | tt | 15.999 | 16 | 16 | 32 min |
 
 The window closed after 16 periods with one clean edge a period, from `make window-50k` on the schematic. The raw comparator did not chatter in this run either, so the run shows that the window holds with noise of this size but does not exercise the hysteresis against chatter. The hysteresis itself is 1.6 to 2.6 mV at the channel input, ten to fifteen noise sigmas, from the hysteresis bench. The other corners have not been run.
-
-## Phase decks
-
-`make phase` runs phase_small (1.0 and 19.4 deg, 40 mV sense and 20 mV unknown) and phase_equal (1.0 deg, 40 mV on both channels) at tt. Two phase_equal samples at tt ran on the circuit before the coupling networks were added (with the follower and the smaller input network), at reltol 1e-4.
-
-| Run | Codes (u, s) | Phase read for 1.0 deg | Error | CPU |
-|---|---|---|---|---|
-| phase_equal, tt, sample 1 | 36, 36 | 1.125 deg | 0.125 deg | 39 min |
-| phase_equal, tt, sample 2 | 30, 40 | 1.188 deg | 0.188 deg | 35 min |
-
-Samples 3 and 4 were stopped to free the cores and have no figure. The circuit has changed since, so these figures show only that the deck runs through with mismatch.
 
 ## Function deck at ss_cold
 
