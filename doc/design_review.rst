@@ -173,11 +173,12 @@ carries, or the work that is still open.
        ngspice retries a failed Newton step of the kit's OSDI models from the
        failed iterate and a snap within one step stopped the run for good.
        The function and phase decks limit the step to 2 ns, the search and
-       the offset bench to 10 ns, and set chgtol to 1e-15. Cross-coupled nors
-       drive the steering pair, so the side that turns on always switches
-       first.
-     - function bench at tt in CI; offset bench at every corner and sample in
-       CI
+       the offset bench to 10 ns. The kit flops, and with them the decks'
+       chgtol of 1e-15, left with the co-simulated RTL (DR27). Cross-coupled
+       nors drive the steering pair, so the side that turns on always
+       switches first.
+     - function, phase_equal and phase_small at every corner and sample in
+       CI; offset bench at every corner and sample in CI
    * - DR15
      - The headroom row counted the on devices of the comparator's limiting
        stages, which leave saturation by design, so it could not show a
