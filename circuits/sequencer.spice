@@ -2,8 +2,8 @@
 .subckt sequencer clean s x rst sel gated gatedb done vdd vss
 
 * logic inputs through kit buffers
-xcleanbuffer clean_logic clean vdd vss sg13g2_buf_1
-xrstbuffer rst_logic rst vdd vss sg13g2_buf_1
+xcleanbuffer clean_logic clean vdd vss sg13g2_buf_1             ; smallest kit buffer, one gate's load on s_clean
+xrstbuffer rst_logic rst vdd vss sg13g2_buf_1                   ; smallest, rst needs no edge rate
 
 * bridges into the logic, threshold at half the corner's supply
 .model logic_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -12,8 +12,8 @@ arstbridge [%vd(rst_logic vss)] [rst_digital] logic_input
 
 * window flop, period counter and done, in RTL
 * Take the d_cosim model sequencer_rtl from the deck, which includes it from
-* the benches, because signoff links the compiled RTL into the run folder only
-* for a path in the deck. A path in this file can't reach a planted copy.
+* the benches, because signoff replaces $ROOT in the library's path only in
+* decks and the files they include, not in a cell's schematic.
 alogic [clean_digital rst_digital] [window_digital done_digital] sequencer_rtl
 
 * bridges out of the logic, between vss and the corner's supply
@@ -25,8 +25,8 @@ awindowbridge [window_digital] [%vd(window_drive vss)] logic_output
 adonebridge [done_digital] [%vd(done_drive vss)] logic_output
 
 * logic outputs through kit buffers
-xwindowbuffer window window_drive vdd vss sg13g2_buf_1
-xdonebuffer done done_drive vdd vss sg13g2_buf_1
+xwindowbuffer window window_drive vdd vss sg13g2_buf_1          ; drives the gating nand, the window's only load outside the RTL
+xdonebuffer done done_drive vdd vss sg13g2_buf_1                ; drives the done pin's line
 
 * select, x while sel is low and s while it is high
 xselect selected x s sel vdd vss sg13g2_mux2_1

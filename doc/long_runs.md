@@ -14,13 +14,13 @@ These runs are too long for CI. You start each one with a make target, and its r
 
 These runs were made with `signoff sim benches/long.toml back_end` at each corner, with the integrator's 20 pF capacitor and follower, reading vint at the follower's output. The CPU is the run's wall time on an otherwise shared machine. The deck checks only the 19.4 deg lag, where each XOR pulse is 54 ns wide, so it does not yet show the width dependence of the charge per pulse at 1.0 deg.
 
-The sequencer's window flop, counter and done are now co-simulated RTL with kit cells at its boundary (the README's section Sequencer logic). The same bench read the phase within 0.002 deg of the kit-cell sequencer at every corner (schematic, `signoff sim benches/long.toml back_end` at each corner, with the kit-cell runs taken from copies of the run folder with the earlier cell).
+The sequencer's window flop, counter and done are now co-simulated RTL with kit cells at its boundary (the README's section Sequencer logic). The same bench with the Verilator library that the decks use read the phase within 0.0015 deg of the kit-cell sequencer at every corner (schematic, `signoff sim benches/long.toml back_end --corner tt,ss_cold,ff_hot` for the co-simulated runs, and copies of the run folder with the earlier cell for the kit-cell runs).
 
 | Corner | Kit-cell sequencer (deg) | Co-simulated sequencer (deg) | CPU, kit cells | CPU, co-simulated |
 |---|---|---|---|---|
-| tt | 19.40453 | 19.40474 | 2.3 min | 0.8 min |
-| ss_cold | 19.42602 | 19.42748 | 2.4 min | 0.9 min |
-| ff_hot | 19.39991 | 19.39982 | 2.1 min | 0.9 min |
+| tt | 19.4045 | 19.4047 | 2.3 min | 1.0 min |
+| ss_cold | 19.4260 | 19.4275 | 2.4 min | 0.8 min |
+| ff_hot | 19.3999 | 19.3998 | 2.1 min | 0.8 min |
 
 The window 50 kHz run below was made with the kit-cell sequencer and has not been rerun with the co-simulated one.
 
