@@ -324,8 +324,9 @@ magnitude's settling (DR32), the crossings (DR31, DR37) and the folding floor
        figures at ss_cold need, and reads each triangle train for one period
        from its entry peak. Codes 31 and 32 are read in a train sized from
        the untrimmed offsets, and every code change passes through code 63.
-       It takes about 1.6 times fewer Newton iterations than before. The
-       budget is still missed in some runs (the note Offset bench run time).
+       It takes about 1.6 times fewer Newton iterations than before, 1.46
+       and 1.84 CPU minutes a run on average in two CI runs, so the
+       1.5-minute budget is still missed (the note Offset bench run time).
      - the offset bench's CPU minutes in the README
    * - DR33
      - The phase read depends on the numerics at the scale of the stretch

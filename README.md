@@ -179,16 +179,16 @@ The whole-circuit rows in the results table still run on the schematic with its 
 
 ## Run time
 
-The CPU minutes below come from the CI run of this version on a fresh clone, with one ngspice thread a run and eight runs at a time on this machine's 8 cores. The decks that end with `rusage all` give ngspice's analysis time, and the others the run's wall time, which is its CPU time for a single-threaded run. Sign-off spreads the runs over the cores. The budget is the CPU time a run that the plan allows.
+The CPU minutes below come from the last CI run of this version on a fresh clone, with one ngspice thread a run and eight runs at a time on this machine's 8 cores. The decks that end with `rusage all` give ngspice's analysis time, and the others the run's wall time, which is its CPU time for a single-threaded run. Sign-off spreads the runs over the cores. The budget is the CPU time a run that the plan allows.
 
 | Bench | Runs in CI | CPU a run | Budget | Measured on |
 |---|---|---|---|---|
-| phase_equal | 3 corners x 4 samples | 11.1 min on average (9.1 to 14.3), 133 min in all, at most 17.1 CPU s a simulated us | 16 min, met | CI, rusage |
-| phase_small | 3 | 16.0 to 18.2 min, 50 min in all, at most 16.0 CPU s a simulated us | 23 min, met | CI, rusage |
-| function | 1 (tt) | 12.1 min (50.25 us simulated with the search, 42,040 time points, 153,360 Newton iterations, 14.4 CPU s a simulated us) | 16 min, met | CI, rusage |
-| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.46 min on average (1.01 to 2.18), 72 min in all | 1.5 min, met on average, missed by 17 of the 49 runs | CI, rusage |
-| offset_electrodes | 4 samples at tt | 0.9 min | | CI, rusage |
-| headroom | 3 | under 0.7 min | | CI, wall time |
+| phase_equal | 3 corners x 4 samples | 12.2 min on average (10.8 to 14.9), 146 min in all, at most 17.8 CPU s a simulated us | 16 min, met | CI, rusage |
+| phase_small | 3 | 17.1 to 18.6 min, 53 min in all, at most 16.3 CPU s a simulated us | 23 min, met | CI, rusage |
+| function | 1 (tt) | 12.6 min (50.25 us simulated with the search, 42,040 time points, 153,360 Newton iterations, 15.0 CPU s a simulated us) | 16 min, met | CI, rusage |
+| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.84 min on average (1.24 to 2.25), 90 min in all | 1.5 min, missed by 47 of the 49 runs | CI, rusage |
+| offset_electrodes | 4 samples at tt | 0.7 min | | CI, rusage |
+| headroom | 3 | under 0.6 min | | CI, wall time |
 | gain, loop, input_phase, comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 0.5 min | 0.5 min | CI, wall time |
 | logic_bench | 1 | under 1 s | 5 min | CI, wall time |
 | comparator pair's configuration (DRC, LVS, extraction, channel_delay, fault) | 1 | about 3 min | | CI, wall time |
@@ -196,8 +196,8 @@ The CPU minutes below come from the CI run of this version on a fresh clone, wit
 | window_50k | outside CI | 32 min with the kit-cell sequencer, before the clean pair was slowed | | make window-50k at tt |
 | back_end | outside CI | under 1 min | | signoff sim back_end at each corner |
 
-The CI run of this version on a fresh clone with an empty HOME took 40 minutes on 8 cores and about 285 CPU minutes, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 195 of them and the offset bench 72. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
+The last CI run of this version on a fresh clone with an empty HOME took 44 minutes on 8 cores and about 320 CPU minutes, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 212 of them and the offset bench 90. An earlier CI run of the same decks and figures, one commit of circuit comments before, took 40 minutes and about 285 CPU minutes, with the offset bench at 1.46 minutes a run on average and the phase decks 5 to 10% faster, so a run's CPU time on this machine varies by up to a quarter between runs. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
 
-The offset bench misses its 1.5 minutes in 17 of its 49 runs: every mismatch sample at ff_hot, one at ss_cold and 8 of the 30 at tt. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time, which records five attempts), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
+The offset bench misses its 1.5 minutes in 47 of its 49 runs in the last CI run, and in 17 of them in the earlier one. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time, which records five attempts), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
 
 Two levers of the plan were not taken, because the decks meet their budgets without them and both change the comparator cell that the drawn pair's script reads and LVS checks. The unknown comparator's clean copy still switches every period only to load its stage 2, and the trim arrays keep their 124 gate switches and inverters, which sit static in every whole-circuit deck and cost about a sixth of the circuit's device evaluations. Both belong to the pair's redraw.
