@@ -14,9 +14,27 @@ xsink7 sink7 nbias sink8 vss sg13_lv_nmos w=1.6u l=1u
 xsink8 sink8 nbias sink9 vss sg13_lv_nmos w=1.6u l=1u
 xsink9 sink9 nbias vss vss sg13_lv_nmos w=1.6u l=1u
 
-* reference diode, then the cascode gate one narrower diode below it
+* Take the reference diode's 0.5 uA from a stack of its own
+* Feed the cascode line from a copy of the reference diode, because the
+* switched cascode gates pull their charge into that line at every edge,
+* about 12 nA at 1 MHz. Below the mirror's own diode that charge came out of
+* the range current, more in the XOR window than in the reference window,
+* and a 19.4 deg lag read 18.57 deg.
+xreferencesink0 reference nbias referencesink1 vss sg13_lv_nmos w=1.6u l=1u ; 0.5 uA, a copy of the cascode line's stack
+xreferencesink1 referencesink1 nbias referencesink2 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink2 referencesink2 nbias referencesink3 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink3 referencesink3 nbias referencesink4 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink4 referencesink4 nbias referencesink5 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink5 referencesink5 nbias referencesink6 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink6 referencesink6 nbias referencesink7 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink7 referencesink7 nbias referencesink8 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink8 referencesink8 nbias referencesink9 vss sg13_lv_nmos w=1.6u l=1u
+xreferencesink9 referencesink9 nbias vss vss sg13_lv_nmos w=1.6u l=1u
+
+* reference diode, then the cascode line from a copy of it
 xrefdiode reference reference vdd vdd sg13_lv_pmos w=20u l=1u          ; 20 units of 25 nA, weak inversion
-xcasdiode cascode cascode reference reference sg13_lv_pmos w=1.1u l=1u ; narrow for range-cell headroom, 2u left 0.12 V at ff_hot
+xcasreference casreference casreference vdd vdd sg13_lv_pmos w=20u l=1u ; the reference diode's copy, so the line keeps its level
+xcasdiode cascode cascode casreference casreference sg13_lv_pmos w=1.1u l=1u ; narrow for range-cell headroom, 2u left 0.12 V at ff_hot
 
 * range cells, binary weighted 25 nA units
 * Build every bit from copies of one unit, a stack of two 1.7u cells, since
@@ -61,26 +79,48 @@ xdump2 vss r2 c2 vdd sg13_lv_pmos w=0.3u l=0.13u
 xdump3 vss r3 c3 vdd sg13_lv_pmos w=0.3u l=0.13u
 xdump4 vss r4 c4 vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* steering pair, the capacitor side conducts while in_n is low
-xsteercap charge in_n tail vdd sg13_lv_pmos w=0.3u l=0.13u             ; small, so little channel charge
-xsteerdummy spill in_p tail vdd sg13_lv_pmos w=0.3u l=0.13u            ; matches the capacitor side
-
-* Hold both steering drains at one level with matched cascodes, so the tail
-* node does not move when the current is steered and no charge is shared.
-* Give the cascodes a small Vsg and the cascode diode a large one, so the
-* range cells get 0.21 V at ff_hot and 0.28 V at tt, while the sink stack's
-* top device keeps 50 mV above Vdsat at ss_cold on the lower cascode line.
+* steering pair, switched cascodes
+* Steer the tail with the cascodes themselves, each gate switched between
+* the cascode line (on) and vdd (off) by an output stage whose low rail is
+* that line. A steering pair above cascodes that stayed on let the off
+* cascode drain its source node 0.22 V in 0.5 us, and the tail refilled it
+* at the next pulse start. The tail recovers over a few ns, after a narrow
+* pulse from the other side, so a 1.0 deg lag read 1.22 deg and a 0.5 deg
+* lag 0.84 deg. With the cascodes switched no node floats, and the tail sits
+* on the line one cascode Vsg up whichever side conducts.
 * Keep the cascodes narrow, because the capacitor side's drain junction leaks
 * into the integral when held, about 5 pA a micron at ff_hot: at 6/1 the hold
 * leakage read 55 pA. A PMOS threshold falls at short L, so L sets the Vsg.
-xcascap integral cascode charge vdd sg13_lv_pmos w=2u l=0.35u          ; Vsg 0.07 V below a 1/1 device at ff_hot, hold leakage 21 pA
-xcasdummy sink cascode spill vdd sg13_lv_pmos w=2u l=0.35u             ; matches the capacitor side
+xcascap integral cascodecap tail vdd sg13_lv_pmos w=2u l=0.35u         ; Vsg 0.07 V below a 1/1 device at ff_hot, hold leakage 21 pA
+xcasdummy sink cascodedummy tail vdd sg13_lv_pmos w=2u l=0.35u         ; matches the capacitor side
+
+* cascode gate drive, buffered copies of in_n and in_p
+* Buffer each side's own input, so that the cross-coupled nors' order holds
+* and the side that turns on still switches before the other turns off.
+xcapdrivep capdrive in_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u           ; first stage, drives the output stage's 2.6 um of gate
+xcapdriven capdrive in_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdummydrivep dummydrive in_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; matches the capacitor side
+xdummydriven dummydrive in_p vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Switch the gates fast, because a gate that fell in a few hundred ps took
+* charge from narrow pulses: with a 1u pull-down a 1.0 deg lag read 0.06 deg
+* low at ff_hot and a 0.5 deg lag 0.09 deg low.
+xcascapgatep cascodecap capdrive vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; turns the cascode off within about 50 ps
+xcascapgaten cascodecap capdrive cascode vss sg13_lv_nmos w=2u l=0.13u ; wide, its Vgs is only vdd less the cascode line
+xcasdummygatep cascodedummy dummydrive vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; matches the capacitor side
+xcasdummygaten cascodedummy dummydrive cascode vss sg13_lv_nmos w=2u l=0.13u
 xsinkdiode sink sink vss vss sg13_lv_nmos w=1u l=1u                    ; parks the dummy drain near the integral's range
 
 * Decouple the mirror gate to vdd, because the steering edges kick it
 * through the cells' overlap and the kick recovers only after tens of ns,
 * inside a short XOR pulse.
 xdecouplereference reference vdd cap_cmim w=20u l=20u   ; 0.6 pF against a 70 kohm diode
+
+* Decouple the cascode line to vss, because each steering edge pulls one
+* cascode gate down into it, about 3 fC, and the tail follows the line. With
+* 1 pF the 3 mV kick took 0.15 fC a pulse from the side turning on, 0.07 deg
+* at every lag. To vdd the capacitor held the line high for over 1 us after
+* the supply ramp.
+xdecouplecascode cascode vss cap_cmim w=52u l=52u       ; 4 pF, a 3 fC edge moves the line 0.8 mV
 
 * reset level vdd/6
 * Hold the level from a 2 uA rhigh divider, and switch a low-resistance
@@ -113,8 +153,6 @@ xfollower integral vint vint pbias vdd vss integrator_follower
 
 * estimated wire loads
 cwiretail tail vss 3f                                                  ; estimate
-cwirecharge charge vss 1f                                              ; estimate
-cwirespill spill vss 1f                                                ; estimate
 cwireintegral integral vss 10f                                         ; estimate
 cwirelevel level vss 10f                                               ; estimate
 cwirevint vint vss 10f                                                 ; estimate, the pin

@@ -8,6 +8,7 @@
 # Judged roles:
 #   mirror           a current source whose gate is on a bias line
 #   cascode          a cascode whose gate is on a bias line
+#   switched cascode a cascode whose gate switches drive to a bias line or off, judged while it is on
 #   stage 1 pair     an amplifying pair device fed from outside a chain of pairs
 #   stage 2 pair     a pair device fed by a first stage, linear at balance
 #   amplifier        a single amplifying device on a signal, such as a second stage
@@ -34,7 +35,7 @@ import sys
 PARAMETERS = ("ids", "vds", "vdss", "vgs")
 
 # Judged roles
-JUDGED = {"mirror", "cascode", "stage 1 pair", "stage 2 pair", "amplifier"}
+JUDGED = {"mirror", "cascode", "switched cascode", "stage 1 pair", "stage 2 pair", "amplifier"}
 CURRENT_ONLY = {"diode"}
 LEFT_OUT = {"logic", "switch", "latch", "rail output", "limiting pair", "stack segment"}
 

@@ -149,6 +149,18 @@ def classify(devices, cell_nets, resistor_nets):
         if device.role is None and device.gate in logic_nets:
             device.role = "switch"
 
+    # Switched cascodes: a gate that only switches drive, between a bias line and a rail
+    drivers = defaultdict(list)
+    for device in devices:
+        drivers[device.drain].append(device)
+    for device in devices:
+        gate_drivers = drivers.get(device.gate, [])
+        if (device.role is None and device.source not in RAILS and gate_drivers
+                and all(other.role == "switch" for other in gate_drivers)
+                and any(other.source.rsplit(".", 1)[-1] in BIAS_NAMES for other in gate_drivers)):
+            device.role = "switched cascode"
+            device.switches.append([device.spice_name])
+
     # Latch: cross-coupled devices, and every device on their drains
     latch_nets = set()
     for a in devices:

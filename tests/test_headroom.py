@@ -214,6 +214,7 @@ def test_include_names_every_device_in_full():
     ("xdut.xintegrator.xsink0", "mirror"),
     ("xdut.xintegrator.xsink5", "stack segment"),
     ("xdut.xintegrator.xfollower.xdrive", "amplifier"),
+    ("xdut.xintegrator.xcascap", "switched cascode"),
     ("xdut.xrect_u.xcrosspn", "switch"),
 ])
 def test_roles_follow_the_rule(path, role):
@@ -226,5 +227,9 @@ def test_steered_branches_name_their_switches():
     _, devices = headroom_devices.generate()
     switches = {device.path: device.switches for device in devices}
     assert switches["xdut.xcomparators.xu.xhalf_t"] == [[HALF_SWITCH]]
-    assert switches["xdut.xintegrator.xcasdummy"] == [["n.xdut.xintegrator.xsteerdummy.nsg13_lv_pmos"]]
+    assert switches["xdut.xintegrator.xcell0"] == [[
+        "n.xdut.xintegrator.xbit0.nsg13_lv_pmos", "n.xdut.xintegrator.xdump0.nsg13_lv_pmos"]]
+    assert switches["xdut.xintegrator.xcasdummy"] == [
+        ["n.xdut.xintegrator.xcasdummy.nsg13_lv_pmos"],
+        [f"n.xdut.xintegrator.xbit{bit}.nsg13_lv_pmos" for bit in range(5)]]
     assert switches["xdut.xia_u.xamplifier.xm_tail"] == []
