@@ -102,7 +102,7 @@ The reset test runs the same RTL in Icarus. `python3 scripts/logic_bench.py` com
 | sel | input | 0 integrates the XOR pulses, 1 the sense comparator's output |
 | vint | analog output | Integrator through its follower, held from done until the next rst |
 | done | output | High when the 16-period window has closed |
-| mag_p, mag_n, magref_p, magref_n | analog output | Rectified magnitudes, unknown and sense, from the 1 Mohm low-pass |
+| mag_p, mag_n, magref_p, magref_n | analog output | Rectified magnitudes, unknown and sense, from the 1 Mohm, 1 pF low-pass |
 | cmp_u, cmp_s | output | Comparator signs, for the trim search |
 
 The analog outputs hold their figures with the loads below, which the whole-circuit benches apply.
@@ -110,24 +110,24 @@ The analog outputs hold their figures with the loads below, which the whole-circ
 | Pin | Source | Largest load | Read window |
 |---|---|---|---|
 | vint | Follower with a PMOS input pair, 1.8 MHz loop crossover | 1 pF of wiring and a 1 pF sampling capacitor charged to any earlier reading | Window start: connect while rst is high, sample after rst falls and before the window opens. Window end: from 0.6 us after done until the next rst |
-| mag_p, mag_n, magref_p, magref_n | 1 Mohm rhigh and 5 pF cap_cmim a side | 1 pF, static. A sampling reader needs its own buffer | The mean over the window's whole periods |
+| mag_p, mag_n, magref_p, magref_n | 1 Mohm rhigh and 1 pF cap_cmim a side. With the largest load the time constant is 2.2 us at tt, 3.1 us at ss_cold and 1.4 us at ff_hot, and the output ripples at 50 kHz by ±40% of its mean at tt, ±31% at ss_cold and ±53% at ff_hot (half its peak-to-peak swing) | 1 pF, static. A lighter load settles sooner and ripples more, up to ±68% at ff_hot without a load. A sampling reader needs its own buffer | The mean over whole periods, from 20 us after the excitation starts. The mean over 16 periods at 1 MHz from there is within 0.03% of its settled value at ss_cold, the slowest corner, and within 0.002% at tt |
 | vcm | 20 kohm rppd divider | The excitation's common-mode return, 1 uA | Continuous |
 
 ## Area
 
-Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.22 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.34 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 58% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF. The sequencer's flops and counter are RTL now, and their cells are counted once the flow places them.
+Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.20 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.32 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 54% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF. The sequencer's flops and counter are RTL now, and their cells are counted once the flow places them.
 
 | Block | Device footprint (um²) | Of which resistors (um²) |
 |---|---|---|
 | ia, each of two | 17,470 | 12,690 (rppd 9,820, rhigh 2,860) |
 | coupling, each of two | 19,740 | 3,320 |
 | integrator with its follower | 16,260 | 480 |
-| rectifier, each of two | 7,690 | 730 |
+| rectifier, each of two | 2,210 | 730 |
 | comparator pair, drawn 119,657 um² (signoff run signoff/comparator_pair.toml) | 7,210 | 1,670 |
 | bias | 2,340 | 770 |
 | sense resistor, test muxes, XOR pair, the sequencer's kit cells, buffers | 410 | 180 |
-| Sum | 116,030 | 36,570 |
-| Macro, the other blocks with the routing factor of 2 and the drawn pair | 337,300 (0.34 mm²) | |
+| Sum | 105,070 | 36,570 |
+| Macro, the other blocks with the routing factor of 2 and the drawn pair | 315,370 (0.32 mm²) | |
 
 Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum width of 0.5 um. Their drawn bodies take 3,910 um² a stage (R w²/Rsh) and their footprints 8,690 um². The units were 1 um wide before, with bodies of 15,560 um² a stage, and the macro came to 0.29 mm² by the same estimate.
 

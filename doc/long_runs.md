@@ -61,5 +61,6 @@ The magnitude misses its 5% at ss_cold, a corner that the locked row does not ju
 | integrator_hold (pA) | at most 30 | 1.09 | 12.2 | 0.57 | 20.7 |
 | clean_hysteresis (mV), reported | | 1.26 | 2.37 | 1.84 | 1.68 |
 | headroom (mV) | at least 50 | 95.7 | 28.1 (missed) | 49.6 (missed) | 57.3 |
+| rectifier_settling (%) | at most 0.5 | 0.028 | 0.00002 | 0.00008 | 0.0055 |
 
-The rows of the instrumentation stage (ia_gain, both margins, input_phase) come from the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair, run before the other blocks' headroom resize. The rows of the follower's margin, comparator_delay, hysteresis, integrator_hold, follower and headroom benches come from the circuit after that resize (run folders build/s/x5_BENCH and build/s/xhr5), run before the stage's change. Every block works at every crossing, and input_phase is met there as at the sign-off corners. Headroom misses at two crossings: at ff_hot_low the follower drive keeps 28.1 mV, because vint's reset level of vdd/6 leaves it only 0.18 V, and at ss_fast_passives the comparators' stage-1 tails keep 49.6 mV. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the causes. The offset and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
+The rows of the instrumentation stage (ia_gain, both margins, input_phase) come from the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair, run before the other blocks' headroom resize. The rows of the follower's margin, comparator_delay, hysteresis, integrator_hold, follower and headroom benches come from the circuit after that resize (run folders build/s/x5_BENCH and build/s/xhr5), run before the stage's change. Every block works at every crossing, and input_phase is met there as at the sign-off corners. Headroom misses at two crossings: at ff_hot_low the follower drive keeps 28.1 mV, because vint's reset level of vdd/6 leaves it only 0.18 V, and at ss_fast_passives the comparators' stage-1 tails keep 49.6 mV. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the causes. The rectifier_settling row comes from the rectifier with its 1 pF low-pass (run folder build/s/rs_crossings), and its slowest crossing, ss_cold_high, settles as ss_cold does. The offset and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
