@@ -1,9 +1,9 @@
 Rectifier settling in the function deck's window
 * The rectifier alone, driven as the unknown stage drives it in the function
-* deck: an 80 mV peak differential sine at 1 MHz on the stage's output common
-* mode, gated on at a peak at 5.25 us where that deck's excitation starts, and
-* an in-phase square on ctl and ctlb through kit inverters. Each output pin
-* carries the 1 pF of the README's pin table.
+* deck. An 80 mV peak differential sine at 1 MHz sits on the stage's output
+* common mode and starts at a peak at 5.25 us, where that deck's excitation
+* starts. An in-phase square drives ctl and ctlb through kit inverters. Each
+* output pin carries 1 pF, the largest load of the Pins section.
 
 * Supply
 vsupply vdd 0 dc {vdd}

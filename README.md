@@ -50,7 +50,7 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 
 Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at every corner.
 
-Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt (the note Magnitude low at ss_cold). The crossings of the block benches are in the document Long runs.
+Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt, because the rectifiers' 1 Mohm, 5 pF low-pass had not settled in its window (the note Magnitude low at ss_cold). With 1 pF it reads the reference load 1.31% low at tt and 1.22% low at ss_cold, with phase errors of 0.395 and 0.358 deg (signoff sim function with --samples 0 at each corner, schematic, 12.1 and 11.9 CPU minutes). The crossings of the block benches are in the document Long runs.
 
 The tolerance is shown converged on the function deck at tt. At reltol 1e-4 it reads the reference load's 1.0131 deg as 1.4080 deg and its magnitude 3.0208% low, and at 5e-5 as 1.4111 deg and 3.0207% low, 0.003 deg and 0.0001% apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function at tt, the second run with reltol 5e-5 on a copy, 10.2 and 10.6 CPU minutes). reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
 

@@ -43,7 +43,7 @@ The function deck is judged at tt in CI. With the slowed clean pair and the 2 ns
 | tt | 31, 31 | 1.459 deg | 0.446 deg | 194.6 ohm | 2.70% | 52 min |
 | ss_cold | 31, 31 | 1.524 deg | 0.510 deg | 187.7 ohm | 6.16%, missed | 51 min |
 
-The magnitude misses its 5% at ss_cold, a corner that the locked row does not judge. The note Magnitude low at ss_cold has what is known of it. The CPU times were taken with the machine loaded by about eight other simulations.
+The magnitude missed its 5% at ss_cold, a corner that the locked row does not judge, because the rectifiers' low-pass had not settled in the deck's window. With the 1 pF low-pass the deck reads 197.4 ohm (1.31% low) at tt and 197.6 ohm (1.22% low) at ss_cold, with codes 31 and 31 and phase errors of 0.395 and 0.358 deg (run folders build/s/fn_rect and build/s/fn_rect_ss, 12.1 and 11.9 CPU minutes). The note Magnitude low at ss_cold gives the cause and the fix. The CPU times were taken with the machine loaded by about eight other simulations.
 
 ## Corner crossings
 

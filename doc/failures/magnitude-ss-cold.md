@@ -13,5 +13,6 @@ The fix keeps the 1 Mohm and cuts each capacitor to 1 pF, so the time constant w
 | rectifier_settling, 1 pF (build/s/rs_final) | tt, ss_cold, ff_hot | 0.0016%, 0.029%, 0.00002% |
 | rectifier_settling at the crossings (build/s/rs_crossings) | ss_cold_high, ff_hot_low, ss_fast_passives, ff_slow_passives | 0.028%, 0.00002%, 0.00008%, 0.0055% |
 | function, 1 pF (build/s/fn_rect) | tt | 197.4 ohm, 1.31% low, phase error 0.395 deg |
+| function, 1 pF (build/s/fn_rect_ss) | ss_cold | 197.6 ohm, 1.22% low, phase error 0.358 deg |
 
 The project row rectifier_settling holds the settling within 0.5% at every corner.
