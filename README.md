@@ -50,7 +50,7 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 
 Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at every corner.
 
-Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt (the note Magnitude low at ss_cold). The crossings of the block benches are in the document Long runs.
+Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt, because the rectifiers' 1 Mohm, 5 pF low-pass had not settled in its window (the note Magnitude low at ss_cold). With 1 pF it reads the reference load 1.31% low at tt and 1.22% low at ss_cold, with phase errors of 0.395 and 0.358 deg (signoff sim function with --samples 0 at each corner, schematic, 12.1 and 11.9 CPU minutes). The crossings of the block benches are in the document Long runs.
 
 The tolerance is shown converged on the function deck at tt. At reltol 1e-4 it reads the reference load's 1.0131 deg as 1.4080 deg and its magnitude 3.0208% low, and at 5e-5 as 1.4111 deg and 3.0207% low, 0.003 deg and 0.0001% apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function at tt, the second run with reltol 5e-5 on a copy, 10.2 and 10.6 CPU minutes). reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
 
@@ -102,7 +102,7 @@ The reset test runs the same RTL in Icarus. `python3 scripts/logic_bench.py` com
 | sel | input | 0 integrates the XOR pulses, 1 the sense comparator's output |
 | vint | analog output | Integrator through its follower, held from done until the next rst |
 | done | output | High when the 16-period window has closed |
-| mag_p, mag_n, magref_p, magref_n | analog output | Rectified magnitudes, unknown and sense, from the 1 Mohm low-pass |
+| mag_p, mag_n, magref_p, magref_n | analog output | Rectified magnitudes, unknown and sense, from the 1 Mohm, 1 pF low-pass |
 | cmp_u, cmp_s | output | Comparator signs, for the trim search |
 
 The analog outputs hold their figures with the loads below, which the whole-circuit benches apply.
@@ -110,24 +110,24 @@ The analog outputs hold their figures with the loads below, which the whole-circ
 | Pin | Source | Largest load | Read window |
 |---|---|---|---|
 | vint | Follower with a PMOS input pair, 1.8 MHz loop crossover | 1 pF of wiring and a 1 pF sampling capacitor charged to any earlier reading | Window start: connect while rst is high, sample after rst falls and before the window opens. Window end: from 0.6 us after done until the next rst |
-| mag_p, mag_n, magref_p, magref_n | 1 Mohm rhigh and 5 pF cap_cmim a side | 1 pF, static. A sampling reader needs its own buffer | The mean over the window's whole periods |
+| mag_p, mag_n, magref_p, magref_n | 1 Mohm rhigh and 1 pF cap_cmim a side. With the largest load the time constant is 2.2 us at tt, 3.1 us at ss_cold and 1.4 us at ff_hot, and the output ripples at 50 kHz by ±40% of its mean at tt, ±31% at ss_cold and ±53% at ff_hot (half its peak-to-peak swing) | 1 pF, static. A lighter load settles sooner and ripples more, up to ±68% at ff_hot without a load. A sampling reader needs its own buffer | The mean over whole periods, from 20 us after the excitation starts. The mean over 16 periods at 1 MHz from there is within 0.03% of its settled value at ss_cold, the slowest corner, and within 0.002% at tt |
 | vcm | 20 kohm rppd divider | The excitation's common-mode return, 1 uA | Continuous |
 
 ## Area
 
-Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.22 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.34 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 58% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF. The sequencer's flops and counter are RTL now, and their cells are counted once the flow places them.
+Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.20 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.32 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 54% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF. The sequencer's flops and counter are RTL now, and their cells are counted once the flow places them.
 
 | Block | Device footprint (um²) | Of which resistors (um²) |
 |---|---|---|
 | ia, each of two | 17,470 | 12,690 (rppd 9,820, rhigh 2,860) |
 | coupling, each of two | 19,740 | 3,320 |
 | integrator with its follower | 16,260 | 480 |
-| rectifier, each of two | 7,690 | 730 |
+| rectifier, each of two | 2,210 | 730 |
 | comparator pair, drawn 119,657 um² (signoff run signoff/comparator_pair.toml) | 7,210 | 1,670 |
 | bias | 2,340 | 770 |
 | sense resistor, test muxes, XOR pair, the sequencer's kit cells, buffers | 410 | 180 |
-| Sum | 116,030 | 36,570 |
-| Macro, the other blocks with the routing factor of 2 and the drawn pair | 337,300 (0.34 mm²) | |
+| Sum | 105,070 | 36,570 |
+| Macro, the other blocks with the routing factor of 2 and the drawn pair | 315,370 (0.32 mm²) | |
 
 Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum width of 0.5 um. Their drawn bodies take 3,910 um² a stage (R w²/Rsh) and their footprints 8,690 um². The units were 1 um wide before, with bodies of 15,560 um² a stage, and the macro came to 0.29 mm² by the same estimate.
 
