@@ -101,7 +101,7 @@ back-end: rtl
 
 # Each block's shortest bench at the corner crossings, once
 CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
-CROSSING_BENCHES := gain loop input_phase offset comparator_delay hysteresis integrator_hold follower back_end
+CROSSING_BENCHES := gain loop input_phase offset headroom comparator_delay hysteresis integrator_hold follower back_end
 JOBS ?= 4
 
 crossings: rtl

@@ -46,5 +46,6 @@ echo "balance at 8.5 us: cmp_u $&sign_u V, cmp_s $&sign_s V"
 echo "device table begins"
 .include $ROOT/benches/headroom_devices.inc
 echo "device table ends"
+rusage all
 .endc
 .end
