@@ -290,8 +290,7 @@ A third round reviewed the landed corners work: a CI run on a fresh clone,
 the netlists and the layout script, and runs on copies that changed one thing
 at a time. The rows below are the cases that the decks and the logic answer.
 The layout's cases (DR29, DR30), the back end's narrow pulses (DR38), the
-magnitude's settling (DR32), the crossings (DR31, DR37) and the folding floor
-(DR34) are not taken yet.
+magnitude's settling (DR32) and the folding floor (DR34) are not taken yet.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +327,18 @@ magnitude's settling (DR32), the crossings (DR31, DR37) and the folding floor
        and 1.84 CPU minutes a run on average in two CI runs, so the
        1.5-minute budget is still missed (the note Offset bench run time).
      - the offset bench's CPU minutes in the README
+   * - DR31
+     - The crossings run found the headroom row missed at two crossings and
+       recorded the figures without naming them as misses in the results.
+     - low
+     - Neither is mended, and both are listed as crossing misses in the
+       README's results. At ff_hot_low the follower's output device keeps
+       28.1 mV, because its drain is vint at the 0.183 V reset level and no
+       density brings its Vdsat below about 0.13 V at 85 C. At
+       ss_fast_passives the stages' tails keep 47.7 mV and the comparators'
+       stage-1 tails 49.7 mV, because cm_ia is about 10 mV lower.
+     - make crossings runs the headroom bench, recorded in the long runs
+       (schematic, no mismatch)
    * - DR33
      - The phase read depends on the numerics at the scale of the stretch
        row: 1e-3 read 0.14 deg high and trapezoidal integration at 1e-3
@@ -359,3 +370,14 @@ magnitude's settling (DR32), the crossings (DR31, DR37) and the folding floor
        16 periods each time.
      - logic_bench in CI, row logic_reset and its printed
        reset_window_failures
+   * - DR37
+     - The trim step spreads from 0.288 mV at ff_hot to 0.343 mV at ss_cold,
+       and a crossing of wcs passives with 85 C could leave the window.
+     - medium
+     - The offset bench runs at the four crossings. The step reads 0.2773 mV
+       at ss_fast_passives and 0.3504 mV at ff_slow_passives. It follows
+       rppd, and over the seven corners it spans a ratio of 1.264 against
+       the window's 1.25, so no new aim fits. Both are listed as crossing
+       misses.
+     - make crossings runs the offset bench, recorded in the long runs
+       (schematic, no mismatch)

@@ -48,9 +48,20 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 | phase_jitter, one measurement at 40 mV, reported | none | 0.103 tt, 0.093 ss_cold, 0.118 ff_hot deg rms | schematic, .noise estimate | CI, noise |
 | model, agreement, trim_search rows, logic_bench and the flow's rows | | not built | | |
 
-Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at every corner.
+Sign-off judges the three corners above. Each block's shortest bench also runs once at four crossings that the specification's ranges allow (`make crossings`, the document Long runs, section Corner crossings), and four figures miss there, each with codes 31 and 31.
 
-Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt (the note Magnitude low at ss_cold). The crossings of the block benches are in the document Long runs.
+| Row | Limit | Crossing | Figure | Limiting part | Source | Run |
+|---|---|---|---|---|---|---|
+| headroom | at least 50 mV | ff_hot_low (ff, bcs, 85 C, 1.08 V) | 28.1 mV, crossing miss | the follower's output device, whose drain is vint at the reset level of 0.183 V | schematic, no mismatch | make crossings, headroom |
+| headroom | at least 50 mV | ss_fast_passives (ss, bcs, 0 C, 1.08 V) | 47.7 mV, crossing miss | the instrumentation stages' tails, then the comparators' stage-1 tails at 49.7 mV | schematic, no mismatch | make crossings, headroom |
+| trim_step | 0.28 to 0.35 mV | ss_fast_passives | 0.2773 mV at the major carry, crossing miss | rppd at bcs and 0 C | schematic, no mismatch | make crossings, offset |
+| trim_step | 0.28 to 0.35 mV | ff_slow_passives (ff, wcs, 85 C, 1.32 V) | 0.3504 mV mean, crossing miss | rppd at wcs and 85 C | schematic, no mismatch | make crossings, offset |
+
+No sizing inside the follower mends the first miss, because at 85 C the output device's Vdsat does not fall below about 0.13 V at any density (the note Headroom misses at ff_hot). The second comes from cm_ia, which sits about 10 mV lower with fast passives (the note Headroom misses at ss_cold). Over all seven corners the trim step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits every corner (the note Trim step outside its window at the passive crossings).
+
+Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at the three sign-off corners.
+
+Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt (the note Magnitude low at ss_cold).
 
 The tolerance is shown converged on the function deck at tt. At reltol 1e-4 it reads the reference load's 1.0131 deg as 1.4080 deg and its magnitude 3.0208% low, and at 5e-5 as 1.4111 deg and 3.0207% low, 0.003 deg and 0.0001% apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function at tt, the second run with reltol 5e-5 on a copy, 10.2 and 10.6 CPU minutes). reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
 

@@ -60,6 +60,24 @@ The magnitude misses its 5% at ss_cold, a corner that the locked row does not ju
 | comparator_delay (ns) | at most 1.1 | 0.09 | 0.44 | 0.24 | 0.20 |
 | integrator_hold (pA) | at most 30 | 1.09 | 12.2 | 0.57 | 20.7 |
 | clean_hysteresis (mV), reported | | 1.26 | 2.37 | 1.84 | 1.68 |
-| headroom (mV) | at least 50 | 95.7 | 28.1 (missed) | 49.6 (missed) | 57.3 |
+| headroom (mV) | at least 50 | 95.7 | 28.1 (missed) | 47.7 (missed) | 57.3 |
+| trim_step (mV), mean and major carry | 0.28 to 0.35 | 0.3446 and 0.3365 | 0.2874 and 0.2833 | 0.2831 and 0.2773 (missed) | 0.3504 (missed) and 0.3442 |
+| offset_trimmed (mV) | at most 0.4 | 0.0029 | 0.0033 | 0.0001 | 0.0044 |
+| electrode_shift (mV) | at most 0.05 | 0.0010 | 0.0000 | 0.0019 | 0.0001 |
+| offset_untrimmed (mV), reported | | 0.3404 | 0.2839 | 0.2795 | 0.3461 |
+| offset_drift (mV), reported | | 0.0005 | -0.0036 | 0.0022 | 0.0000 |
 
-The rows of the instrumentation stage (ia_gain, both margins, input_phase) come from the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair, run before the other blocks' headroom resize. The rows of the follower's margin, comparator_delay, hysteresis, integrator_hold, follower and headroom benches come from the circuit after that resize (run folders build/s/x5_BENCH and build/s/xhr5), run before the stage's change. Every block works at every crossing, and input_phase is met there as at the sign-off corners. Headroom misses at two crossings: at ff_hot_low the follower drive keeps 28.1 mV, because vint's reset level of vdd/6 leaves it only 0.18 V, and at ss_fast_passives the comparators' stage-1 tails keep 49.6 mV. The notes Headroom misses at ss_cold and Headroom misses at ff_hot give the causes. The offset and back-end benches have not been run at the crossings yet, and the whole-circuit decks are not run there.
+The rows of the instrumentation stage (ia_gain, both margins, input_phase) come from the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair, run before the other blocks' headroom resize. The rows of the follower's margin, comparator_delay, hysteresis, integrator_hold and follower benches come from the circuit after that resize (run folders build/s/x5_BENCH), run before the stage's change. Every block works at every crossing, and input_phase is met there as at the sign-off corners.
+
+The headroom and offset rows come from the present circuit, run at the four crossings without mismatch with the codes 31 and 31 that the search found at each.
+
+| Bench | Command | Run folder | ngspice analysis time a run |
+|---|---|---|---|
+| headroom | `signoff sim benches/crossings.toml headroom --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2 --out build/crossings/headroom` | build/crossings/headroom | 28 to 36 s |
+| offset | the same with `offset` and `--out build/crossings/offset` | build/crossings/offset | 63 to 71 s |
+
+Headroom misses at two crossings. At ff_hot_low the follower's output device (xdrive) keeps 28.1 mV, because its drain is vint at the reset level of vdd/6, 0.183 V at 1.08 V, and its Vdsat is 0.155 V at 85 C. A lower density in the follower does not mend it, because the device's Vdsat stays above about 0.13 V at 85 C while its Vgs, which is the mirror copy's drain, falls much faster (the note Headroom misses at ff_hot). At ss_fast_passives the instrumentation stages' tails (xm_tail) keep 47.7 mV and the comparators' stage-1 tails 49.7 mV, because cm_ia is about 10 mV lower with fast passives (the note Headroom misses at ss_cold). The 49.6 mV that an earlier run read there came from the stage-1 tails, before the stage's present input pair.
+
+The trim step misses at both passive crossings, at 0.2773 mV (major carry) at ss_fast_passives and 0.3504 mV (mean) at ff_slow_passives. The step follows rppd, whose spread between bcs and wcs is a ratio of 1.21, and it rises 1.5% from 0 to 85 C with rppd's temperature coefficient. The major carry reads 1.4 to 2.4% below the mean at every crossing. Over the seven corners the step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits them all: a step 1% larger meets ss_fast_passives but puts ff_slow_passives at 0.354 mV. The note Trim step outside its window at the passive crossings has the figures. The trimmed offset and the electrode shift are met at every crossing.
+
+The back-end bench has not been run at the crossings yet, and the whole-circuit decks are not run there.

@@ -39,4 +39,17 @@ Schematic, signoff sim at each corner.
 
 ## Crossings
 
-At ff_hot_low (ff, 1.08 V, 85 C) the headroom bench reads 28.1 mV from the follower drive (run folder build/s/xhr5). Its drain is vint at the reset level, vdd/6, which is 0.183 V at 1.08 V, and its Vdsat is 0.155 V at 85 C. The former 16/2 drive, at half the density, kept about 41 mV there in a block run, so that crossing missed before the resize as well. A drive at a lower density would lower its Vdsat, but its Vgs too, and the mirror copy's drain with it, which the ff_hot corner does not allow. Meeting both needs a higher reset level or a different output stage, and neither is made here.
+At ff_hot_low (ff, bcs passives, 1.08 V, 85 C) the headroom bench reads 28.1 mV from the follower drive (run folder build/crossings/headroom). Its drain is vint at the reset level, vdd/6, which is 0.183 V at 1.08 V, and its Vdsat is 0.155 V at 85 C. The former 16/2 drive, at half the density, kept about 41 mV there in a block run, so that crossing missed before the resize as well.
+
+The drive would need a Vdsat below 0.133 V. At 85 C the kit's NMOS approaches a floor of about 0.13 V in weak inversion, while its Vgs keeps falling with the density. The table gives a diode-connected 2/2 finger at ff and 85 C, from a deck of the kit's model alone.
+
+| Density (uA a square) | Vgs (V) | Vdsat (V) | Vgs - Vdsat (mV) |
+|---|---|---|---|
+| 1.07, the present drive | 0.213 | 0.155 | 58 |
+| 0.5 | 0.169 | 0.142 | 27 |
+| 0.25 | 0.136 | 0.135 | 1 |
+| 0.125 | 0.106 | 0.131 | -25 |
+
+The drive's Vgs is the mirror copy's drain, so only the eighth density gives the drive its 50 mV, and there the copy sits in triode. Shorter and narrower fingers raise the Vgs, but not enough: at the eighth density a 0.3/0.5 finger has a Vgs of 0.133 V against a Vdsat of 0.133 V. A copy of the circuit with the drive and the mirror both at half density (16/2 in eight fingers, mirror and copy 4/2 in two) kept 40.7 mV on the drive at ff_hot_low, but 29.1 mV on the copy there and 28.0 mV at ff_hot (run folder build/scratch/hr_fol_half), so it was not kept.
+
+No sizing inside the follower meets both, and the crossing is listed as a miss. It needs vint at least 0.205 V at 1.08 V, the drive's Vdsat plus 50 mV, which a reset level near vdd/5 gives, or an output stage whose pull-down device does not hold vint across it. A higher reset level also raises the top of the used range, which the PMOS input pair limits to about 0.43 V at 1.08 V.
