@@ -264,7 +264,7 @@ carries, or the work that is still open.
      - Smaller lead capacitors, rppd units at the kit's minimum width and a
        smaller input pair, about 0.25 pF a side at 1 MHz.
      - input_phase bench, row input_phase (at most 0.10 deg, every corner). It
-       reads 0.080 to 0.085 deg at the sign-off corners and 0.077 to 0.087 deg
+       reads 0.080 to 0.085 deg at the sign-off corners and 0.078 to 0.088 deg
        at the crossings
    * - DR25
      - The DC across the load moved the crossings apart, so one XOR pulse a

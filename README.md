@@ -57,7 +57,7 @@ Sign-off judges the three corners above. Each block's shortest bench also runs o
 | trim_step | 0.28 to 0.35 mV | ss_fast_passives | 0.2773 mV at the major carry, crossing miss | rppd at bcs and 0 C | schematic, no mismatch | make crossings, offset |
 | trim_step | 0.28 to 0.35 mV | ff_slow_passives (ff, wcs, 85 C, 1.32 V) | 0.3504 mV mean, crossing miss | rppd at wcs and 85 C | schematic, no mismatch | make crossings, offset |
 
-No sizing inside the follower mends the first miss, because at 85 C the output device's Vdsat does not fall below about 0.13 V at any density (the note Headroom misses at ff_hot). The second comes from cm_ia, which sits about 10 mV lower with fast passives (the note Headroom misses at ss_cold). Over all seven corners the trim step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits every corner (the note Trim step outside its window at the passive crossings).
+No sizing inside the follower mends the first miss. At 85 C the output device's Vdsat stays above about 0.13 V at any density, and at the density that would give it 50 mV its Vgs, which holds the mirror copy's drain, lies below the copy's own Vdsat (the note Headroom misses at ff_hot). The second comes from cm_ia, which sits about 10 mV lower with fast passives (the note Headroom misses at ss_cold). Over all seven corners the trim step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits every corner (the note Trim step outside its window at the passive crossings).
 
 Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at the three sign-off corners.
 

@@ -47,19 +47,19 @@ The magnitude misses its 5% at ss_cold, a corner that the locked row does not ju
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench once at four crossings that the specification's ranges allow, besides the three sign-off corners: slow and cold at the high supply (ss_cold_high: ss, wcs passives, 0 C, 1.32 V), fast and hot at the low supply (ff_hot_low: ff, bcs passives, 85 C, 1.08 V), slow transistors with fast passives (ss_fast_passives: 0 C, 1.08 V) and fast transistors with slow passives (ff_slow_passives: 85 C, 1.32 V). The corners are defined in `benches/crossings.toml`. The figures below come from the schematic, without mismatch, with the coupling networks, the follower and the smaller input network in place.
+`make crossings` runs each block's shortest bench once at four crossings that the specification's ranges allow, besides the three sign-off corners: slow and cold at the high supply (ss_cold_high: ss, wcs passives, 0 C, 1.32 V), fast and hot at the low supply (ff_hot_low: ff, bcs passives, 85 C, 1.08 V), slow transistors with fast passives (ss_fast_passives: 0 C, 1.08 V) and fast transistors with slow passives (ff_slow_passives: 85 C, 1.32 V). The corners are defined in `benches/crossings.toml`. The figures below come from the present circuit's schematic, without mismatch.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|
 | ia_gain | 3.88 to 4.12 | 3.983 | 3.950 | 3.957 | 3.980 |
 | ia_dm_phase_margin (deg) | at least 45 | 61.9 | 51.5 | 52.9 | 59.9 |
-| ia_cm_phase_margin (deg) | at least 45 | 59.9 | 63.0 | 58.2 | 66.1 |
+| ia_cm_phase_margin (deg) | at least 45 | 59.9 | 63.0 | 58.1 | 66.0 |
 | follower_phase_margin (deg) | at least 45 | 70.7 | 62.4 | 65.7 | 67.3 |
 | follower_error (deg) | at most 0.05 | 0.0041 | 0.0070 | 0.0067 | 0.0043 |
-| input_phase (deg) | at most 0.10 | 0.086 | 0.082 | 0.078 | 0.088 |
-| comparator_delay (ns) | at most 1.1 | 0.09 | 0.44 | 0.24 | 0.20 |
+| input_phase (deg) | at most 0.10 | 0.086 | 0.080 | 0.078 | 0.088 |
+| comparator_delay (ns) | at most 1.1 | 0.085 | 0.433 | 0.240 | 0.195 |
 | integrator_hold (pA) | at most 30 | 1.09 | 12.2 | 0.57 | 20.7 |
-| clean_hysteresis (mV), reported | | 1.26 | 2.37 | 1.84 | 1.68 |
+| clean_hysteresis (mV), reported | | 1.71 | 2.30 | 2.13 | 1.80 |
 | headroom (mV) | at least 50 | 95.7 | 28.1 (missed) | 47.7 (missed) | 57.3 |
 | trim_step (mV), mean and major carry | 0.28 to 0.35 | 0.3446 and 0.3365 | 0.2874 and 0.2833 | 0.2831 and 0.2773 (missed) | 0.3504 (missed) and 0.3442 |
 | offset_trimmed (mV) | at most 0.4 | 0.0029 | 0.0033 | 0.0001 | 0.0044 |
@@ -67,14 +67,21 @@ The magnitude misses its 5% at ss_cold, a corner that the locked row does not ju
 | offset_untrimmed (mV), reported | | 0.3404 | 0.2839 | 0.2795 | 0.3461 |
 | offset_drift (mV), reported | | 0.0005 | -0.0036 | 0.0022 | 0.0000 |
 
-The rows of the instrumentation stage (ia_gain, both margins, input_phase) come from the stage with 0.5 um units, 38 fF lead capacitors and the 32 um² input pair, run before the other blocks' headroom resize. The rows of the follower's margin, comparator_delay, hysteresis, integrator_hold and follower benches come from the circuit after that resize (run folders build/s/x5_BENCH), run before the stage's change. Every block works at every crossing, and input_phase is met there as at the sign-off corners.
+Each bench ran once at the four crossings, two runs at a time, with `signoff sim benches/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2 --out build/crossings/BENCH`, which is what `make crossings` runs for each bench. The codes were 31 and 31 at every crossing. The table gives the CPU time of each bench's four runs together, as `time` read it, and ngspice's analysis time a run where the deck ends with its resource usage.
 
-The headroom and offset rows come from the present circuit, run at the four crossings without mismatch with the codes 31 and 31 that the search found at each.
-
-| Bench | Command | Run folder | ngspice analysis time a run |
+| Bench | Rows | CPU time of the four runs | ngspice analysis time a run |
 |---|---|---|---|
-| headroom | `signoff sim benches/crossings.toml headroom --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2 --out build/crossings/headroom` | build/crossings/headroom | 28 to 36 s |
-| offset | the same with `offset` and `--out build/crossings/offset` | build/crossings/offset | 63 to 71 s |
+| gain | ia_gain | 30 s | |
+| loop | both stage margins, follower_phase_margin | 54 s | |
+| input_phase | input_phase | 49 s | |
+| offset | trim_step, offset_trimmed, electrode_shift, offset_untrimmed, offset_drift | not timed, 276 s of ngspice's elapsed time | 63 to 71 s |
+| headroom | headroom | 130 s | 28 to 36 s |
+| comparator_delay | comparator_delay | 99 s | |
+| hysteresis | clean_hysteresis | 72 s | |
+| integrator_hold | integrator_hold | 5 s | |
+| follower | follower_error | 31 s | |
+
+Every block works at every crossing. Every row is met there except headroom at two crossings and trim_step at two. An earlier record of these rows, made on earlier versions of the instrumentation stage and the other blocks, agreed within 0.1 deg of phase margin, 0.002 deg of input_phase and 0.007 ns of delay. The clean pair's hysteresis, which is only reported, moved by up to 0.45 mV (1.26 mV then against 1.71 mV now at ss_cold_high).
 
 Headroom misses at two crossings. At ff_hot_low the follower's output device (xdrive) keeps 28.1 mV, because its drain is vint at the reset level of vdd/6, 0.183 V at 1.08 V, and its Vdsat is 0.155 V at 85 C. A lower density in the follower does not mend it, because the device's Vdsat stays above about 0.13 V at 85 C while its Vgs, which is the mirror copy's drain, falls much faster (the note Headroom misses at ff_hot). At ss_fast_passives the instrumentation stages' tails (xm_tail) keep 47.7 mV and the comparators' stage-1 tails 49.7 mV, because cm_ia is about 10 mV lower with fast passives (the note Headroom misses at ss_cold). The 49.6 mV that an earlier run read there came from the stage-1 tails, before the stage's present input pair.
 
