@@ -55,14 +55,14 @@ Schematic, `signoff sim benches/crossings.toml headroom` at the four crossings w
 | ss_fast_passives | 47.7 mV (missed) | both instrumentation stages' tails (xm_tail), then both comparators' stage-1 tails at 49.7 mV |
 | ff_slow_passives | 57.3 mV | integrator, follower's mirror copy |
 
-cm_ia sits 10 uA across a 10 kohm rppd Thevenin above vdd/2, so with fast passives it falls by about 10 mV. The comparators' stage-1 pairs take their common mode from cm_ia through the coupling networks, and their tail keeps 0.162 V against its Vdsat of 0.113 V. The stages' summing nodes sit near (4 vcm + cm_ia)/5, and their tails keep 0.171 V against 0.177 V at ss_cold, with a Vdsat of 0.124 V. An earlier run read 49.6 mV at this crossing from the stage-1 tails, before the stage's present input pair.
+cm_ia sits 10 uA across a 10 kohm rppd Thevenin above vdd/2, so with fast passives it falls by about 10 mV. The comparators' stage-1 pairs take their common mode from cm_ia through the coupling networks, and their tail keeps 0.162 V against its Vdsat of 0.113 V. The stages' summing nodes sit near (4 vcm + cm_ia)/5, and their tails keep 0.171 V, against 0.177 V at ss_cold, with a Vdsat of 0.124 V. An earlier run read 49.6 mV at this crossing from the stage-1 tails, before the stage's present input pair.
 
 Two changes were tried on copies, at ss_fast_passives and ss_cold (run folders build/scratch/hr_iatail and build/scratch/hr_cmp3).
 
-| Change | Stage tails | Stage-1 tails | Headroom, ss_fast_passives | Headroom, ss_cold |
+| Change | Stage tails, ss_fast_passives | Stage-1 tails, ss_fast_passives | Headroom, ss_fast_passives | Headroom, ss_cold |
 |---|---|---|---|---|
 | none | 47.7 mV | 49.7 mV | 47.7 mV | 53.0 mV |
 | stage tail and its diode at half density (368/1 in 46 fingers, diode 16/1 in two) | 58.4 mV | 49.7 mV | 49.7 mV | 55.8 mV |
 | every comparator tail finger and the tail reference 3/3 instead of 2.25/3 | 47.7 mV | 52.6 mV | 47.7 mV | 53.0 mV |
 
-With both, the next device would be the stages' top sources at 50.8 mV, which meets the crossing by 0.8 mV. Neither change is made. The stage tail would need the stage's and the whole circuit's rows run again, and the comparator tails move the trim step, the offset, the delay and the drawn pair for 2.9 mV. The crossing is listed as a miss in the README's results.
+Tail fingers of 3/2 instead of 2.25/3 gave the stage-1 tail about 7 mV more in an earlier block run, but at that shorter L the tail current moved by 7% between the corners. With both changes of the table, the next device would be the stages' top sources at 50.8 mV, which meets the crossing by 0.8 mV. Neither change is made. The stage tail would need the stage's and the whole circuit's rows run again, and the comparator tails move the trim step, the offset, the delay and the drawn pair for 2.9 mV. The crossing is listed as a miss in the README's results.
