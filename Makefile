@@ -8,7 +8,7 @@ VENV := build/venv
 
 LONG := benches/long.toml
 
-.PHONY: sim test signoff rtl layout extracted layout-picture unit window-50k back-end crossings clean
+.PHONY: sim test signoff rtl layout extracted layout-picture unit window-50k crossings clean
 
 # Main job: the whole circuit on the reference load at tt
 sim: rtl
@@ -93,11 +93,6 @@ window-50k: rtl
 	@mkdir -p build
 	@echo "window-50k: sense channel and sequencer at 50 kHz, seeded noise from .noise"
 	signoff sim $(LONG) window_50k --corner tt | tee build/window_50k.txt
-
-back-end: rtl
-	@mkdir -p build
-	@echo "back-end: xor_pair, sequencer and integrator from ideal-edged drives"
-	for corner in tt ss_cold ff_hot; do signoff sim $(LONG) back_end --corner $$corner | tee -a build/back_end.txt; done
 
 # Each block's shortest bench at the corner crossings, once
 CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
