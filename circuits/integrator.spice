@@ -91,7 +91,7 @@ xdump4 vss r4 c4 vdd sg13_lv_pmos w=0.3u l=0.13u
 * Keep the cascodes narrow, because the capacitor side's drain junction leaks
 * into the integral when held, about 5 pA a micron at ff_hot: at 6/1 the hold
 * leakage read 55 pA. A PMOS threshold falls at short L, so L sets the Vsg.
-xcascap integral cascodecap tail vdd sg13_lv_pmos w=2u l=0.35u         ; Vsg 0.07 V below a 1/1 device at ff_hot, hold leakage 21 pA
+xcascap integral cascodecap tail vdd sg13_lv_pmos w=2u l=0.35u         ; Vsg 0.07 V below a 1/1 device at ff_hot, hold leakage 15 pA
 xcasdummy sink cascodedummy tail vdd sg13_lv_pmos w=2u l=0.35u         ; matches the capacitor side
 
 * cascode gate drive, buffered copies of in_n and in_p

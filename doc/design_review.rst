@@ -289,8 +289,8 @@ carries, or the work that is still open.
 A third round reviewed the landed corners work: a CI run on a fresh clone,
 the netlists and the layout script, and runs on copies that changed one thing
 at a time. The rows below are the cases that the decks and the logic answer.
-The layout's cases (DR29, DR30), the back end's narrow pulses (DR38), the
-magnitude's settling (DR32) and the folding floor (DR34) are not taken yet.
+The layout's cases (DR29, DR30) and the folding floor (DR34) are not taken
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +339,22 @@ magnitude's settling (DR32) and the folding floor (DR34) are not taken yet.
        stage-1 tails 49.7 mV, because cm_ia is about 10 mV lower.
      - make crossings runs the headroom bench, recorded in the long runs
        (schematic, no mismatch)
+   * - DR32
+     - The function deck read the reference load's 200.0 ohm 3.0% low at tt
+       and 6.2 to 6.5% low at ss_cold. The stage's output peak was right.
+       The rectifiers' low-pass of 1 Mohm with 5 pF and the pin's 1 pF, a
+       time constant of 6.5 us at tt and 9.4 us at ss_cold, had not settled
+       in the window that opens 20 us after the excitation starts.
+     - high
+     - The low-pass keeps its 1 Mohm, which loads the stages, and its
+       capacitor falls to 1 pF, so the time constant with the pin's 1 pF is
+       2.2 us at tt and 3.1 us at ss_cold. The README's pin table states that
+       the magnitude is read from 20 us after the excitation starts, and the
+       50 kHz ripple of up to ±53% that the mean over whole periods takes
+       out. The function deck reads the load 1.31% low at tt and 1.22% low
+       at ss_cold (schematic, no mismatch).
+     - rectifier_settling bench in CI, row rectifier_settling at every corner
+       (at most 0.5%), and function_magnitude
    * - DR33
      - The phase read depends on the numerics at the scale of the stretch
        row: 1e-3 read 0.14 deg high and trapezoidal integration at 1e-3
@@ -381,3 +397,22 @@ magnitude's settling (DR32) and the folding floor (DR34) are not taken yet.
        misses.
      - make crossings runs the offset bench, recorded in the long runs
        (schematic, no mismatch)
+   * - DR38
+     - The back end added charge to narrow pulses. It read 1.223 deg for a
+       1.0 deg lag and 0.838 deg for 0.5 deg at tt, so about 0.23 deg of
+       the whole circuit's 0.40 deg at 1 deg came from it. The off side's
+       cascode drained its source node between pulses, the tail refilled it
+       at the next pulse start, and after a narrow pulse the dummy side paid
+       the tail's recharge.
+     - high
+     - The cascodes are the steering pair, each gate switched between the
+       cascode line and vdd behind a buffer of its own side's input, so no
+       node floats. The line takes its current from a copy of the reference
+       diode and carries 4 pF to vss, because the gates' charge at each edge
+       moved the range current and the tail. The back end reads within
+       0.032 deg at 0.5, 1.0, 3.0 and 19.4 deg at every corner (schematic,
+       no mismatch). With mismatch it spreads to -0.040 to +0.062 deg at
+       1.0 deg over four samples at tt, as far as the old back end spread
+       (the note Back end added charge to narrow pulses).
+     - back_end bench in CI at every corner, row back_end_narrow (at most
+       0.05 deg at 1.0 deg), and phase_equal and function
