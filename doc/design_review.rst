@@ -410,9 +410,12 @@ yet.
        node floats. The line takes its current from a copy of the reference
        diode and carries 4 pF to vss, because the gates' charge at each edge
        moved the range current and the tail. The back end reads within
-       0.032 deg at 0.5, 1.0, 3.0 and 19.4 deg at every corner (schematic,
-       no mismatch). With mismatch it spreads to -0.040 to +0.062 deg at
-       1.0 deg over four samples at tt, as far as the old back end spread
-       (the note Back end added charge to narrow pulses).
+       0.032 deg at 0.5, 1.0, 3.0 and 19.4 deg at every corner and at the
+       four crossings (schematic, no mismatch). With mismatch it spreads to
+       -0.040 to +0.062 deg at 1.0 deg and -0.098 to +0.076 deg at 19.4 deg
+       over four samples at tt, where the old back end spread -0.120 to
+       +0.113 deg at 19.4 deg on the same seeds (the note Back end added
+       charge to narrow pulses). The function deck reads 0.168 deg at tt,
+       where it read 0.395 deg.
      - back_end bench in CI at every corner, row back_end_narrow (at most
        0.05 deg at 1.0 deg), and phase_equal and function

@@ -59,9 +59,25 @@ Sign-off judges the three corners above. Each block's shortest bench also runs o
 
 No sizing inside the follower mends the first miss. At 85 C the output device's Vdsat stays above about 0.13 V at any density, and at the density that would give it 50 mV its Vgs, which holds the mirror copy's drain, lies below the copy's own Vdsat (the note Headroom misses at ff_hot). The second comes from cm_ia, which sits about 10 mV lower with fast passives (the note Headroom misses at ss_cold). Over all seven corners the trim step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits every corner (the note Trim step outside its window at the passive crossings).
 
-Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at the three sign-off corners.
+Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. Its tail is steered by two cascodes whose gates switch between the cascode line and vdd, so no node floats between pulses and the charge of each pulse follows its width down to a 0.5 deg lag (the note Back end added charge to narrow pulses). The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at the three sign-off corners.
 
-Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt, because the rectifiers' 1 Mohm, 5 pF low-pass had not settled in its window (the note Magnitude low at ss_cold). With 1 pF it reads the reference load 1.31% low at tt and 1.22% low at ss_cold, with phase errors of 0.395 and 0.358 deg (signoff sim function with --samples 0 at each corner, schematic, 12.1 and 11.9 CPU minutes). The crossings of the block benches are in the document Long runs.
+Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt, because the rectifiers' 1 Mohm, 5 pF low-pass had not settled in its window (the note Magnitude low at ss_cold). With 1 pF and the switched cascodes it reads the reference load 1.31% low at tt, 1.22% low at ss_cold and 1.61% low at ff_hot, with phase errors of 0.168, 0.125 and 0.299 deg (signoff sim function with --samples 0 at each corner, schematic, run folder build/s/fn7). The crossings of the block benches are in the document Long runs.
+
+### Phase error at 1.0 deg
+
+The table books the whole circuit's phase error at 1.0 deg against the lines of the plan's phase budget (architecture, section Budgets), at each corner without mismatch. Signed figures are in degrees, positive where the circuit reads a larger lag. phase_equal drives both channels at 40 mV, and the function deck drives the sense channel at 40 mV and the unknown at 20 mV through the electrodes.
+
+| Budget line | Budget, 40/40 and 40/20 | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| XOR, gate and steering | 0.05 | +0.001 | +0.012 | -0.030 | back_end bench at 1.0 deg, run folder build/s/be6 |
+| Channels at equal drive: stage and comparator delays, reference duty cycle | 0.35 | -0.008 | -0.044 | +0.063 | phase_equal less the back end |
+| Overdrive-dependent delay, 20 against 40 mV | 0 and 0.40 | +0.053 | +0.039 | +0.149 | comparator_delay in CI at 0.36 deg a ns |
+| Input networks and electrodes | 0.10 at 40/20 | +0.082 | +0.085 | +0.080 | input_phase in CI |
+| Source resistance against the lead capacitance | 0.05 at 40/20 | +0.040 | +0.033 | +0.037 | the function deck's remainder, not measured apart |
+| phase_equal, 40/40, whole circuit | 1.0 | -0.007 | -0.032 | +0.033 | signoff sim phase_equal --samples 0, run folder build/s/pe7 |
+| function_phase, 40/20 through the electrodes, whole circuit | 1.5 | +0.168 | +0.125 | +0.299 | signoff sim function --samples 0, run folder build/s/fn7 |
+
+The back end's share was +0.22 to +0.25 deg before its cascodes were switched, which the function deck read as 0.395 deg at tt. Mismatch adds the folding of the residual offsets and the back end's own spread, which the CI figures of phase_equal with its samples carry. Noise is silent in the transient, and its estimate from .noise is in the results table.
 
 The tolerance is shown converged on the function deck at tt. At reltol 1e-4 it reads the reference load's 1.0131 deg as 1.4080 deg and its magnitude 3.0208% low, and at 5e-5 as 1.4111 deg and 3.0207% low, 0.003 deg and 0.0001% apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function at tt, the second run with reltol 5e-5 on a copy, 10.2 and 10.6 CPU minutes). reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
 
@@ -205,7 +221,6 @@ The CPU minutes below come from the last CI run of this version on a fresh clone
 | comparator pair's configuration (DRC, LVS, extraction, channel_delay, fault) | 1 | about 3 min | | CI, wall time |
 | planted faults (gain, layout, logic) | 3, 1 and 1 | under 0.5 min | | CI |
 | window_50k | outside CI | 32 min with the kit-cell sequencer, before the clean pair was slowed | | make window-50k at tt |
-| back_end | outside CI | under 1 min | | signoff sim back_end at each corner |
 
 The last CI run of this version on a fresh clone with an empty HOME took 44 minutes on 8 cores and about 320 CPU minutes, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 212 of them and the offset bench 90. An earlier CI run of the same decks and figures, one commit of circuit comments before, took 40 minutes and about 285 CPU minutes, with the offset bench at 1.46 minutes a run on average and the phase decks 5 to 10% faster, so a run's CPU time on this machine varies by up to a quarter between runs. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
 

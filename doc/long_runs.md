@@ -2,19 +2,11 @@
 
 These runs are too long for CI. You start each one with a make target, and its result is kept here with the run that made it. Every figure below comes from the schematic with estimated wire loads.
 
-## Back end at three corners
+## Back end with the kit-cell and the co-simulated sequencer
 
-`make back-end` drives xor_pair, sequencer and integrator from ideal-edged square waves through kit inverters, at 1 MHz with the unknown lagging by 19.4 deg, range code 20. It runs one XOR window and one reference window.
+The back-end bench drives xor_pair, sequencer and integrator from ideal-edged square waves through kit inverters at 1 MHz, range code 20. It now runs in CI at every corner at lags of 0.5, 1.0, 3.0 and 19.4 deg (the README's results). Before that it ran here at 19.4 deg alone, on the integrator whose steering pair sat above cascodes that stayed on (the note Back end added charge to narrow pulses).
 
-| Corner | vref (V) | vxor (V) | phase (deg) | error (deg) | CPU |
-|---|---|---|---|---|---|
-| tt | 0.2029 | 0.0437 | 19.401 | 0.001 | 3.6 min |
-| ss_cold | 0.1671 | 0.0360 | 19.417 | 0.017 | 4.4 min |
-| ff_hot | 0.2427 | 0.0524 | 19.440 | 0.040 | 4.0 min |
-
-These runs were made with `signoff sim benches/long.toml back_end` at each corner, with the integrator's 20 pF capacitor and follower, reading vint at the follower's output. The CPU is the run's wall time on an otherwise shared machine. The deck checks only the 19.4 deg lag, where each XOR pulse is 54 ns wide, so it does not yet show the width dependence of the charge per pulse at 1.0 deg.
-
-The sequencer's window flop, counter and done are now co-simulated RTL with kit cells at its boundary (the README's section Sequencer logic). The same bench with the Verilator library that the decks use read the phase within 0.0015 deg of the kit-cell sequencer at every corner (schematic, `signoff sim benches/long.toml back_end --corner tt,ss_cold,ff_hot` for the co-simulated runs, and copies of the run folder with the earlier cell for the kit-cell runs).
+On that integrator, the bench with the Verilator library that the decks use read the phase within 0.0015 deg of the kit-cell sequencer at every corner (schematic, `signoff sim benches/long.toml back_end --corner tt,ss_cold,ff_hot` for the co-simulated runs, and copies of the run folder with the earlier cell for the kit-cell runs). So the co-simulated sequencer's own delay enters no figure.
 
 | Corner | Kit-cell sequencer (deg) | Co-simulated sequencer (deg) | CPU, kit cells | CPU, co-simulated |
 |---|---|---|---|---|
@@ -67,6 +59,8 @@ The magnitude missed its 5% at ss_cold, a corner that the locked row does not ju
 | offset_untrimmed (mV), reported | | 0.3404 | 0.2839 | 0.2795 | 0.3461 |
 | offset_drift (mV), reported | | 0.0005 | -0.0036 | 0.0022 | 0.0000 |
 | rectifier_settling (%) | at most 0.5 | 0.028 | 0.00002 | 0.00008 | 0.0055 |
+| back_end_narrow (deg), error at 1.0 deg | at most 0.05 | 0.006 | 0.018 | 0.009 | 0.029 |
+| back end's error at 0.5, 3.0 and 19.4 deg (deg), reported | | +0.026, -0.020, -0.024 | -0.011, -0.026, -0.032 | +0.018, -0.008, -0.009 | -0.031, -0.028, -0.029 |
 
 Each bench ran once at the four crossings, two runs at a time, with `signoff sim benches/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2 --out build/crossings/BENCH`, which is what `make crossings` runs for each bench. The codes were 31 and 31 at every crossing. The table gives the CPU time of each bench's four runs together, as `time` read it, and ngspice's analysis time a run where the deck ends with its resource usage.
 
@@ -88,4 +82,4 @@ Headroom misses at two crossings. At ff_hot_low the follower's output device (xd
 
 The trim step misses at both passive crossings, at 0.2773 mV (major carry) at ss_fast_passives and 0.3504 mV (mean) at ff_slow_passives. The step follows rppd, whose spread between bcs and wcs is a ratio of 1.21, and it rises 1.5% from 0 to 85 C with rppd's temperature coefficient. The major carry reads 1.4 to 2.4% below the mean at every crossing. Over the seven corners the step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits them all: a step 1% larger meets ss_fast_passives but puts ff_slow_passives at 0.354 mV. The note Trim step outside its window at the passive crossings has the figures. The trimmed offset and the electrode shift are met at every crossing.
 
-The back-end bench has not been run at the crossings yet, and the whole-circuit decks are not run there.
+The back-end bench ran at the four crossings on the integrator with switched cascodes, 2.9 to 3.4 CPU minutes a run (run folder build/crossings/back_end). Its error stays within 0.032 deg at every lag there, as at the sign-off corners. The whole-circuit decks are not run at the crossings.
