@@ -50,7 +50,7 @@ The magnitude missed its 5% at ss_cold, a corner that the locked row does not ju
 | follower_error (deg) | at most 0.05 | 0.0041 | 0.0070 | 0.0067 | 0.0043 |
 | input_phase (deg) | at most 0.10 | 0.086 | 0.080 | 0.078 | 0.088 |
 | comparator_delay (ns) | at most 1.1 | 0.085 | 0.433 | 0.240 | 0.195 |
-| integrator_hold (pA) | at most 30 | 1.09 | 12.2 | 0.57 | 20.7 |
+| integrator_hold (pA) | at most 30 | 0.87 | 6.10 | 0.73 | 15.1 |
 | clean_hysteresis (mV), reported | | 1.71 | 2.30 | 2.13 | 1.80 |
 | headroom (mV) | at least 50 | 95.7 | 28.1 (missed) | 47.7 (missed) | 57.3 |
 | trim_step (mV), mean and major carry | 0.28 to 0.35 | 0.3446 and 0.3365 | 0.2874 and 0.2833 | 0.2831 and 0.2773 (missed) | 0.3504 (missed) and 0.3442 |
@@ -82,4 +82,4 @@ Headroom misses at two crossings. At ff_hot_low the follower's output device (xd
 
 The trim step misses at both passive crossings, at 0.2773 mV (major carry) at ss_fast_passives and 0.3504 mV (mean) at ff_slow_passives. The step follows rppd, whose spread between bcs and wcs is a ratio of 1.21, and it rises 1.5% from 0 to 85 C with rppd's temperature coefficient. The major carry reads 1.4 to 2.4% below the mean at every crossing. Over the seven corners the step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits them all: a step 1% larger meets ss_fast_passives but puts ff_slow_passives at 0.354 mV. The note Trim step outside its window at the passive crossings has the figures. The trimmed offset and the electrode shift are met at every crossing.
 
-The back-end bench ran at the four crossings on the integrator with switched cascodes, 2.9 to 3.4 CPU minutes a run (run folder build/crossings/back_end). Its error stays within 0.032 deg at every lag there, as at the sign-off corners. The whole-circuit decks are not run at the crossings.
+The integrator_hold and headroom rows were run again on the integrator with switched cascodes (run folders build/crossings/integrator_hold_switched and build/crossings/headroom_switched). The hold leakage fell, from 20.7 pA to 15.1 pA at ff_slow_passives, because the idle cascode's gate now sits at vdd, and the headroom stayed within 0.1 mV. The back-end bench ran at the four crossings on the same integrator, 2.9 to 3.4 CPU minutes a run (run folder build/crossings/back_end). Its error stays within 0.032 deg at every lag there, as at the sign-off corners. The whole-circuit decks are not run at the crossings.
