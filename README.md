@@ -79,7 +79,7 @@ The table books the whole circuit's phase error at 1.0 deg against the lines of 
 
 The back end's share was +0.22 to +0.25 deg before its cascodes were switched, which the function deck read as 0.395 deg at tt. Mismatch adds the folding of the residual offsets and the back end's own spread, which the CI figures of phase_equal with its samples carry. Noise is silent in the transient, and its estimate from .noise is in the results table.
 
-The tolerance is shown converged on the function deck at tt. At reltol 1e-4 it reads the reference load's 1.0131 deg as 1.4080 deg and its magnitude 3.0208% low, and at 5e-5 as 1.4111 deg and 3.0207% low, 0.003 deg and 0.0001% apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function at tt, the second run with reltol 5e-5 on a copy, 10.2 and 10.6 CPU minutes). reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
+The tolerance is shown converged on the function deck at tt. With the switched cascodes it reads the reference load's 1.0131 deg as 1.1813 deg and its magnitude 1.312% low at reltol 1e-4, and as 1.1843 deg and 1.312% low at 5e-5, 0.003 deg apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function --samples 0 at tt, run folder build/s/fn7, and a copy with reltol 5e-5, 14.2 and 15.5 CPU minutes). The version before read 1.4080 and 1.4111 deg the same way. reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
 
 ## Set-up
 
