@@ -29,8 +29,8 @@ set width=400
 * fall back to a transient op.
 alter vtrim_mode dc = 1
 save v(cmp_u) v(cmp_s)
-* Limit the step to 10 ns, as the search does.
-tran 50n 8.5u 0 10n
+* Limit the step to 5 ns, as the search does.
+tran 50n 8.5u 0 5n
 let last = length(time) - 1
 let sign_u = v(cmp_u)[last]
 let sign_s = v(cmp_s)[last]

@@ -42,8 +42,11 @@ stop when time = 6.5u
 stop when time = 7u
 stop when time = 7.5u
 stop when time = 8u
-* Limit the step to 10 ns, as the offset bench does and for its reason.
-tran 50n 8.5u 0 10n
+* Limit the step to 5 ns. At 10 ns, the offset bench's limit, one mismatch
+* sample at ff_hot stopped with a too small timestep as the unknown
+* comparator's output stage switched after a search step (the note Search
+* stopped at a comparator's decision).
+tran 50n 8.5u 0 5n
 let read_due_us = 6
 repeat 6
   let last = length(time) - 1
