@@ -20,12 +20,15 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| phase_equal, 40/40 mV at 1 MHz, 1.0 deg lag | at most 1.0 deg | 0.160 to 0.260 tt, 0.128 to 0.244 ss_cold, 0.261 to 0.373 ff_hot | schematic | CI, phase_equal with samples |
+| phase_equal, 40/40 mV at 1 MHz, 1.0 deg lag | at most 1.0 deg | 0.001 to 0.159 tt, 0.014 to 0.142 ss_cold, 0.004 to 0.236 ff_hot | schematic | CI, phase_equal with samples |
 | phase_equal_stretch | at most 0.5 deg | met, the same figures | schematic | CI, phase_equal with samples |
-| phase_small, 40/20 mV at 1 MHz, 1.0 and 19.4 deg lag | at most 2.5 deg | 0.267 and 0.063 tt, 0.236 and 0.450 ss_cold, 0.428 and 0.234 ff_hot | schematic | CI, phase_small |
-| power at tt, in operation at 1 MHz | at most 2.5 mW | 1.575 mW (1.28 ss_cold, 1.92 ff_hot, reported) | schematic | CI, phase_small |
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.395 at tt (reads 1.408 deg for the load's 1.013 deg), codes 31 and 31 | schematic | CI, function at tt |
-| function_magnitude | at most 5% | 3.02% at tt (reads 194.0 ohm for 200.0 ohm) | schematic | CI, function at tt |
+| phase_small, 40/20 mV at 1 MHz, 1.0 and 19.4 deg lag | at most 2.5 deg | 0.050 and 0.024 tt, 0.011 and 0.415 ss_cold, 0.187 and 0.192 ff_hot | schematic | CI, phase_small |
+| power at tt, in operation at 1 MHz | at most 2.5 mW | 1.576 mW (1.28 ss_cold, 1.92 ff_hot, reported) | schematic | CI, phase_small |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.168 at tt (reads 1.181 deg for the load's 1.013 deg), codes 31 and 31 | schematic | CI, function at tt |
+| function_magnitude | at most 5% | 1.31% at tt (reads 197.4 ohm for 200.0 ohm) | schematic | CI, function at tt |
+| rectifier_settling, the rectifier's mean in the function deck's window against its settled mean | at most 0.5% | 0.0016 tt, 0.029 ss_cold, 0.00002 ff_hot % | schematic | CI, rectifier_settling |
+| back_end_narrow, back end alone at a 1.0 deg lag | at most 0.05 deg | 0.0014 tt, 0.012 ss_cold, 0.030 ff_hot | schematic | CI, back_end |
+| back end at 0.5, 3.0 and 19.4 deg, reported | none | +0.018, -0.023, -0.029 tt, +0.020, -0.003, -0.003 ss_cold, -0.031, -0.030, -0.032 ff_hot deg | schematic | CI, back_end |
 | offset_trimmed, channel input after trim | at most 0.4 mV | at most 0.169 tt, 0.145 ss_cold, 0.241 ff_hot mV | schematic | CI, offset with samples |
 | offset_untrimmed_sigma | at most 2.2 mV | 1.316 mV at tt over 30 samples | schematic | CI, offset at tt |
 | trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.309 to 0.316 tt, 0.340 to 0.343 ss_cold, 0.287 to 0.289 ff_hot | schematic | CI, offset at each corner |
@@ -40,7 +43,7 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 | input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.080 ff_hot | schematic | CI, input_phase |
 | input_phase_stage, the same at the stage outputs, reported | none | 0.084 tt, 0.087 ss_cold, 0.084 ff_hot deg | schematic | CI, input_phase |
 | comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.148 tt, 0.107 ss_cold, 0.414 ff_hot | schematic | CI, comparator_delay |
-| integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 1.92 tt, 0.58 ss_cold, 20.7 ff_hot | schematic | CI, integrator_hold |
+| integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 2.14 tt, 0.74 ss_cold, 15.1 ff_hot | schematic | CI, integrator_hold |
 | headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.0 ss_cold, 57.3 ff_hot | schematic | CI, headroom |
 | logic_reset, outputs unknown after reset | at most 0 | 0, and 0 reset_window_failures | RTL in Icarus | CI, logic_bench |
 | clean_hysteresis, reported | none | 1.84 tt, 1.87 ss_cold, 2.12 ff_hot mV at the channel input | schematic | CI, hysteresis |
@@ -210,19 +213,21 @@ The CPU minutes below come from the last CI run of this version on a fresh clone
 
 | Bench | Runs in CI | CPU a run | Budget | Measured on |
 |---|---|---|---|---|
-| phase_equal | 3 corners x 4 samples | 12.2 min on average (10.8 to 14.9), 146 min in all, at most 17.8 CPU s a simulated us | 16 min, met | CI, rusage |
-| phase_small | 3 | 17.1 to 18.6 min, 53 min in all, at most 16.3 CPU s a simulated us | 23 min, met | CI, rusage |
-| function | 1 (tt) | 12.6 min (50.25 us simulated with the search, 42,040 time points, 153,360 Newton iterations, 15.0 CPU s a simulated us) | 16 min, met | CI, rusage |
-| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.84 min on average (1.24 to 2.25), 90 min in all | 1.5 min, missed by 47 of the 49 runs | CI, rusage |
+| phase_equal | 3 corners x 4 samples | 10.1 min on average (9.2 to 12.2), 121 min in all | 16 min, met | CI, rusage |
+| phase_small | 3 | 13.7 to 14.8 min, 42 min in all | 23 min, met | CI, rusage |
+| function | 1 (tt) | 9.4 min | 16 min, met | CI, rusage |
+| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.69 min on average (0.94 to 2.50), 83 min in all | 1.5 min, missed on average | CI, rusage |
 | offset_electrodes | 4 samples at tt | 0.7 min | | CI, rusage |
 | headroom | 3 | under 0.6 min | | CI, wall time |
 | gain, loop, input_phase, comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 0.5 min | 0.5 min | CI, wall time |
+| back_end | 3 | 2.4 to 2.5 min | | CI, rusage |
+| rectifier_settling | 3 | under 0.1 min | | CI, rusage |
 | logic_bench | 1 | under 1 s | 5 min | CI, wall time |
 | comparator pair's configuration (DRC, LVS, extraction, channel_delay, fault) | 1 | about 3 min | | CI, wall time |
 | planted faults (gain, layout, logic) | 3, 1 and 1 | under 0.5 min | | CI |
 | window_50k | outside CI | 32 min with the kit-cell sequencer, before the clean pair was slowed | | make window-50k at tt |
 
-The last CI run of this version on a fresh clone with an empty HOME took 44 minutes on 8 cores and about 320 CPU minutes, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 212 of them and the offset bench 90. An earlier CI run of the same decks and figures, one commit of circuit comments before, took 40 minutes and about 285 CPU minutes, with the offset bench at 1.46 minutes a run on average and the phase decks 5 to 10% faster, so a run's CPU time on this machine varies by up to a quarter between runs. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
+The last CI run of this version on a fresh clone with an empty HOME took 37 minutes on 8 cores and about 267 CPU minutes of ngspice analysis, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 172 of them and the offset bench 83. The run before it, one commit earlier with a 10 ns step limit in the trim search, stopped in one phase_equal sample at ff_hot (the note Search stopped at a comparator's decision). An earlier CI run of the same decks and figures, one commit of circuit comments before, took 40 minutes and about 285 CPU minutes, with the offset bench at 1.46 minutes a run on average and the phase decks 5 to 10% faster, so a run's CPU time on this machine varies by up to a quarter between runs. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
 
 The offset bench misses its 1.5 minutes in 47 of its 49 runs in the last CI run, and in 17 of them in the earlier one. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time, which records five attempts), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
 
