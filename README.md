@@ -216,7 +216,7 @@ The CPU minutes below come from the last CI run of this version on a fresh clone
 | phase_equal | 3 corners x 4 samples | 10.1 min on average (9.2 to 12.2), 121 min in all | 16 min, met | CI, rusage |
 | phase_small | 3 | 13.7 to 14.8 min, 42 min in all | 23 min, met | CI, rusage |
 | function | 1 (tt) | 9.4 min | 16 min, met | CI, rusage |
-| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.69 min on average (0.94 to 2.50), 83 min in all | 1.5 min, missed on average | CI, rusage |
+| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.69 min on average (0.94 to 2.50), 83 min in all | 1.5 min, missed by 26 of the 49 runs | CI, rusage |
 | offset_electrodes | 4 samples at tt | 0.7 min | | CI, rusage |
 | headroom | 3 | under 0.6 min | | CI, wall time |
 | gain, loop, input_phase, comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 0.5 min | 0.5 min | CI, wall time |
@@ -227,8 +227,8 @@ The CPU minutes below come from the last CI run of this version on a fresh clone
 | planted faults (gain, layout, logic) | 3, 1 and 1 | under 0.5 min | | CI |
 | window_50k | outside CI | 32 min with the kit-cell sequencer, before the clean pair was slowed | | make window-50k at tt |
 
-The last CI run of this version on a fresh clone with an empty HOME took 37 minutes on 8 cores and about 267 CPU minutes of ngspice analysis, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 172 of them and the offset bench 83. The run before it, one commit earlier with a 10 ns step limit in the trim search, stopped in one phase_equal sample at ff_hot (the note Search stopped at a comparator's decision). An earlier CI run of the same decks and figures, one commit of circuit comments before, took 40 minutes and about 285 CPU minutes, with the offset bench at 1.46 minutes a run on average and the phase decks 5 to 10% faster, so a run's CPU time on this machine varies by up to a quarter between runs. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
+The last CI run of this version on a fresh clone with an empty HOME took 37 minutes on 8 cores and about 267 CPU minutes of ngspice analysis, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 172 of them and the offset bench 83. The run before it, one commit earlier with a 10 ns step limit in the trim search, stopped in one phase_equal sample at ff_hot (the note Search stopped at a comparator's decision). The previous version's two CI runs took 40 and 44 minutes and about 285 and 320 CPU minutes, with the offset bench at 1.46 and 1.84 minutes a run on average, so a run's CPU time on this machine varies by up to a quarter between runs. Against the later of those runs, phase_equal, phase_small and function took 17%, 21% and 25% less CPU in this one. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
 
-The offset bench misses its 1.5 minutes in 47 of its 49 runs in the last CI run, and in 17 of them in the earlier one. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time, which records five attempts), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
+The offset bench misses its 1.5 minutes in 26 of its 49 runs in the last CI run, and in 47 and 17 of them in the previous version's two runs. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time, which records five attempts), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
 
 Two levers of the plan were not taken, because the decks meet their budgets without them and both change the comparator cell that the drawn pair's script reads and LVS checks. The unknown comparator's clean copy still switches every period only to load its stage 2, and the trim arrays keep their 124 gate switches and inverters, which sit static in every whole-circuit deck and cost about a sixth of the circuit's device evaluations. Both belong to the pair's redraw.
