@@ -39,10 +39,10 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 | ia_dm_phase_margin | at least 45 deg | 56.9 tt, 61.3 ss_cold, 51.7 ff_hot | schematic | CI, loop |
 | ia_cm_phase_margin | at least 45 deg | 60.6 tt, 59.8 ss_cold, 64.9 ff_hot | schematic | CI, loop |
 | follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 67.2 tt, 71.0 ss_cold, 62.2 ff_hot (least of each) | schematic | CI, loop |
-| follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0050 tt, 0.0057 ss_cold, 0.0049 ff_hot | schematic | CI, follower |
+| follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0050 tt, 0.0058 ss_cold, 0.0048 ff_hot | schematic | CI, follower |
 | input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.080 ff_hot | schematic | CI, input_phase |
 | input_phase_stage, the same at the stage outputs, reported | none | 0.084 tt, 0.087 ss_cold, 0.084 ff_hot deg | schematic | CI, input_phase |
-| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.148 tt, 0.107 ss_cold, 0.414 ff_hot | schematic | CI, comparator_delay |
+| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.147 tt, 0.107 ss_cold, 0.412 ff_hot | schematic | CI, comparator_delay |
 | integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 2.14 tt, 0.74 ss_cold, 15.1 ff_hot | schematic | CI, integrator_hold |
 | headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.0 ss_cold, 57.3 ff_hot | schematic | CI, headroom |
 | logic_reset, outputs unknown after reset | at most 0 | 0, and 0 reset_window_failures | RTL in Icarus | CI, logic_bench |
