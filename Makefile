@@ -50,7 +50,7 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/comparator_pair.gds
 
-build/layout/comparator_pair.gds: layout/comparator_pair.tcl layout/resistor_layers.py circuits/comparator.spice
+build/layout/comparator_pair.gds: layout/comparator_pair.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
 	@echo "layout: drawing comparator_pair in Magic"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_pair.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
@@ -73,7 +73,7 @@ extracted: build/extracted/comparator_pair_merged.spice
 build/extracted/comparator_pair_merged.spice: build/layout/comparator_pair.gds layout/merge_fingers.py $(LVS_SCHEMATIC)
 	@echo "extracted: comparator_pair from Magic, fingers merged"
 	signoff extract -D extracted= $(PAIR_CONFIG) comparator_pair --out build/signoff/extract --to build/extracted/magic
-	$(PYTHON) layout/merge_fingers.py build/extracted/magic/comparator_pair.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/comparator_pair.spice $@ $(LVS_SCHEMATIC)
 
 # Picture of the layout for the documents
 layout-picture: build/layout/comparator_pair.gds

@@ -1,4 +1,5 @@
 Comparator delay against overdrive
+.include $ROOT/circuits/comparator_pair.spice
 
 * Supply and bias
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -6,7 +7,7 @@ vgnd vss 0 0
 iref vss ibias 10u
 xbias ibias vcm cm_ia nbias pbias vdd vss bias
 
-* Supply of the two comparators alone, for their power
+* Supply of the comparator pair alone, for its power
 vdut vdd vdd_dut 0
 
 * Trim at the nominal zero, code 31 with the half-step cell on
@@ -23,14 +24,16 @@ vsmall_p small_p cm_ia sin(0 40m 1meg)
 vsmall_n small_n cm_ia sin(0 -40m 1meg)
 rsmall_p small_p small_in_p 3k
 rsmall_n small_n small_in_n 3k
-xsmall small_in_p small_in_n small_out small_outb small_clean t5 t4 t3 t2 t1 t0 test nbias pbias vdd_dut vss comparator
 
 * Large input, 160 mV peak differential
 vlarge_p large_p cm_ia sin(0 80m 1meg)
 vlarge_n large_n cm_ia sin(0 -80m 1meg)
 rlarge_p large_p large_in_p 3k
 rlarge_n large_n large_in_n 3k
-xlarge large_in_p large_in_n large_out large_outb large_clean t5 t4 t3 t2 t1 t0 test nbias pbias vdd_dut vss comparator
+
+* The drawn pair, the small input on the unknown channel and the large on the sense channel
+xpair small_in_p small_in_n large_in_p large_in_n small_out small_outb small_clean
++ large_out large_outb large_clean t5 t4 t3 t2 t1 t0 t5 t4 t3 t2 t1 t0 test nbias pbias vdd_dut vss comparator_pair
 
 * Next-stage loads
 * Each comparator drives an XOR pair and a rectifier's gates, and clean drives a buffer's input.

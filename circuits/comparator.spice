@@ -11,15 +11,15 @@
 
 * Step reference
 * Set the unit pairs' gate CM at vdd/2 + 0.1 V so their tails see the stage-1 tail's Vds.
-xstep_src step_hi pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=2  ; 10 uA copy of pbias
+xstep_src step_hi pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=4  ; 10 uA copy of pbias, four fingers for the row's height
 xstep_res step_hi step_lo vss rppd w=1u l=14.65u b=0           ; 3.9 kohm sets the step, 39 mV unit drive at 10 uA
 xbase_res step_lo step_base vss rppd w=1u l=30.5u b=0          ; 8 kohm lifts the CM to cm_ia
-xbase_snk step_base nbias vss vss sg13_lv_nmos w=4u l=1u        ; returns the 10 uA
+xbase_snk step_base nbias vss vss sg13_lv_nmos w=4u l=1u ng=2   ; returns the 10 uA
 xbase_top vdd step_base vss rhigh w=0.5u l=29u b=0             ; 80 kohm halves vdd
 xbase_bot step_base vss vss rhigh w=0.5u l=29u b=0
 
 * Tail reference
-xref_src tail_ref pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=2   ; 10 uA copy of pbias
+xref_src tail_ref pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=4   ; 10 uA copy of pbias, as the step source
 * Give every tail finger 2.25/3, 0.63 uA a square, so the tails' Vdsat falls
 * from 0.144 to 0.112 V at ss_cold and the stage-1 tail keeps 50 mV above it.
 xref_dio tail_ref tail_ref vss vss sg13_lv_nmos w=47.25u l=3u ng=21 ; long L keeps the tails' ratio against Vds
@@ -28,9 +28,10 @@ xref_dio tail_ref tail_ref vss vss sg13_lv_nmos w=47.25u l=3u ng=21 ; long L kee
 * Halve the pair's area at twice its W/L, so its input capacitance stays near
 * 0.2% of the coupling capacitor while its lower current density keeps the
 * tail's headroom at ss_cold. Its offset, divided by the stage's gain of 4,
-* is the channel's offset before trim.
-xs1_p o1n in_p s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=32   ; 32 fingers of 0.15/0.5, W/L 9.6 at 15 uA, 2.4 um2
-xs1_n o1p in_n s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=32
+* is the channel's offset before trim. Draw it as eight 0.6 um fingers, not
+* 32 of 0.15 um, so its units are short and the inputs' tracks with them.
+xs1_p o1n in_p s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=8   ; 8 fingers of 0.6/0.5, W/L 9.6 at 15 uA, 2.4 um2
+xs1_n o1p in_n s1 vss sg13_lv_nmos w=4.8u l=0.5u ng=8
 xs1_tail s1 tail_ref vss vss sg13_lv_nmos w=144u l=3u ng=64  ; 30 uA, 64 unit tails of the same finger width
 xs1_rp vdd o1p vss rppd w=1u l=38u b=0   ; 10 kohm, 30 uA with the trim units
 xs1_rn vdd o1n vss rppd w=1u l=38u b=0
@@ -135,35 +136,35 @@ xhalf_t half_t tail_ref vss vss sg13_lv_nmos w=2.25u l=3u   ; one unit tail fing
 * Stage 2
 xs2_p o2n o1p s2 vss sg13_lv_nmos w=1.5u l=0.5u   ; gm/Id near 10 at 12 uA
 xs2_n o2p o1n s2 vss sg13_lv_nmos w=1.5u l=0.5u
-xs2_tail s2 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=2  ; 24 uA
+xs2_tail s2 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=4  ; 24 uA, four fingers for the row's height
 xs2_rp vdd o2p vss rppd w=0.5u l=49u b=0   ; 25 kohm, 0.3 V drop
 xs2_rn vdd o2n vss rppd w=0.5u l=49u b=0
 
 * Stage 3
 xs3_p o3n o2p s3 vss sg13_lv_nmos w=1.5u l=0.5u   ; gm/Id near 10 at 12 uA
 xs3_n o3p o2n s3 vss sg13_lv_nmos w=1.5u l=0.5u
-xs3_tail s3 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=2  ; 24 uA
+xs3_tail s3 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=4  ; 24 uA, four fingers for the row's height
 xs3_rp vdd o3p vss rppd w=0.5u l=49u b=0   ; 25 kohm, 0.3 V drop
 xs3_rn vdd o3n vss rppd w=0.5u l=49u b=0
 
 * Stage 4
 xs4_p o4n o3p s4 vss sg13_lv_nmos w=1.5u l=0.5u   ; gm/Id near 10 at 12 uA
 xs4_n o4p o3n s4 vss sg13_lv_nmos w=1.5u l=0.5u
-xs4_tail s4 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=2  ; 24 uA
+xs4_tail s4 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=4  ; 24 uA, four fingers for the row's height
 xs4_rp vdd o4p vss rppd w=0.5u l=49u b=0   ; 25 kohm, 0.3 V drop
 xs4_rn vdd o4n vss rppd w=0.5u l=49u b=0
 
 * Stage 5
 xs5_p o5n o4p s5 vss sg13_lv_nmos w=1.5u l=0.5u   ; gm/Id near 10 at 12 uA
 xs5_n o5p o4n s5 vss sg13_lv_nmos w=1.5u l=0.5u
-xs5_tail s5 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=2  ; 24 uA
+xs5_tail s5 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=4  ; 24 uA, four fingers for the row's height
 xs5_rp vdd o5p vss rppd w=0.5u l=49u b=0   ; 25 kohm, 0.3 V drop
 xs5_rn vdd o5n vss rppd w=0.5u l=49u b=0
 
 * Stage 6
 xs6_p o6n o5p s6 vss sg13_lv_nmos w=1.5u l=0.5u   ; gm/Id near 10 at 12 uA
 xs6_n o6p o5n s6 vss sg13_lv_nmos w=1.5u l=0.5u
-xs6_tail s6 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=2  ; 24 uA
+xs6_tail s6 nbias vss vss sg13_lv_nmos w=9.6u l=1u ng=4  ; 24 uA, four fingers for the row's height
 xs6_rp vdd o6p vss rppd w=0.5u l=49u b=0   ; 25 kohm, 0.3 V drop
 xs6_rn vdd o6n vss rppd w=0.5u l=49u b=0
 
@@ -179,7 +180,7 @@ xs6_rn vdd o6n vss rppd w=0.5u l=49u b=0
 * so no mirror node sits at zero current.
 xyp_a yp_m o6p yp_s vss sg13_lv_nmos w=1u l=0.5u
 xyp_b yp_d o6n yp_s vss sg13_lv_nmos w=1u l=0.5u
-xyp_t yp_s nbias vss vss sg13_lv_nmos w=4u l=1u     ; 10 uA
+xyp_t yp_s nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 ; 10 uA
 xyp_pm yp_m yp_m vdd vdd sg13_lv_pmos w=2u l=0.5u
 xyp_po yp yp_m vdd vdd sg13_lv_pmos w=2u l=0.5u    ; sources side a's current
 xyp_pd yp_d yp_d vdd vdd sg13_lv_pmos w=2u l=0.5u    ; matches side a's diode
@@ -190,7 +191,7 @@ xyp_ka yp_m nbias vss vss sg13_lv_nmos w=0.4u l=2u ; bleed, about 0.5 uA
 xyp_kb yp_d nbias vss vss sg13_lv_nmos w=0.4u l=2u ; bleed, matches side a's
 xyn_a yn_m o6n yn_s vss sg13_lv_nmos w=1u l=0.5u
 xyn_b yn_d o6p yn_s vss sg13_lv_nmos w=1u l=0.5u
-xyn_t yn_s nbias vss vss sg13_lv_nmos w=4u l=1u     ; 10 uA
+xyn_t yn_s nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 ; 10 uA
 xyn_pm yn_m yn_m vdd vdd sg13_lv_pmos w=2u l=0.5u
 xyn_po yn yn_m vdd vdd sg13_lv_pmos w=2u l=0.5u    ; as the yp converter
 xyn_pd yn_d yn_d vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -247,26 +248,28 @@ xcl1_n clean_m hout vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcl_p clean clean_m vdd vdd sg13_lv_pmos w=1u l=0.13u     ; drives the sequencer's clock line
 xcl_n clean clean_m vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* Wire loads, estimates
-cw_o1p o1p vss 8f
-cw_o1n o1n vss 8f
-cw_o2p o2p vss 3f
-cw_o2n o2n vss 3f
-cw_o3p o3p vss 3f
-cw_o3n o3n vss 3f
-cw_o4p o4p vss 3f
-cw_o4n o4n vss 3f
-cw_o5p o5p vss 3f
-cw_o5n o5n vss 3f
-cw_o6p o6p vss 3f
-cw_o6n o6n vss 3f
-cw_yp yp vss 2f
-cw_yn yn vss 2f
-cw_out out vss 5f
-cw_outb outb vss 5f
-cw_clean clean vss 3f
-cw_ha ha vss 2f
-cw_hb hb vss 2f
-cw_hout hout vss 2f
+* Wire loads
+* Take each net's wiring from the drawn pair's extraction, coupling included,
+* for the benches that simulate one comparator's schematic.
+cw_o1p o1p vss 35f
+cw_o1n o1n vss 37f
+cw_o2p o2p vss 9f
+cw_o2n o2n vss 7f
+cw_o3p o3p vss 11f
+cw_o3n o3n vss 9f
+cw_o4p o4p vss 14f
+cw_o4n o4n vss 13f
+cw_o5p o5p vss 17f
+cw_o5n o5n vss 16f
+cw_o6p o6p vss 21f
+cw_o6n o6n vss 28f
+cw_yp yp vss 10f
+cw_yn yn vss 13f
+cw_out out vss 8f
+cw_outb outb vss 10f
+cw_clean clean vss 5f
+cw_ha ha vss 17f
+cw_hb hb vss 12f
+cw_hout hout vss 10f
 
 .ends comparator

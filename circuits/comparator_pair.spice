@@ -9,12 +9,4 @@ xu u_in_p u_in_n u ub u_clean tu5 tu4 tu3 tu2 tu1 tu0 test nbias pbias vdd vss c
 * Sense channel
 xs s_in_p s_in_n s sb s_clean ts5 ts4 ts3 ts2 ts1 ts0 test nbias pbias vdd vss comparator
 
-* Wire loads, estimates
-cw_u_in_p u_in_p vss 4f
-cw_u_in_n u_in_n vss 4f
-cw_s_in_p s_in_p vss 4f
-cw_s_in_n s_in_n vss 4f
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-
 .ends comparator_pair

@@ -1,755 +1,726 @@
 # Comparator pair layout
 
-# Draws comparator_pair in batch Magic from the device list of
-# circuits/comparator.spice, two channels u and s. Devices stand in rows.
-# Every terminal reaches a Metal3 track in the channel next to its row on a
-# Metal2 stub: drains and sources go up, gates and bottom ends go down. Nets
-# that meet in more than one channel, and the ports, join on a Metal4 spine
-# near their stubs. The unknown channel fills the left half of each row and
-# the sense channel mirrors it in the right half, wiring included. The
-# stage-1 pairs and the trim unit pairs of both channels are split into
-# single fingers and interleaved in a common-centroid order, with dummy
-# fingers at the ends of each array.
+# Draws one comparator as a cell of its own and places it twice, the sense
+# channel as the mirror image of the unknown channel, so both channels carry
+# the same wiring. Devices stand in rows. A row has its gate tracks below the
+# devices and its drain and source tracks above, on Metal2, and every net
+# leaves a row on a Metal3 riser at a column chosen below.
 #
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator_pair.tcl
 
-set root [pwd]
-set out_dir $root/build/layout
+set out_dir [pwd]/build/layout
 file mkdir $out_dir
+drc off
+snap internal
 
-# Pitches and limits, um
-set track_pitch 0.6
-set spine_pitch 0.6
-set device_gap 0.4
-# Gap between the fingers of the matched arrays, wider to cut their coupling
-set matched_gap 1.0
-set row_width 360.0
-
-# Snap to the 5 nm grid
-proc on_grid {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
-# Paint one rectangle
-proc paint_box {layer x1 y1 x2 y2} {
+# Painting
+proc on_grid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+proc rect {layer x1 y1 x2 y2} {
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     paint $layer
 }
-
-# Via from Metal(n) to Metal(n+1) centred on x y
-# Each metal runs as a 0.2 um wire, vertical (v) or horizontal (h), or
-# square (s), and gets the via's endcap along its length only, so no pad
-# leaves a notch beside a wire.
-proc paint_via {cut lower upper x y {lower_run v} {upper_run v}} {
+# Cut between two metals, each pad long along its own wire: v, h or s
+proc via {cut lower upper x y {lower_run v} {upper_run h}} {
     foreach {layer run} [list $lower $lower_run $upper $upper_run] {
-        switch $run {
-            v {set hx 0.1; set hy 0.145}
-            h {set hx 0.145; set hy 0.1}
-            s {set hx 0.2; set hy 0.2}
-        }
-        # Keep Metal1 as wide as a contact's strap
+        switch $run {v {set hx 0.1; set hy 0.145} h {set hx 0.145; set hy 0.1} s {set hx 0.2; set hy 0.2}}
         if {$layer eq "metal1" && $run eq "v"} {set hx 0.13}
-        paint_box $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+        rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
-    paint_box $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Read the comparator's devices
-proc read_devices {path} {
-    set devices {}
-    set inside 0
-    set fh [open $path]
-    foreach line [split [read $fh] "\n"] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {[string match ".subckt comparator *" $line]} {
-            set inside 1
-            set ports [lrange $line 2 end]
-            continue
-        }
-        if {[string match ".ends*" $line]} {set inside 0}
-        if {!$inside || ![string match x* $line]} {continue}
-        set words [split [regsub -all {\s+} $line " "] " "]
-        set params [dict create ng 1]
-        set nets {}
-        set model ""
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^(\w+)=([0-9.]+)u?$} $word -> key value]} {
-                dict set params $key $value
-            } elseif {[string match "sg13_*" $word] || $word in {rppd rhigh cap_cmim}} {
-                set model $word
-            } else {
-                lappend nets $word
-            }
-        }
-        lappend devices [list [lindex $words 0] $model $nets $params]
+# Kit devices
+# Generate each size once and place it with its lower left corner at x y.
+array set made {}
+set placed 0
+proc shift {dx dy} {
+    if {abs($dx) > 0.001} {move [expr {$dx > 0 ? "e" : "w"}] [on_grid [expr {abs($dx)}]]um}
+    if {abs($dy) > 0.001} {move [expr {$dy > 0 ? "n" : "s"}] [on_grid [expr {abs($dy)}]]um}
+}
+proc device {key x y {flip 0}} {
+    global made placed
+    if {![info exists made($key)]} {
+        box -3000um -3000um -3000um -3000um
+        eval magic::gencell sg13g2::[lindex $key 0] aside [lrange $key 1 end]
+        select cell aside
+        set made($key) [lindex [cellname list self] 0]
+        delete
     }
-    close $fh
-    return [list $ports $devices]
-}
-
-lassign [read_devices $root/circuits/comparator.spice] comparator_ports devices
-
-# Pair nets of each channel
-set pair_ports {u_in_p u_in_n s_in_p s_in_n u ub u_clean s sb s_clean
-    tu5 tu4 tu3 tu2 tu1 tu0 ts5 ts4 ts3 ts2 ts1 ts0 test nbias pbias vdd vss}
-set channel_ports(u) {u_in_p u_in_n u ub u_clean tu5 tu4 tu3 tu2 tu1 tu0 test nbias pbias vdd vss}
-set channel_ports(s) {s_in_p s_in_n s sb s_clean ts5 ts4 ts3 ts2 ts1 ts0 test nbias pbias vdd vss}
-
-proc pair_net {channel net} {
-    global comparator_ports channel_ports
-    set index [lsearch -exact $comparator_ports $net]
-    if {$index >= 0} {return [lindex $channel_ports($channel) $index]}
-    return ${channel}_$net
-}
-
-# Units to place
-# A unit is one generated device: {kind model w l nf nets} where nets lists the
-# drains and sources left to right, then the gates, for a MOS; the top and
-# bottom ends for a resistor; the top and bottom plates for a capacitor.
-proc mos_unit {model w l nf drain gate source} {
-    set sd {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend sd [expr {$i % 2 == 0 ? $drain : $source}]
-    }
-    set gates [lrepeat $nf $gate]
-    return [list mos $model $w $l $nf [concat $sd $gates]]
-}
-
-proc device_unit {channel device} {
-    lassign $device name model nets params
-    set pair_nets {}
-    foreach net $nets {lappend pair_nets [pair_net $channel $net]}
-    set w [dict get $params w]
-    set l [dict get $params l]
-    set ng [dict get $params ng]
-    switch -glob $model {
-        sg13_* {
-            lassign $pair_nets drain gate source
-            return [mos_unit $model [expr {double($w) / $ng}] $l $ng $drain $gate $source]
-        }
-        cap_cmim {return [list cap $model $w $l 1 [lrange $pair_nets 0 1]]}
-        default {return [list res $model $w $l 1 [lrange $pair_nets 0 1]]}
-    }
-}
-
-# Group the devices
-array set by_name {}
-foreach device $devices {set by_name([lindex $device 0]) $device}
-
-proc finger_unit {channel name} {
-    global by_name
-    lassign $by_name($name) name model nets params
-    lassign $nets drain gate source
-    return [mos_unit $model 0.15 [dict get $params l] 1 \
-        [pair_net $channel $drain] [pair_net $channel $gate] [pair_net $channel $source]]
-}
-
-proc dummy_unit {l} {
-    return [mos_unit sg13_lv_nmos 0.15 $l 1 vss vss vss]
-}
-
-# Stage-1 array
-# Each block ABCDDCBA holds two fingers of every side of both channels
-# around its own centre, so a gradient along the row moves all four alike.
-set stage1 [list [dummy_unit 0.5] [dummy_unit 0.5]]
-for {set block 0} {$block < 16} {incr block} {
-    foreach {channel side} {u p u n s p s n s n s p u n u p} {
-        lappend stage1 [finger_unit $channel xs1_$side]
-    }
-}
-lappend stage1 [dummy_unit 0.5] [dummy_unit 0.5]
-
-# Trim array
-# Each bit from 2 up is split into blocks ABCDDCBA placed in mirror order
-# about the centre of one of two rows, so every bit's centroid is the
-# array's centre line. Bit 1's single block, and bit 0 with the half-step
-# cell, sit at the centres themselves.
-proc trim_block {bit} {
-    set block {}
-    foreach {channel side} {u p u n s p s n s n s p u n u p} {
-        lappend block [finger_unit $channel xu${bit}_$side]
-    }
-    return $block
-}
-set centre_a {}
-foreach {channel name} {u xu0_p s xhalf_p u xhalf_p s xu0_p s xu0_n u xhalf_n s xhalf_n u xu0_n} {
-    lappend centre_a [finger_unit $channel $name]
-}
-proc trim_row {bits centre} {
-    set side {}
-    foreach bit $bits {set side [concat $side [trim_block $bit]]}
-    return [concat [list [dummy_unit 1] [dummy_unit 1]] $side $centre [lreverse $side] \
-        [list [dummy_unit 1] [dummy_unit 1]]]
-}
-set trim_a [trim_row {5 4 5 3 5 4 5 2} $centre_a]
-set trim_b [trim_row {5 4 5 3 5 4 5} [trim_block 1]]
-
-# Other devices by channel
-# Split a device of more than 16 fingers into parallel pieces, so the rows
-# stay short.
-proc pieces {unit} {
-    lassign $unit kind model w l nf nets
-    if {$kind ne "mos" || $nf <= 16} {return [list $unit]}
-    lassign $nets drain source
-    set gate [lindex $nets end]
-    set result {}
-    for {set left $nf} {$left > 0} {incr left -16} {
-        lappend result [mos_unit $model $w $l [expr {min($left, 16)}] $drain $gate $source]
-    }
-    return $result
-}
-foreach group {tails nmos pmos passives} {
-    foreach channel {u s} {set group_units($group,$channel) {}}
-}
-foreach device $devices {
-    set name [lindex $device 0]
-    set model [lindex $device 1]
-    if {[regexp {^x(s1|u[0-5]|half)_[pn]$} $name]} {continue}
-    if {[regexp {^x(s1|u[0-5]|half)_t(ail)?$|^xref_dio$} $name]} {
-        set group tails
-    } elseif {$model eq "sg13_lv_nmos"} {
-        set group nmos
-    } elseif {$model eq "sg13_lv_pmos"} {
-        set group pmos
-    } else {
-        set group passives
-    }
-    foreach channel {u s} {
-        set group_units($group,$channel) [concat $group_units($group,$channel) \
-            [pieces [device_unit $channel $device]]]
-    }
-}
-
-# Start the cell
-drc off
-snap internal
-cellname rename (UNNAMED) comparator_pair
-load comparator_pair
-
-# Generate each size once, aside, and keep its cell and width
-array set cell_of {}
-array set width_of {}
-proc generate {unit} {
-    global cell_of width_of
-    lassign $unit kind model w l nf
-    set key [list $model $w $l $nf]
-    if {[info exists cell_of($key)]} {return $key}
-    box -2000um -2000um -2000um -2000um
-    switch $kind {
-        mos {
-            magic::gencell sg13g2::$model aside w $w l $l nf $nf m 1 \
-                topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 guard 0
-        }
-        res {
-            magic::gencell sg13g2::$model aside w $w l $l m 1 nx 1 bar 0
-        }
-        cap {
-            magic::gencell sg13g2::$model aside w $w l $l
-        }
-    }
-    select cell aside
-    set cell_of($key) [lindex [cellname list self] 0]
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $made($key)
+    set name d[incr placed]
+    identify $name
+    select cell $name
+    if {$flip} {upsidedown}
     lassign [box values] x1 y1 x2 y2
-    set width_of($key) [expr {$x2 - $x1}]
-    delete
-    return $key
-}
-
-# Unit geometry
-# A MOS's drains and sources stand at first + i * pitch from its left edge,
-# by the generator's rules.
-proc mos_pitch {w l} {
-    return [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
-}
-proc unit_width {unit} {
-    global width_of
-    set key [generate $unit]
-    if {[lindex $unit 0] eq "cap"} {
-        # Leave room for the top plate's via stack
-        return [expr {$width_of($key) + 3.5}]
-    }
-    return $width_of($key)
-}
-
-# Terminals of a unit placed at x, each {net x direction}
-proc unit_terminals {unit x} {
-    lassign $unit kind model w l nf nets
-    set terminals {}
-    switch $kind {
-        mos {
-            set pitch [mos_pitch $w $l]
-            set first [expr {$x + 0.15 + ($model eq "sg13_lv_pmos" ? 0.31 : 0)}]
-            for {set i 0} {$i <= $nf} {incr i} {
-                lappend terminals [list [lindex $nets $i] [expr {$first + $i * $pitch}] up]
-            }
-            for {set i 0} {$i < $nf} {incr i} {
-                lappend terminals [list [lindex $nets [expr {$nf + 1 + $i}]] \
-                    [expr {$first + ($i + 0.5) * $pitch}] down]
-            }
-        }
-        res {
-            set cx [expr {$x + [unit_width $unit] / 2.0}]
-            lappend terminals [list [lindex $nets 0] $cx up] [list [lindex $nets 1] $cx down]
-        }
-        cap {
-            lappend terminals [list [lindex $nets 0] [expr {$x + [unit_width $unit] - 2.1}] up] \
-                [list [lindex $nets 1] [expr {$x + 0.3}] down]
-        }
-    }
-    return $terminals
+    shift [expr {$x - $x1}] [expr {$y - $y1}]
+    select cell $name
+    return [concat [box values] $name]
 }
 
 # Rows
-# Each group fills rows whose left half holds the unknown channel and whose
-# right half holds the sense channel in mirror order, so the two channels see
-# alike wiring.
-proc chunks {units limit} {
-    global device_gap
-    set result {}
-    set chunk {}
-    set width 0
-    foreach unit $units {
-        set next [expr {[unit_width $unit] + $device_gap}]
-        if {$width + $next > $limit && [llength $chunk] > 0} {
-            lappend result $chunk
-            set chunk {}
-            set width 0
-        }
-        lappend chunk $unit
-        set width [expr {$width + $next}]
+# A row sets the height of its gate and drain-source tracks, each a list of
+# slots from the devices outwards, and a slot holds nets whose spans are apart.
+# Given the gates and height of an upper row, the row is a pair: the upper
+# row stands upside down over the drain-source tracks, which both rows share,
+# and its gate tracks lie above it. Where the two rows' contacts do not stand
+# one over the other with the same net, every track that the lower row
+# reaches must lie below every track that the upper row reaches, so their
+# stubs never overlap; a net of both rows may then take a second track of
+# the upper row's own, written ^net.
+proc row {stack type gate_slots sd_slots height {upper_gate_slots {}} {upper_height 0}} {
+    global stack_y row_y row_stack row_type gate_y upper_gate_y sd_y upper_sd_y spans device_y device_top upper_y level
+    set row_stack $stack
+    set row_y $stack_y($stack)
+    array unset gate_y
+    array unset upper_gate_y
+    array unset sd_y
+    array unset upper_sd_y
+    array unset spans
+    set row_type $type
+    set level lower
+    set y [expr {$row_y + 0.5}]
+    foreach slot [lreverse $gate_slots] {
+        foreach net $slot {set gate_y($net) $y}
+        set y [expr {$y + 0.5}]
     }
-    if {[llength $chunk] > 0} {lappend result $chunk}
-    return $result
-}
-proc mirrored_rows {group type} {
-    global group_units row_width
-    set u_chunks [chunks $group_units($group,u) [expr {$row_width / 2.0}]]
-    set s_chunks [chunks $group_units($group,s) [expr {$row_width / 2.0}]]
-    set rows {}
-    foreach u_chunk $u_chunks s_chunk $s_chunks {
-        lappend rows [list $type [concat $u_chunk [lreverse $s_chunk]] 1]
-    }
-    return $rows
-}
-set rows [concat [mirrored_rows passives nmos] [mirrored_rows pmos pmos] [mirrored_rows nmos nmos] \
-    [list [list nmos $stage1 0] [list nmos $trim_a 0] [list nmos $trim_b 0]] [mirrored_rows tails nmos]]
-set row_count [llength $rows]
-
-# Centre every row on one axis, so each row's halves mirror about it
-set row_left 2.0
-set widest 0
-for {set r 0} {$r < $row_count} {incr r} {
-    set gap [expr {[lindex $rows $r 2] ? $device_gap : $matched_gap}]
-    set row_gap($r) $gap
-    set width [expr {-$gap}]
-    foreach unit [lindex $rows $r 1] {set width [expr {$width + [unit_width $unit] + $gap}]}
-    set row_width_of($r) $width
-    set widest [expr {max($widest, $width)}]
-}
-set axis [expr {round(($row_left + $widest / 2.0) * 100.0) / 100.0}]
-for {set r 0} {$r < $row_count} {incr r} {
-    set row_start($r) [on_grid [expr {$axis - $row_width_of($r) / 2.0}]]
-}
-
-# Stubs of every row, each {net x zone}
-# Zone 2r lies below row r and takes its down stubs, zone 2r+1 above it
-# takes its up stubs and the tap's. Zones 2r+1 and 2r+2 share one channel.
-set stubs {}
-set cap_columns {}
-for {set r 0} {$r < $row_count} {incr r} {
-    lassign [lindex $rows $r] type units mirrored
-    set x $row_start($r)
-    foreach unit $units {
-        foreach terminal [unit_terminals $unit $x] {
-            lassign $terminal net tx direction
-            lappend stubs [list $net $tx [expr {$direction eq "up" ? 2 * $r + 1 : 2 * $r}]]
-        }
-        if {[lindex $unit 0] eq "cap"} {
-            foreach column [unit_terminals $unit $x] {lappend cap_columns [list [lindex $column 1] $r]}
-        }
-        set x [expr {$x + [unit_width $unit] + $row_gap($r)}]
-    }
-    lappend stubs [list [expr {$type eq "pmos" ? "vdd" : "vss"}] [expr {$row_start($r) - 1.0}] [expr {2 * $r + 1}]]
-}
-
-# Stage-1 inputs and outputs, whose wiring sets the comparator's delay
-# and the channels' phase
-proc critical {net} {
-    return [regexp {^[us]_(o1[pn]|in_[pn])$} $net]
-}
-
-# Order of the stage-1 outputs in a matched row's zone, so both channels
-# lie at the same mean distance from the row. Alternate rows swap the
-# channels, so each channel's outputs are neighbours in some rows.
-proc critical_order {net zone} {
-    set order [expr {($zone / 2) % 2 ? {s_o1n u_o1n u_o1p s_o1p s_in_p u_in_p u_in_n s_in_n}
-        : {u_o1n s_o1n s_o1p u_o1p u_in_p s_in_p s_in_n u_in_n}}]
-    return [lsearch -exact $order $net]
-}
-
-# The same net of the other channel, or "" for a shared net
-proc partner {net} {
-    if {[regexp {^(u|s)(_.*|b|)$} $net -> channel rest]} {
-        return [expr {$channel eq "u" ? "s" : "u"}]$rest
-    }
-    if {[regexp {^t(u|s)([0-5])$} $net -> channel bit]} {
-        return t[expr {$channel eq "u" ? "s" : "u"}]$bit
-    }
-    return ""
-}
-proc side {net} {
-    if {[partner $net] eq ""} {return shared}
-    return [expr {[string match u* $net] || [string match tu* $net] ? "u" : "s"}]
-}
-
-# Spines
-# A net in two zones or more, or a port, gets a Metal4 spine in the free
-# column nearest the median of its stubs.
-array set net_xs {}
-array set net_zones {}
-foreach stub $stubs {
-    lassign $stub net x zone
-    lappend net_xs($net) $x
-    lappend net_zones($net) $zone
-}
-foreach net $pair_ports {
-    if {![info exists net_xs($net)]} {error "port $net has no device"}
-}
-
-# Keep a free column beside every spine, and four beside a stage-1 net's
-# spine, because parallel spines couple the late stages back into stage 1.
-array set column_use {}
-proc column_free {column radius low high} {
-    global column_use
-    foreach used [array names column_use] {
-        foreach span $column_use($used) {
-            lassign $span a b reach
-            if {abs($used - $column) <= max($radius, $reach) && $a <= $high && $low <= $b} {return 0}
-        }
-    }
-    return 1
-}
-# Keep the capacitors' via stacks clear
-foreach entry $cap_columns {
-    lassign $entry x r
-    set column [expr {int(round($x / $spine_pitch))}]
-    lappend column_use($column) [list [expr {2 * $r + 0.5}] [expr {2 * $r + 0.5}] 1]
-}
-array set spine_x {}
-array set spine_span {}
-proc spine_column {net start} {
-    global net_zones column_use spine_x spine_span spine_pitch
-    set zones [lsort -integer -unique $net_zones($net)]
-    set low [lindex $zones 0]
-    set high [lindex $zones end]
-    if {$low == $high} {incr high}
-    set radius [expr {[critical $net] ? 4 : 1}]
-    for {set step 0} {$step < 4000} {incr step} {
-        set column [expr {$start + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
-        if {$column >= 1 && [column_free $column $radius $low $high]} {break}
-    }
-    lappend column_use($column) [list $low $high $radius]
-    set spine_x($net) [expr {$column * $spine_pitch}]
-    set spine_span($net) [list $low $high]
-}
-# Place the unknown channel's spines and mirror each into the sense channel
-set spined {}
-foreach net [array names net_xs] {
-    set zones [lsort -integer -unique $net_zones($net)]
-    if {[llength $zones] > 1 || $net in $pair_ports} {lappend spined $net}
-}
-foreach order {u shared} {
-    foreach net [lsort $spined] {
-        if {[side $net] ne $order} {continue}
-        set xs [lsort -real $net_xs($net)]
-        set median [lindex $xs [expr {[llength $xs] / 2}]]
-        if {$order eq "u"} {
-            # Keep the unknown channel's spines in its own half
-            set median [expr {min($median, $axis - 4.0)}]
-        }
-        spine_column $net [expr {int(round($median / $spine_pitch))}]
-        if {$order eq "u" && [partner $net] in $spined} {
-            set mirror [expr {2.0 * $axis - $spine_x($net)}]
-            spine_column [partner $net] [expr {int(round($mirror / $spine_pitch))}]
-        }
-    }
-}
-foreach net [lsort $spined] {
-    if {![info exists spine_x($net)]} {
-        set xs [lsort -real $net_xs($net)]
-        spine_column $net [expr {int(round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch))}]
-    }
-}
-
-# Tracks
-# Pack each zone's nets onto tracks, left edge first, with 0.5 um between
-# the pieces that share a track. The stage-1 nets come first, nearest the
-# row, with two free tracks on either side, because their wiring
-# capacitance sets the comparator's delay and a swinging neighbour would
-# feed the late stages back into stage 1. Vss shields were tried and added
-# 170 fF each. In a mirrored row's zone a sense net shares its partner's
-# track.
-array set track_index {}
-array set track_extent {}
-array set zone_tracks {}
-array set zone_net_xs {}
-foreach stub $stubs {
-    lassign $stub net x zone
-    lappend zone_net_xs($zone,$net) $x
-}
-for {set zone 0} {$zone < 2 * $row_count} {incr zone} {
-    set pieces {}
-    foreach key [array names zone_net_xs $zone,*] {
-        set net [lindex [split $key ,] 1]
-        set xs $zone_net_xs($key)
-        if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
-        set xs [lsort -real $xs]
-        set low [expr {[lindex $xs 0] - 0.2}]
-        set high [expr {max([lindex $xs end] + 0.2, $low + 1.0)}]
-        lappend pieces [list [expr {[critical $net] ? 0 : 1}] $low $high $net [critical_order $net $zone]]
-    }
-    set ends {}
-    # In a mirrored row's zone a sense net takes its partner's track
-    set mirrored [lindex $rows [expr {$zone / 2}] 2]
-    array unset extent_of
-    foreach piece $pieces {set extent_of([lindex $piece 3]) [lrange $piece 1 2]}
-    array unset taken
-    foreach piece [lsort -integer -index 0 [lsort -integer -index 4 [lsort -real -index 1 $pieces]]] {
-        lassign $piece rank low high net
-        if {[info exists taken($net)]} {continue}
-        set partner_net [partner $net]
-        set pair [expr {$mirrored && [info exists extent_of($partner_net)]}]
-        if {$pair} {
-            # Share a track only where the two pieces stay apart
-            lassign $extent_of($partner_net) a b
-            if {!($high + 0.5 < $a || $b + 0.5 < $low)} {set pair 0}
-        }
-        set index -1
-        if {$rank == 0} {
-            set spacers 2
-            if {[llength $ends] == 0} {
-                for {set k 0} {$k < $spacers} {incr k} {lappend ends 1e9}
+    set device_y [expr {$y + 0.3}]
+    set device_top [expr {$device_y + $height}]
+    set y [expr {$device_top + 0.5}]
+    foreach slot $sd_slots {
+        foreach net $slot {
+            if {[string index $net 0] eq "^"} {
+                set upper_sd_y([string range $net 1 end]) $y
+            } else {
+                set sd_y($net) $y
             }
-            set index [llength $ends]
-            lappend ends 1e9
-            for {set k 0} {$k < $spacers} {incr k} {lappend ends 1e9}
+        }
+        set y [expr {$y + 0.5}]
+    }
+    if {$upper_height > 0} {
+        set upper_y $y
+        set y [expr {$upper_y + $upper_height + 0.8}]
+        foreach slot $upper_gate_slots {
+            foreach net $slot {set upper_gate_y($net) $y}
+            set y [expr {$y + 0.5}]
+        }
+    }
+    set row_y $y
+}
+proc upper {x list} {
+    global level
+    set level upper
+    set x [place $x $list]
+    set level lower
+    return $x
+}
+
+# One MOS of nf fingers at x, sources at both ends
+proc mos {model w l nf x drain gate source} {
+    global device_y upper_y gate_y upper_gate_y sd_y upper_sd_y spans level
+    set pitch [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
+    set first [expr {$x + ($model eq "pmos" ? 0.46 : 0.15)}]
+    set flip [expr {$level eq "upper"}]
+    lassign [device [list sg13_lv_$model w $w l $l nf $nf m 1 topc 0 botc 1 \
+        viasrc 0 viadrn 0 viagate 0 guard 0 conn_gates 0] $x [expr {$flip ? $upper_y : $device_y}] $flip] x1 y1 x2 y2 name
+    set contact [expr {$flip ? $y2 - 0.37 - $w / 2.0 : $y1 + 0.37 + $w / 2.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [expr {$i % 2 ? $drain : $source}]
+        set sx [expr {$first + $i * $pitch}]
+        if {$flip && [info exists upper_sd_y($net)]} {
+            set y $upper_sd_y($net)
+            lappend spans(upper_sd,$net) $sx
         } else {
-            if {$pair} {
-                lassign $extent_of($partner_net) a b
-                set reach [expr {max($high, $b)}]
-                set start [expr {min($low, $a)}]
-            } else {
-                set reach $high
-                set start $low
-            }
-            for {set t 0} {$t < [llength $ends]} {incr t} {
-                if {[lindex $ends $t] + 0.5 < $start} {set index $t; break}
-            }
-            if {$index < 0} {
-                set index [llength $ends]
-                lappend ends $reach
-            } else {
-                lset ends $index $reach
-            }
+            set y $sd_y($net)
+            lappend spans(sd,$net) $sx
         }
-        foreach member [expr {$pair ? [list $net $partner_net] : [list $net]}] {
-            set track_index($zone,$member) $index
-            set track_extent($zone,$member) $extent_of($member)
-            set taken($member) 1
-        }
+        rect metal1 [expr {$sx - 0.13}] [expr {min($contact, $y)}] [expr {$sx + 0.13}] [expr {max($contact, $y)}]
+        via via1 metal1 metal2 $sx $y
     }
-    set zone_tracks($zone) [llength $ends]
-}
-
-# Number a down zone from the top, so its first tracks lie next to its row
-proc track_number {zone index} {
-    global zone_tracks
-    if {$zone % 2 == 0} {return [expr {$zone_tracks($zone) - 1 - $index}]}
-    return $index
-}
-
-# Place one unit with its lower left at x y
-# Returns its upper right corner and its terminals, each {net x y direction}
-# at the centre of its via pad.
-set unit_count 0
-proc place_unit {unit x y} {
-    global unit_count cell_of width_of
-    lassign $unit kind model w l nf nets
-    set key [generate $unit]
-    set name u[incr unit_count]
-    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    getcell $cell_of($key)
-    identify $name
-    select cell $name
-    # Align the bounding box, which getcell may not put at the box
-    lassign [box values] x1 y1 x2 y2
-    set dx [on_grid [expr {$x - $x1}]]
-    set dy [on_grid [expr {$y - $y1}]]
-    if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [on_grid [expr {abs($dx)}]]um}
-    if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [on_grid [expr {abs($dy)}]]um}
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    if {abs($x1 - $x) > 0.01 || abs($x2 - $x1 - $width_of($key)) > 0.01} {
-        error "unit $name ($key) stands at $x1 to $x2, not at $x"
-    }
-    set terminals {}
-    switch $kind {
-        mos {
-            set pmos [expr {$model eq "sg13_lv_pmos"}]
-            set gate_top [expr {$y2 - ($pmos ? 0.31 : 0.18)}]
-            set middle [expr {$gate_top - $w / 2.0}]
-            set gate_contact [expr {$y1 + 0.15}]
-            set pad_up [expr {$y2 + 0.45}]
-            set pad_down [expr {$y1 - 0.4}]
-            foreach terminal [unit_terminals $unit $x1] {
-                lassign $terminal net tx direction
-                if {$direction eq "up"} {
-                    paint_box metal1 [expr {$tx - 0.13}] [expr {$middle - 0.08}] [expr {$tx + 0.13}] $pad_up
-                    paint_via via1 metal1 metal2 $tx $pad_up
-                    lappend terminals [list $net $tx $pad_up up]
-                } else {
-                    paint_box metal1 [expr {$tx - 0.13}] $pad_down [expr {$tx + 0.13}] $gate_contact
-                    paint_via via1 metal1 metal2 $tx $pad_down
-                    lappend terminals [list $net $tx $pad_down down]
-                }
-            }
-        }
-        res {
-            lassign [unit_terminals $unit $x1] top bottom
-            lappend terminals [concat [lrange $top 0 1] [expr {$y2 - 0.93}] up]
-            lappend terminals [concat [lrange $bottom 0 1] [expr {$y1 + 0.93}] down]
-        }
-        cap {
-            # Top plate to the right through TopVia1, bottom plate at the left edge
-            set cx [expr {($x1 + $x2) / 2.0}]
-            set cy [expr {($y1 + $y2) / 2.0}]
-            set half [expr {$w / 2.0}]
-            lassign [unit_terminals $unit $x1] top bottom
-            set tx [lindex $top 1]
-            set bx [lindex $bottom 1]
-            paint_box metal6 [expr {$cx - $half + 0.2}] [expr {$cy - 0.82}] [expr {$tx + 0.82}] [expr {$cy + 0.82}]
-            paint_box metal5 [expr {$tx - 0.45}] [expr {$cy - 0.45}] [expr {$tx + 0.45}] [expr {$cy + 0.45}]
-            paint_box via5 [expr {$tx - 0.31}] [expr {$cy - 0.31}] [expr {$tx + 0.31}] [expr {$cy + 0.31}]
-            foreach sx [list $tx $bx] {
-                paint_via via4 metal4 metal5 $sx $cy s s
-                paint_via via3 metal3 metal4 $sx $cy s s
-                paint_via via2 metal2 metal3 $sx $cy s s
-            }
-            lappend terminals [list [lindex $top 0] $tx $cy up]
-            lappend terminals [list [lindex $bottom 0] $bx $cy down]
-            set x2 [expr {$x1 + [unit_width $unit]}]
-        }
-    }
-    return [list $x2 $y2 $terminals]
-}
-
-# Tracks of a zone from y up, and the top of the zone
-array set zone_base {}
-proc zone_top {zone y} {
-    global zone_base zone_tracks track_pitch
-    set zone_base($zone) $y
-    return [expr {$y + $zone_tracks($zone) * $track_pitch}]
-}
-proc track_y {zone net} {
-    global track_index
-    return [index_y $zone $track_index($zone,$net)]
-}
-proc index_y {zone index} {
-    global zone_base track_pitch
-    return [expr {$zone_base($zone) + [track_number $zone $index] * $track_pitch}]
-}
-
-# Rows, bottom up
-set pads {}
-set y [zone_top 0 0.5]
-set right_edge 0
-for {set r 0} {$r < $row_count} {incr r} {
-    lassign [lindex $rows $r] type units mirrored
-    set y0 [expr {$y + 0.5}]
-    set x $row_start($r)
-    set top $y0
-    foreach unit $units {
-        lassign [place_unit $unit $x $y0] x2 y2 terminals
-        foreach terminal $terminals {
-            lassign $terminal net tx ty direction
-            lappend pads [list $net $tx $ty [expr {$direction eq "up" ? 2 * $r + 1 : 2 * $r}]]
-        }
-        set x [expr {$x2 + $row_gap($r)}]
-        set top [expr {max($top, $y2)}]
-    }
-    set right_edge [expr {max($right_edge, $x)}]
-
-    # Tap strip above the devices
-    set tap [expr {$top + 1.0}]
-    set tap_x [expr {$row_start($r) - 1.0}]
-    if {$type eq "pmos"} {
-        # Reach below the devices' own wells, so their lower edges leave no notch.
-        paint_box nwell [expr {$row_start($r) - 1.7}] [expr {$y0 - 0.4}] [expr {$x + 0.5}] [expr {$tap + 0.45}]
-        set diffusion nsd
-        set contact nsc
-        set tap_net vdd
+    # Gate bar beyond the gate contacts, then out to the gate track
+    set gx [expr {$first + $pitch / 2.0}]
+    set last [expr {$gx + ($nf - 1) * $pitch + 0.13}]
+    if {$flip} {
+        rect metal1 [expr {$gx - 0.13}] [expr {$y2 - 0.1}] $last [expr {$y2 + 0.13}]
+        rect metal1 [expr {$gx - 0.13}] [expr {$y2 + 0.13}] [expr {$gx + 0.13}] $upper_gate_y($gate)
+        via via1 metal1 metal2 $gx $upper_gate_y($gate)
+        lappend spans(upper,$gate) $gx
     } else {
-        set diffusion psd
+        rect metal1 [expr {$gx - 0.13}] [expr {$y1 - 0.13}] $last [expr {$y1 + 0.1}]
+        rect metal1 [expr {$gx - 0.13}] $gate_y($gate) [expr {$gx + 0.13}] [expr {$y1 - 0.13}]
+        via via1 metal1 metal2 $gx $gate_y($gate)
+        lappend spans(gate,$gate) $gx
+    }
+    return [expr {$model eq "pmos" ? $x2 - 0.3 : $x2 + 0.45}]
+}
+
+# Devices side by side from x, each {model w l nf drain gate source}
+proc place {x list} {
+    foreach unit $list {
+        lassign $unit model w l nf drain gate source
+        set x [mos $model $w $l $nf $x $drain $gate $source]
+    }
+    return $x
+}
+
+# Risers
+# Each net leaves its rows on Metal3 columns given here; a row's track
+# reaches the nearest column of its net and a via drops onto it.
+array set riser_x {}
+array set riser_ys {}
+proc column {net args} {
+    global riser_x
+    foreach x $args {lappend riser_x($net) $x}
+}
+# Rows of the left stack take columns left of 44.3, the right stack's right of it
+proc nearest {net x} {
+    global riser_x row_stack
+    set best ""
+    foreach rx $riser_x($net) {
+        if {$row_stack eq "left" && $rx > 44.3 || $row_stack eq "right" && $rx < 44.3} {continue}
+        if {$best eq "" || abs($rx - $x) < abs($best - $x)} {set best $rx}
+    }
+    if {$best eq ""} {error "no column of $net for the $row_stack stack"}
+    return $best
+}
+# Join a point on Metal2 to its net's nearest column
+proc join_column {net x y} {
+    global riser_ys
+    set rx [nearest $net $x]
+    rect metal2 [expr {min($x, $rx) - 0.145}] [expr {$y - 0.1}] [expr {max($x, $rx) + 0.145}] [expr {$y + 0.1}]
+    via via2 metal2 metal3 $rx $y h v
+    lappend riser_ys($net,$rx) $y
+}
+proc finish_row {tap_net} {
+    global spans gate_y upper_gate_y sd_y upper_sd_y riser_x riser_ys row_type row_y device_y row_stack stack_y
+    set slots {}
+    set left 1e9
+    set right -1e9
+    foreach key [lsort [array names spans]] {
+        lassign [split $key ,] kind net
+        switch $kind {
+            gate {set y $gate_y($net)}
+            upper {set y $upper_gate_y($net)}
+            sd {set y $sd_y($net)}
+            upper_sd {set y $upper_sd_y($net)}
+        }
+        set xs [lsort -real $spans($key)]
+        set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        if {[info exists riser_x($net)]} {
+            set rx [nearest $net $middle]
+            lappend xs $rx
+            via via2 metal2 metal3 $rx $y h v
+            lappend riser_ys($net,$rx) $y
+        }
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.145}]
+        set x2 [expr {[lindex $xs end] + 0.145}]
+        # Keep a short track at Metal2's least area
+        if {$x2 - $x1 < 0.8} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.4}]
+            set x2 [expr {$middle + 0.4}]
+        }
+        rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+        box [on_grid $x1]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x1 + 0.2}]]um [on_grid [expr {$y + 0.1}]]um
+        label $net c metal2
+        foreach {other a b name} $slots {
+            if {abs($other - $y) < 0.01 && $x1 < $b + 0.3 && $a < $x2 + 0.3} {error "tracks of $name ($a to $b) and $net ($x1 to $x2) meet at y $y"}
+        }
+        lappend slots $y $x1 $x2 $net
+        set left [expr {min($left, $x1)}]
+        set right [expr {max($right, $x2)}]
+    }
+    # Tap strip above the tracks, joined to the tap net's column
+    set rx [nearest $tap_net $left]
+    set x1 [expr {min($left, $rx - 0.5)}]
+    set x2 [expr {max($right, $rx + 0.5)}]
+    set tap [expr {$row_y + 0.3}]
+    if {$row_type eq "pmos"} {
+        rect nwell [expr {$x1 - 0.6}] [expr {$device_y - 0.4}] [expr {$x2 + 0.6}] [expr {$tap + 0.6}]
+        set implant nsd
+        set contact nsc
+    } else {
+        set implant psd
         set contact psc
-        set tap_net vss
     }
-    paint_box $diffusion [expr {$row_start($r) - 1.3}] [expr {$tap - 0.15}] [expr {$x + 0.1}] [expr {$tap + 0.15}]
-    paint_box metal1 [expr {$row_start($r) - 1.3}] [expr {$tap - 0.14}] [expr {$x + 0.1}] [expr {$tap + 0.14}]
-    paint_box $contact [expr {$row_start($r) - 1.23}] [expr {$tap - 0.08}] [expr {$x + 0.03}] [expr {$tap + 0.08}]
-    paint_via via1 metal1 metal2 $tap_x $tap
-    lappend pads [list $tap_net $tap_x $tap [expr {2 * $r + 1}]]
-
-    # Channel above: this row's up zone, then the next row's down zone
-    set y [zone_top [expr {2 * $r + 1}] [expr {$tap + 1.0}]]
-    if {$r + 1 < $row_count} {
-        set y [zone_top [expr {2 * $r + 2}] $y]
+    rect $implant $x1 [expr {$tap - 0.15}] $x2 [expr {$tap + 0.15}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$tap - 0.08}] [expr {$x2 - 0.07}] [expr {$tap + 0.08}]
+    rect metal1 $x1 [expr {$tap - 0.14}] $x2 [expr {$tap + 0.14}]
+    foreach cx $riser_x($tap_net) {
+        if {$cx < $x1 + 0.3 || $cx > $x2 - 0.3} {continue}
+        via via1 metal1 metal2 $cx $tap h s
+        via via2 metal2 metal3 $cx $tap s v
+        lappend riser_ys($tap_net,$cx) $tap
     }
+    set row_y [expr {$tap + ($row_type eq "pmos" ? 1.3 : 0.6)}]
+    set stack_y($row_stack) $row_y
 }
-set top_edge $y
-
-# Stubs on Metal2 from each pad to its track
-foreach pad $pads {
-    lassign $pad net x ty zone
-    set yt [track_y $zone $net]
-    paint_box metal2 [expr {$x - 0.1}] [expr {min($ty, $yt) - 0.1}] [expr {$x + 0.1}] [expr {max($ty, $yt) + 0.1}]
-    paint_via via2 metal2 metal3 $x $yt v h
-}
-
-# Tracks on Metal3, and spines on Metal4
-array set spine_low {}
-array set spine_high {}
-foreach key [array names track_index] {
-    lassign [split $key ,] zone net
-    set yt [track_y $zone $net]
-    lassign $track_extent($key) x1 x2
-    paint_box metal3 $x1 [expr {$yt - 0.1}] $x2 [expr {$yt + 0.1}]
-    if {[info exists spine_x($net)]} {
-        paint_via via3 metal3 metal4 $spine_x($net) $yt h v
-        if {![info exists spine_low($net)] || $yt < $spine_low($net)} {set spine_low($net) $yt}
-        if {![info exists spine_high($net)] || $yt > $spine_high($net)} {set spine_high($net) $yt}
+proc risers {} {
+    global riser_ys
+    set drawn {}
+    foreach key [lsort [array names riser_ys]] {
+        lassign [split $key ,] net x
+        set ys [lsort -real $riser_ys($key)]
+        set y1 [expr {[lindex $ys 0] - 0.145}]
+        set y2 [expr {[lindex $ys end] + 0.145}]
+        rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        foreach {other a b c} $drawn {
+            if {abs($a - $x) < 0.45 && $y1 < $c + 0.3 && $b < $y2 + 0.3} {error "columns of $other ($a) and $net ($x) meet"}
+        }
+        lappend drawn $net $x $y1 $y2
     }
 }
-foreach net [array names spine_x] {
-    set sx $spine_x($net)
-    set high [expr {max($spine_high($net), $spine_low($net) + 0.8)}]
-    paint_box metal4 [expr {$sx - 0.1}] [expr {$spine_low($net) - 0.1}] [expr {$sx + 0.1}] [expr {$high + 0.1}]
+
+# Resistor centred on x, its top head at top
+# Returns the bottom head's height. Both heads carry Metal2.
+proc resistor {model w l x top} {
+    set y [expr {$top - $l / 2.0 - 0.24}]
+    lassign [device [list $model w $w l $l m 1 nx 1 bar 0] $x $y] x1 y1 x2 y2 name
+    shift [expr {$x - ($x1 + $x2) / 2.0}] [expr {$y - ($y1 + $y2) / 2.0}]
+    select clear
+    return [expr {$y - $l / 2.0 - 0.24}]
 }
 
-# Port labels on the spines
+# Extra points on Metal3 columns, and Metal4 straps between columns
+proc reach {net x y} {
+    global riser_ys
+    lappend riser_ys($net,$x) $y
+}
+proc strap {net y args} {
+    set xs [lsort -real $args]
+    rect metal4 [expr {[lindex $xs 0] - 0.145}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.145}] [expr {$y + 0.1}]
+    foreach x $xs {
+        via via3 metal3 metal4 $x $y v h
+        reach $net $x $y
+    }
+}
+# Metal2 at x y up or down to a height on Metal3, and on to Metal4 there
+proc lift {net x y to {metal4 1}} {
+    via via2 metal2 metal3 $x $y s v
+    rect metal3 [expr {$x - 0.1}] [expr {min($y, $to) - 0.145}] [expr {$x + 0.1}] [expr {max($y, $to) + 0.145}]
+    if {$metal4} {via via3 metal3 metal4 $x $to v h}
+}
+proc wire4 {x1 y1 x2 y2} {
+    rect metal4 [expr {min($x1, $x2) - 0.1}] [expr {min($y1, $y2) - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {max($y1, $y2) + 0.1}]
+}
+
+# Comparator
+load comparator
+set stack_y(full) 0.0
+
+# Columns
+column vss 0.4 46.5
+column vdd 0.4 89.8
+column step_hi 1.0 87.4
+column step_lo 1.6
+column in_p 58.0
+column in_n 58.6
+column su4 14.35
+column s1 62.5
+column su5 30.0
+column su2 36.0
+column su3 44.0
+column o1n 44.5
+column o1p 45.5
+column test_b 60.0
+column su1 47.0
+column su0 52.0
+column half_t 56.5
+column step_base 80.0
+column tail_ref 86.5
+# Four columns for each bit over its switch group
+for {set bit 5} {$bit >= 0} {incr bit -1} {
+    set x [expr {4.8 + 6.5 * (5 - $bit)}]
+    column g${bit}p [expr {$x + 0.8}]
+    column g${bit}n [expr {$x + 2.3}]
+    column t$bit [expr {$x + 3.8}]
+    column bit${bit}_b [expr {$x + 5.3}]
+    set group($bit) $x
+}
+column test 88.0
+column pbias 88.6
+column nbias 89.2
+
+# Tail rows
+# Eight-finger units of the stage-1 tail (S) and the trim tails (5, 4, 3),
+# each pair of rows alike, so the same nets stand one over the other, and
+# the reference diode (R) beside the small bits in the sixth row. Each pair
+# of rows shares its drain and source tracks.
+set R {nmos 2.25 3 7 tail_ref tail_ref vss}
+proc tails {pattern} {
+    set list {}
+    foreach unit $pattern {
+        lappend list [list nmos 2.25 3 8 [expr {$unit eq "S" ? "s1" : "su$unit"}] tail_ref vss]
+    }
+    return $list
+}
+row full nmos {tail_ref} {vss s1 su5} 2.81 {tail_ref} 2.81
+place 4.5 [tails {S 5 S}]
+upper 4.5 [tails {S 5 S}]
+finish_row vss
+row full nmos {tail_ref} {vss s1 su4} 2.81 {tail_ref} 2.81
+place 4.5 [tails {S 4 S}]
+upper 4.5 [tails {S 4 S}]
+finish_row vss
+row full nmos {tail_ref} {su5 su3 vss ^vss tail_ref su2 su1 su0 half_t} 2.81 {tail_ref} 2.81
+place 4.5 [tails {5 3 5}]
+upper 4.5 [list $R {nmos 2.25 3 4 su2 tail_ref vss} {nmos 2.25 3 2 su1 tail_ref vss} \
+    {nmos 2.25 3 1 su0 tail_ref vss} {nmos 2.25 3 1 half_t tail_ref vss} $R]
+finish_row vss
+
+# Stage-1 array
+# Two-finger units of the input pair (A B) and eight-finger units of bit 5
+# (C D) stand in CDDC and ABBA in the first two rows, four-finger units of
+# bit 4 (E F) and two-finger units of bit 3 (G H) in EFFE and GHHG in the
+# next two, and the small bits, the half-step cell (P Q W) and the last
+# reference unit in the fifth. Each pair of rows is drawn alike, so it
+# shares one track of each output, with sources' tracks between them. Bit 5
+# stands on the side of its columns, so its gate tracks stay clear of the
+# inputs', and another bit's slot lies between the two inputs' tracks.
+# Sources sit at both ends of a unit, so each drain serves two fingers.
+array set array_unit {
+    A {nmos 0.6 0.5 2 o1n in_p s1}   B {nmos 0.6 0.5 2 o1p in_n s1}
+    C {nmos 0.15 1 8 o1n g5p su5}    D {nmos 0.15 1 8 o1p g5n su5}
+    E {nmos 0.15 1 4 o1n g4p su4}    F {nmos 0.15 1 4 o1p g4n su4}
+    G {nmos 0.15 1 2 o1n g3p su3}    H {nmos 0.15 1 2 o1p g3n su3}
+    I {nmos 0.15 1 2 o1n g2p su2}    J {nmos 0.15 1 2 o1p g2n su2}
+    K {nmos 0.15 1 1 o1n g1p su1}    L {nmos 0.15 1 1 o1p g1n su1}
+    M {nmos 0.15 1 1 o1n g0p su0}    N {nmos 0.15 1 1 o1p g0n su0}
+    P {nmos 0.15 1 1 o1n step_hi shalf}  Q {nmos 0.15 1 1 o1p step_lo shalf}
+    W {nmos 0.5 0.13 1 shalf test_b half_t}
+}
+set array_unit(R) $R
+proc unit_list {pattern} {
+    global array_unit
+    set list {}
+    foreach unit [split $pattern ""] {lappend list $array_unit($unit)}
+    return $list
+}
+row full nmos {in_p g5p in_n g5n} {o1n {} s1 su5 {} o1p} 1.16 {in_p g5p in_n g5n} 1.16
+place 4.5 [unit_list CDDCABBA]
+upper 4.5 [unit_list CDDCABBA]
+finish_row vss
+row full nmos {g4p g4n g3p g3n} {o1n {} su4 su3 {} o1p} 0.71 {g4p g4n g3p g3n} 0.71
+place 4.5 [unit_list EFFEGHHG]
+upper 4.5 [unit_list EFFEGHHG]
+finish_row vss
+row full nmos {{g2p g0p} {g2n g0n} g1p g1n {step_hi test_b} {step_lo tail_ref}} \
+    {vss su2 su1 su0 shalf half_t tail_ref {} o1n {} {} o1p} 2.81
+place 4.5 [unit_list IJJIKLLKMNPQWR]
+finish_row vss
+set array_top $stack_y(full)
+
+# Switch rows
+# Each bit's steering switches and inverter stand in a group of their own,
+# the n switches under the p switches, with the bit's four columns.
+set stack_y(left) $stack_y(full)
+set stack_y(right) $stack_y(full)
+set switch_n {}
+set switch_p {}
+set bits {5 4 3 2 1 0}
+proc each {pattern} {
+    global bits
+    set list {}
+    foreach bit $bits {lappend list [string map [list % $bit] $pattern]}
+    return $list
+}
+row left nmos [list [each t%] [each bit%_b]] \
+    [list vss step_hi step_lo [each g%p] [each g%n] [each bit%_b]] 0.86
+foreach bit $bits {
+    place $group($bit) [list \
+        [list nmos 0.3 0.13 1 g${bit}p t$bit step_hi] [list nmos 0.3 0.13 1 g${bit}p bit${bit}_b step_lo] \
+        [list nmos 0.3 0.13 1 g${bit}n bit${bit}_b step_hi] [list nmos 0.3 0.13 1 g${bit}n t$bit step_lo] \
+        [list nmos 0.15 0.13 1 bit${bit}_b t$bit vss]]
+}
+finish_row vss
+row left pmos [list [each t%] [each bit%_b]] \
+    [list vdd step_hi step_lo [each g%p] [each g%n] [each bit%_b]] 0.98
+foreach bit $bits {
+    place $group($bit) [list \
+        [list pmos 0.3 0.13 1 g${bit}p bit${bit}_b step_hi] [list pmos 0.3 0.13 1 g${bit}p t$bit step_lo] \
+        [list pmos 0.3 0.13 1 g${bit}n t$bit step_hi] [list pmos 0.3 0.13 1 g${bit}n bit${bit}_b step_lo] \
+        [list pmos 0.3 0.13 1 bit${bit}_b t$bit vdd]]
+}
+finish_row vdd
+
+# Stage rows
+# Stages 2 to 6 from the left, each with its tail under its pair, and the
+# step reference's sink at the end.
+for {set k 2} {$k <= 6} {incr k} {
+    set stage($k) [expr {47.0 + 6.3 * ($k - 2)}]
+    column s$k [expr {$stage($k) + 3.0}]
+    column o${k}n [expr {$stage($k) + 4.0}]
+    column o${k}p [expr {$stage($k) + 5.0}]
+}
+row right nmos {nbias} {vss {s2 s3 s4 s5 s6 step_base}} 2.96
+for {set k 2} {$k <= 6} {incr k} {
+    place [expr {$stage($k) + 0.25}] [list [list nmos 2.4 1 4 s$k nbias vss]]
+}
+place 78.75 {{nmos 2 1 2 step_base nbias vss}}
+finish_row vss
+row right nmos {o1n o1p o2n o2p o3n o3p o4n o4p o5n o5p} \
+    {{s2 s3 s4 s5 s6} {o2n o3n o4n o5n o6n} {o2p o3p o4p o5p o6p}} 2.06
+for {set k 2} {$k <= 6} {incr k} {
+    set j [expr {$k - 1}]
+    place [expr {$stage($k) + 0.5}] [list [list nmos 1.5 0.5 1 o${k}p o${j}n s$k] [list nmos 1.5 0.5 1 o${k}n o${j}p s$k]]
+}
+finish_row vss
+
+# Clean copy, with the test inverter
+column ha 47.6
+column hb 48.3
+column hm 53.0
+column hout 53.7
+column clean_m 54.4
+column clean 55.1
+row right nmos {{o2n hm} {o2p hout} nbias clean_m test} {vss hs {ha hm clean_m} {hb hout} clean test_b} 1.56
+place 47.0 {
+    {nmos 1 0.5 1 ha o2n hs} {nmos 1 0.5 1 hb o2p hs} {nmos 0.4 1 1 hs nbias vss}
+    {nmos 0.5 0.5 1 hm hm vss} {nmos 0.5 0.5 1 hout hm vss}
+    {nmos 0.15 0.13 1 clean_m hout vss} {nmos 0.5 0.13 1 clean clean_m vss} {nmos 0.15 0.13 1 test_b test vss}
+}
+finish_row vss
+row right pmos {{ha pbias} {hb test} hout clean_m} {vdd {ha hm} {hb clean} hout clean_m test_b} 2.48
+place 47.0 {
+    {pmos 1 0.5 1 ha ha vdd} {pmos 1 0.5 1 hb hb vdd} {pmos 1.8 0.5 1 ha hb vdd} {pmos 1.8 0.5 1 hb ha vdd}
+    {pmos 1 0.5 1 hm ha vdd} {pmos 1 0.5 1 hout hb vdd} {pmos 0.15 1.25 1 hm pbias vdd} {pmos 0.15 1.25 1 hout pbias vdd}
+    {pmos 0.3 0.13 1 clean_m hout vdd} {pmos 1 0.13 1 clean clean_m vdd} {pmos 0.3 0.13 1 test_b test vdd}
+}
+finish_row vdd
+
+# Rail converters and output inverters
+column yp_m 47.6
+column yp_d 49.2
+column yp_n 54.4
+column yp 56.0
+column yn_m 63.9
+column yn_d 65.5
+column yn_n 70.7
+column yn 72.3
+column out 80.3
+column out_m 81.2
+column outb 82.6
+column outb_m 83.7
+row right nmos {o6p o6n nbias {yp_n yn_n} yp yn {out_m outb_m}} \
+    {vss {yp_s yn_s} {yp_m yn_m} {yp_d yn_d} {yp_n yn_n} {yp yn} {out_m outb_m} {out outb}} 2.56
+foreach {side plus minus} {p o6p o6n n o6n o6p} {
+    place [expr {$side eq "p" ? 47.0 : 63.29}] [list \
+        [list nmos 1 0.5 1 y${side}_m $plus y${side}_s] [list nmos 1 0.5 1 y${side}_d $minus y${side}_s] \
+        [list nmos 2 1 2 y${side}_s nbias vss] [list nmos 1 0.5 1 y${side}_n y${side}_n vss] \
+        [list nmos 1 0.5 1 y$side y${side}_n vss] [list nmos 0.4 2 1 y${side}_m nbias vss] \
+        [list nmos 0.4 2 1 y${side}_d nbias vss]]
+}
+place 79.58 {
+    {nmos 0.5 0.13 1 out_m yp vss} {nmos 1 0.13 1 out out_m vss}
+    {nmos 0.5 0.13 1 outb_m yn vss} {nmos 1 0.13 1 outb outb_m vss}
+}
+finish_row vss
+row right pmos {{yp_m yn_d} {yp_d yp} yn_m yn out_m outb_m pbias} \
+    {vdd {yp_m yp_d} {yp_n out_m} {yp out} yn_m yn yn_d yn_n outb_m outb step_hi tail_ref} 3.68
+foreach side {p n} {
+    place [expr {$side eq "p" ? 47.0 : 53.0}] [list \
+        [list pmos 2 0.5 1 y${side}_m y${side}_m vdd] [list pmos 2 0.5 1 y$side y${side}_m vdd] \
+        [list pmos 2 0.5 1 y${side}_d y${side}_d vdd] [list pmos 2 0.5 1 y${side}_n y${side}_d vdd]]
+}
+place 59.0 {
+    {pmos 1 0.13 1 out_m yp vdd} {pmos 2 0.13 1 out out_m vdd}
+    {pmos 1 0.13 1 outb_m yn vdd} {pmos 2 0.13 1 outb outb_m vdd}
+    {pmos 3 1 4 step_hi pbias vdd} {pmos 3 1 4 tail_ref pbias vdd}
+}
+finish_row vdd
+
+# Resistor bank
+# Load resistors stand over their stages' rows with their lower heads in
+# line, and the step reference at the left. Each resistor's head carries
+# Metal2 from the kit's cell.
+set bank [expr {$stack_y(left) + 2.0}]
+proc bottom {model w l x} {
+    global bank
+    resistor $model $w $l $x [expr {$bank + $l + 0.48}]
+    return [expr {$bank + $l + 0.48}]
+}
+set vdd_line [expr {$bank + 49.48}]
+set step_top [bottom rppd 1 14.65 1.6]
+set base_top [bottom rppd 1 30.5 4.7]
+set sink_top [bottom rhigh 0.5 29 7.55]
+set bias_top [bottom rhigh 0.5 29 10.15]
+set i 0
+foreach k {6 5 4 3 2} {
+    foreach side {n p} {
+        set x [expr {12.75 + 2.6 * $i}]
+        bottom rppd 0.5 49 $x
+        set head($k$side) $x
+        incr i
+    }
+}
+set s1n_top [bottom rppd 1 38 38.95]
+set s1p_top [bottom rppd 1 38 42.05]
+
+# Step reference
+via via2 metal2 metal3 1.6 $bank s v
+reach step_lo 1.6 $bank
+rect metal2 1.6 [expr {$base_top - 0.15}] 4.7 [expr {$base_top + 0.15}]
+via via2 metal2 metal3 1.6 $base_top s v
+reach step_lo 1.6 $base_top
+rect metal2 1.0 [expr {$step_top - 0.15}] 1.6 [expr {$step_top + 0.15}]
+via via2 metal2 metal3 1.0 $step_top s v
+reach step_hi 1.0 $step_top
+rect metal2 4.7 [expr {$bank - 0.15}] 10.15 [expr {$bank + 0.15}]
+lift step_base 6.1 $bank [expr {$bank - 1.0}]
+strap step_base [expr {$bank - 1.0}] 80.0
+wire4 6.1 [expr {$bank - 1.0}] 80.0 [expr {$bank - 1.0}]
+
+# Supplies over the bank
+rect metal2 0.4 [expr {$vdd_line - 0.15}] 42.05 [expr {$vdd_line + 0.15}]
+via via2 metal2 metal3 0.4 $vdd_line s v
+reach vdd 0.4 $vdd_line
+foreach {x y} [list 10.15 $bias_top 38.95 $s1n_top 42.05 $s1p_top] {
+    lift vdd $x $y $vdd_line 0
+    via via2 metal2 metal3 $x $vdd_line s v
+}
+strap vdd [expr {$vdd_line + 1.5}] 0.4 89.8
+strap step_hi [expr {$vdd_line + 2.5}] 1.0 87.4
+lift vss 7.55 $sink_top [expr {$vdd_line + 3.5}]
+strap vss [expr {$vdd_line + 3.5}] 46.5
+wire4 7.55 [expr {$vdd_line + 3.5}] 46.5 [expr {$vdd_line + 3.5}]
+
+# Stage outputs to their loads
+# Each lower head rises to a Metal4 line of its own over the bank, which
+# reaches the output's column over the stage rows.
+set i 0
+foreach k {2 3 4 5 6} {
+    foreach side {n p} {
+        set y [expr {$bank + 1.0 + 0.6 * $i}]
+        lift o$k$side $head($k$side) $bank $y
+        strap o$k$side $y [nearest o$k$side 100]
+        wire4 $head($k$side) $y [nearest o$k$side 100] $y
+        incr i
+    }
+}
+# Stage 1 outputs join their columns on Metal2
+lift o1n 38.95 $bank [expr {$bank - 0.7}] 0
+via via2 metal2 metal3 38.95 [expr {$bank - 0.7}] s v
+rect metal2 38.95 [expr {$bank - 0.8}] 44.5 [expr {$bank - 0.6}]
+via via2 metal2 metal3 44.5 [expr {$bank - 0.7}] h v
+reach o1n 44.5 [expr {$bank - 0.7}]
+rect metal2 42.05 [expr {$bank - 0.1}] 45.5 [expr {$bank + 0.1}]
+via via2 metal2 metal3 45.5 $bank h v
+reach o1p 45.5 $bank
+
+# Clean pair's capacitors over the bank
+# Top plates through TopMetal1 to Metal4, bottom plates to the vdd strap.
+set cap_y [expr {$bank + 18.0}]
+foreach {x net drop_to column side} [list 3.0 ha 2.0 47.6 -1 22.5 hb 1.0 48.3 1] {
+    lassign [device {cap_cmim w 16 l 16} $x [expr {$cap_y - 8.6}]] x1 y1 x2 y2
+    select clear
+    # Take the first top plate out to the left, away from the second capacitor
+    if {$side < 0} {
+        set top_x [expr {$x1 - 1.4}]
+        rect metal6 [expr {$top_x - 0.82}] [expr {$cap_y - 0.82}] [expr {$x1 + 16.4}] [expr {$cap_y + 0.82}]
+    } else {
+        set top_x [expr {$x1 + 18.6}]
+        rect metal6 [expr {$x1 + 0.8}] [expr {$cap_y - 0.82}] [expr {$top_x + 0.82}] [expr {$cap_y + 0.82}]
+    }
+    rect metal5 [expr {$top_x - 0.45}] [expr {$cap_y - 0.45}] [expr {$top_x + 0.45}] [expr {$cap_y + 0.45}]
+    rect via5 [expr {$top_x - 0.31}] [expr {$cap_y - 0.31}] [expr {$top_x + 0.31}] [expr {$cap_y + 0.31}]
+    via via4 metal4 metal5 $top_x $cap_y s s
+    set y [expr {$cap_y - $drop_to}]
+    wire4 $top_x $cap_y $top_x $y
+    wire4 $top_x $y $column $y
+    via via3 metal3 metal4 $column $y v h
+    reach $net $column $y
+    set bottom_x [expr {$x1 + 0.3}]
+    via via4 metal4 metal5 $bottom_x $cap_y s s
+    wire4 $bottom_x $cap_y $bottom_x [expr {$vdd_line + 1.5}]
+}
+
+# Shared pins reach down to the pair's straps under the switch rows
+set shared_y [expr {$array_top - 2.0}]
+set i 0
+foreach {net x} {vss 46.5 vdd 89.8 test 88.0 pbias 88.6 nbias 89.2} {
+    reach $net $x [expr {$shared_y - $i}]
+    incr i
+}
+risers
+
+# Pins of the comparator, each a column and a height on it
+proc pin {net x} {
+    global riser_ys
+    return [list $x [lindex [lsort -real $riser_ys($net,$x)] 0]]
+}
+set pins [dict create in_p [pin in_p 58.0] in_n [pin in_n 58.6] out [pin out 80.3] \
+    outb [pin outb 82.6] clean [pin clean 55.1]]
+foreach bit $bits {dict set pins t$bit [pin t$bit [expr {$group($bit) + 3.8}]]}
+select top cell
+lassign [box values] cell_left cell_bottom cell_right cell_top
+
+# Pair
+# The sense channel is the unknown channel's mirror image, 2 um apart.
+load comparator_pair
+box 0um 0um 0um 0um
+getcell comparator
+identify xu
+# Put the unknown channel at the cell's own coordinates
+select cell xu
+lassign [box values] x1 y1 x2 y2
+shift [expr {$cell_left - $x1}] [expr {$cell_bottom - $y1}]
+box 400um 0um 400um 0um
+getcell comparator
+identify xs
+select cell xs
+sideways
+lassign [box values] x1 y1 x2 y2
+set mirror_left [expr {$cell_right + 2.0}]
+shift [expr {$mirror_left - $x1}] [expr {$cell_bottom - $y1}]
+select clear
+proc mirrored {x} {
+    global mirror_left cell_right
+    return [expr {$mirror_left + $cell_right - $x}]
+}
+
 set index 0
-foreach net $pair_ports {
-    set sx $spine_x($net)
-    set sy $spine_low($net)
-    box [on_grid [expr {$sx - 0.1}]]um [on_grid [expr {$sy - 0.1}]]um [on_grid [expr {$sx + 0.1}]]um [on_grid [expr {$sy + 0.1}]]um
-    label $net c metal4
+proc pin_label {name x y layer} {
+    global index
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $name c $layer
     port make [incr index]
+}
+foreach {channel net} {u in_p u in_n s in_p s in_n} {
+    lassign [dict get $pins $net] x y
+    pin_label ${channel}_$net [expr {$channel eq "u" ? $x : [mirrored $x]}] $y metal3
+}
+foreach channel {u s} {
+    foreach {net name} [list out $channel outb ${channel}b clean ${channel}_clean] {
+        lassign [dict get $pins $net] x y
+        pin_label $name [expr {$channel eq "u" ? $x : [mirrored $x]}] $y metal3
+    }
+}
+foreach channel {u s} {
+    foreach bit $bits {
+        lassign [dict get $pins t$bit] x y
+        pin_label t$channel$bit [expr {$channel eq "u" ? $x : [mirrored $x]}] $y metal3
+    }
+}
+set i 0
+foreach {net x} {vss 46.5 vdd 89.8 test 88.0 pbias 88.6 nbias 89.2} {
+    set y [expr {$shared_y - $i}]
+    incr i
+    rect metal4 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {[mirrored $x] + 0.145}] [expr {$y + 0.1}]
+    foreach sx [list $x [mirrored $x]] {via via3 metal3 metal4 $sx $y v h}
+    set ports($net) [list $x $y]
+}
+foreach net {test nbias pbias vdd vss} {
+    lassign $ports($net) x y
+    pin_label $net [expr {$x + 1.0}] $y metal4
 }
 
 # Write the layout
 select top cell
-puts "comparator_pair: $row_count rows, $unit_count devices, [array size spine_x] spines, [on_grid $right_edge] x [on_grid $top_edge] um"
+lassign [box values] x1 y1 x2 y2
+puts [format "comparator_pair: %d devices, %.1f x %.1f um, %.0f um2" $placed [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 # Save from the output folder, because a path in save renames the cell
 cd $out_dir
 writeall force

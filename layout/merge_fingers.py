@@ -1,7 +1,6 @@
 # Finger merge of the extracted pair
 
-"""Merges the parallel MOS fingers of Magic's extracted comparator pair, and
-grounds its smallest coupling capacitors.
+"""Merges the parallel MOS fingers of Magic's extracted comparator pair.
 
 Magic extracts every finger of the drawn pair as a device of its own, three
 times the schematic's device count, which triples the simulation time of
@@ -11,12 +10,15 @@ this script writes them back as one device of the summed width with ng
 fingers, and sums their junction areas and perimeters. Resistors and
 capacitors stay as Magic wrote them.
 
-Magic also writes about 3,000 coupling capacitors under 1 fF between signal
-nets, a tenth of the wiring capacitance, whose matrix entries nearly
-doubled a bench's time per point. Each of those is moved to vss from both of
-its nets, so every net keeps its total capacitance.
+Every capacitor stays as Magic wrote it, the coupling between signal nets
+included, because crosstalk between the channels' wires is what sets their
+difference in delay.
 
-    python3 layout/merge_fingers.py build/extracted/comparator_pair.spice build/extracted/comparator_pair_merged.spice
+Each merged device takes the name of its device in the schematic, the
+instance and the device joined by an underscore as signoff joins the nets
+(xu_xs2_n for xs2_n of xu), so a bench can still print a device's state.
+
+    python3 layout/merge_fingers.py build/extracted/magic/comparator_pair.spice build/extracted/comparator_pair_merged.spice build/lvs/comparator_pair.spice build/lvs/comparator.spice
 """
 
 import re
@@ -24,8 +26,6 @@ import sys
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
 UNITS = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "f": 1e-15, "m": 1e-3}
-GROUNDED_BELOW = 1e-15
-RAILS = ("vss", "vdd")
 
 
 def value(text):
@@ -45,22 +45,49 @@ def joined(lines):
     return result
 
 
-def main(source, target):
+def schematic_names(paths, top="comparator_pair"):
+    """Map (model, gate, drain and source, length) to a device's flattened name."""
+    subcircuits = {}
+    for path in paths:
+        with open(path) as handle:
+            name = None
+            for line in joined(handle.readlines()):
+                words = line.split(";")[0].split()
+                if not words or words[0].startswith("*"):
+                    continue
+                if words[0].lower() == ".subckt":
+                    name = words[1]
+                    subcircuits[name] = {"ports": words[2:], "lines": []}
+                elif words[0].lower() == ".ends":
+                    name = None
+                elif name and words[0][0] in "xX":
+                    subcircuits[name]["lines"].append(words)
+    names = {}
+    for words in subcircuits[top]["lines"]:
+        positional = [word for word in words if "=" not in word]
+        instance, nets, cell = positional[0], positional[1:-1], positional[-1]
+        mapping = dict(zip(subcircuits[cell]["ports"], nets))
+        for device in subcircuits[cell]["lines"]:
+            if len(device) < 6 or not device[5].startswith("sg13_"):
+                continue
+            drain, gate, source_net = (mapping.get(net, f"{instance}_{net}") for net in device[1:4])
+            params = dict(word.split("=", 1) for word in device[6:] if "=" in word)
+            key = (device[5], gate, tuple(sorted((drain, source_net))), value(params["l"]))
+            if key in names:
+                raise SystemExit(f"merge_fingers: {instance}_{device[0]} and {names[key][0]} are alike")
+            names[key] = (f"{instance}_{device[0]}", drain)
+    return names
+
+
+def main(source, target, schematic):
+    names = schematic_names(schematic)
     with open(source) as handle:
         lines = joined(handle.readlines())
     groups = {}
     order = []
     others = []
-    grounded = {}
     for line in lines:
         words = line.split()
-        # Move a small coupling capacitor to vss from both nets
-        if words and words[0][0] in "cC" and len(words) >= 4:
-            a, b, farads = words[1], words[2], value(words[3])
-            if a not in RAILS and b not in RAILS and farads < GROUNDED_BELOW:
-                grounded[a] = grounded.get(a, 0.0) + farads
-                grounded[b] = grounded.get(b, 0.0) + farads
-                continue
         if not words or not words[0][0] in "xX" or len(words) < 6 or not words[5].startswith("sg13_"):
             others.append(line)
             continue
@@ -73,30 +100,50 @@ def main(source, target):
             order.append(key)
         groups[key].append((drain, source_net, params))
     devices = []
-    for index, key in enumerate(order):
+    named = set()
+    for key in order:
         model, gate, bulk, ends, length = key
+        if (model, gate, ends, value(length)) not in names:
+            raise SystemExit(f"merge_fingers: no schematic device has gate {gate}, ends {ends}, length {length}")
+        name, schematic_drain = names[(model, gate, ends, value(length))]
+        named.add(name)
         fingers = groups[key]
-        drain, source_net, first = fingers[0]
-        sums = {name: sum(value(params[name]) for _, _, params in fingers) for name in SUMMED}
+        first = fingers[0][2]
+        # Keep the schematic's drain, so a printed vds has its sign
+        drain = schematic_drain
+        source_net = ends[1] if ends[0] == drain else ends[0]
+        sums = {}
+        for item in SUMMED:
+            total = 0.0
+            for finger_drain, _, params in fingers:
+                # A finger drawn the other way round has its drain's junction as its source's
+                swapped = finger_drain != drain and item in ("ad", "as", "pd", "ps")
+                other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(item, item)
+                total += value(params[other if swapped else item])
+            sums[item] = total
         ng = sum(int(params.get("ng", "1")) for _, _, params in fingers)
-        extra = " ".join(f"{name}={text}" for name, text in first.items()
-                         if name not in SUMMED + ("l", "ng"))
+        extra = " ".join(f"{item}={text}" for item, text in first.items()
+                         if item not in SUMMED + ("l", "ng"))
         devices.append(
-            f"X{index} {drain} {gate} {source_net} {bulk} {model} "
+            f"{name} {drain} {gate} {source_net} {bulk} {model} "
             f"ad={sums['ad']:.6g} pd={sums['pd']:.6g} as={sums['as']:.6g} ps={sums['ps']:.6g} "
             f"w={sums['w']:.6g} l={length} ng={ng} {extra}".rstrip())
+    missing = sorted({name for name, _ in names.values()} - named)
+    if missing:
+        raise SystemExit(f"merge_fingers: the layout lacks {', '.join(missing)}")
     # Write the devices after the subcircuit line
     with open(target, "w") as handle:
         for line in others:
             handle.write(line + "\n")
             if line.lower().startswith(".subckt"):
                 handle.write("\n".join(devices) + "\n")
-                for index, net in enumerate(sorted(grounded)):
-                    handle.write(f"Cground{index} {net} vss {grounded[net]:.6g}\n")
     count = sum(len(fingers) for fingers in groups.values())
+    capacitors = sum(1 for line in others if line[:1] in "cC")
     print(f"merge_fingers: {count} fingers into {len(devices)} devices, "
-          f"{len(grounded)} nets with grounded coupling, wrote {target}")
+          f"{capacitors} capacitors kept, wrote {target}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 4:
+        raise SystemExit("usage: merge_fingers.py EXTRACTED MERGED SCHEMATIC...")
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])

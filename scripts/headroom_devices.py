@@ -30,6 +30,10 @@ LIMITING_DEPTH = 3
 
 PARAMETERS = "ids vds vdss vgs"
 
+# Drawn blocks, simulated as their flat extraction, in which a device of an
+# instance is named instance_device (xu_xs2_n for xs2_n of xu)
+DRAWN = {"comparator_pair"}
+
 
 class Device:
     def __init__(self, path, kind, drain, gate, source):
@@ -99,7 +103,7 @@ def top_instance(harness):
     raise ValueError(f"{harness}: no instance of {TOP}")
 
 
-def flatten(subcircuits, name, nets, prefix, devices, cell_nets, resistor_nets):
+def flatten(subcircuits, name, nets, prefix, devices, cell_nets, resistor_nets, joiner="."):
     definition = subcircuits[name]
     if len(nets) != len(definition["ports"]):
         raise ValueError(f"{prefix}: {len(nets)} nets for the {len(definition['ports'])} ports of {name}")
@@ -110,10 +114,10 @@ def flatten(subcircuits, name, nets, prefix, devices, cell_nets, resistor_nets):
             return mapping[local]
         if local in RAILS - {"vdd", "vss"}:
             return local
-        return f"{prefix}.{local}"
+        return f"{prefix}{joiner}{local}"
 
     for child, child_nets, model in definition["instances"]:
-        path = f"{prefix}.{child}"
+        path = f"{prefix}{joiner}{child}"
         outer = [net(local) for local in child_nets]
         if model in MOS:
             if len(outer) != 4:
@@ -124,7 +128,8 @@ def flatten(subcircuits, name, nets, prefix, devices, cell_nets, resistor_nets):
         elif model in RESISTORS:
             resistor_nets.update(outer[:2])
         elif model in subcircuits:
-            flatten(subcircuits, model, outer, path, devices, cell_nets, resistor_nets)
+            inner = "_" if name in DRAWN else joiner
+            flatten(subcircuits, model, outer, path, devices, cell_nets, resistor_nets, inner)
 
 
 def classify(devices, cell_nets, resistor_nets):

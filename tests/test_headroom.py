@@ -19,6 +19,8 @@ MIRROR = "n.xdut.xia_u.xamplifier.xm_tail.nsg13_lv_nmos"
 DIODE = "n.xdut.xbias.xnref.nsg13_lv_nmos"
 HALF_SWITCH = "n.xdut.xcomparators.xu.xhalf_sw.nsg13_lv_nmos"
 HALF_TAIL = "n.xdut.xcomparators.xu.xhalf_t.nsg13_lv_nmos"
+# The drawn pair is simulated flat, its devices named instance_device
+DRAWN_HALF_SWITCH = "n.xdut.xcomparators.xu_xhalf_sw.nsg13_lv_nmos"
 
 
 def run_script(path):
@@ -202,15 +204,15 @@ def test_include_names_every_device_in_full():
     ("xdut.xia_u.xamplifier.xm_tail", "mirror"),
     ("xdut.xia_u.xamplifier.xm_pc_p", "cascode"),
     ("xdut.xia_u.xamplifier.xm_in_p", "stage 1 pair"),
-    ("xdut.xcomparators.xs.xs2_n", "stage 2 pair"),
-    ("xdut.xcomparators.xs.xs3_p", "limiting pair"),
-    ("xdut.xcomparators.xs.xyp_a", "limiting pair"),
-    ("xdut.xcomparators.xs.xh_xa", "latch"),
-    ("xdut.xcomparators.xs.xh_a", "latch"),
-    ("xdut.xcomparators.xs.xh_mn", "rail output"),
-    ("xdut.xcomparators.xs.xh_tail", "mirror"),
-    ("xdut.xcomparators.xu.xsw3_g3p_hn", "switch"),
-    ("xdut.xcomparators.xu.xbit3_ip", "logic"),
+    ("xdut.xcomparators.xs_xs2_n", "stage 2 pair"),
+    ("xdut.xcomparators.xs_xs3_p", "limiting pair"),
+    ("xdut.xcomparators.xs_xyp_a", "limiting pair"),
+    ("xdut.xcomparators.xs_xh_xa", "latch"),
+    ("xdut.xcomparators.xs_xh_a", "latch"),
+    ("xdut.xcomparators.xs_xh_mn", "rail output"),
+    ("xdut.xcomparators.xs_xh_tail", "mirror"),
+    ("xdut.xcomparators.xu_xsw3_g3p_hn", "switch"),
+    ("xdut.xcomparators.xu_xbit3_ip", "logic"),
     ("xdut.xintegrator.xsink0", "mirror"),
     ("xdut.xintegrator.xsink5", "stack segment"),
     ("xdut.xintegrator.xfollower.xdrive", "amplifier"),
@@ -226,7 +228,7 @@ def test_roles_follow_the_rule(path, role):
 def test_steered_branches_name_their_switches():
     _, devices = headroom_devices.generate()
     switches = {device.path: device.switches for device in devices}
-    assert switches["xdut.xcomparators.xu.xhalf_t"] == [[HALF_SWITCH]]
+    assert switches["xdut.xcomparators.xu_xhalf_t"] == [[DRAWN_HALF_SWITCH]]
     assert switches["xdut.xintegrator.xcell0"] == [[
         "n.xdut.xintegrator.xbit0.nsg13_lv_pmos", "n.xdut.xintegrator.xdump0.nsg13_lv_pmos"]]
     assert switches["xdut.xintegrator.xcasdummy"] == [
