@@ -208,17 +208,19 @@ foreach run 1 2
   stop when time = 10u
   stop when time = 10.5u
   stop when time = 11.84u
-  * Limit the step to 10 ns, because ngspice restarts a failed Newton step of
+  * Limit the step to 5 ns, because ngspice restarts a failed Newton step of
   * the kit's OSDI devices from the failed iterate, so a comparator that had
-  * to switch within one longer step stopped the transient for good.
+  * to switch within one longer step stopped the transient for good. At
+  * 10 ns the electrode run stopped at ff_hot on the extracted pair, 0.13 us
+  * after code 63 followed the search, as the phase decks' search once did.
   if $run = 1
     stop when time = 12.66u
     stop when time = 12.68u
     echo "trim condition, 100 ohm: search from 8 us, held codes at 11.84 us, code 32 at 12.68 us"
-    tran 10n 13.64u 0 10n
+    tran 5n 13.64u 0 5n
   else
     echo "trim condition, electrodes: search from 8 us, held codes at 11.84 us"
-    tran 10n 12.62u 0 10n
+    tran 5n 12.62u 0 5n
   end
   repeat 6
     let last = length(time) - 1
@@ -431,7 +433,8 @@ set from_7 = "$&start_31"
 set from_8 = "$&start_32"
 set period_wide = "$&period_wide"
 set period_narrow = "$&period_narrow"
-* Limit the step to 10 ns, as in the trim condition's runs.
+* Limit the step to 10 ns. Only the search's code steps have stopped a run
+* at that limit, so this longer run keeps it for its run time.
 let narrow_mv = 1e3*narrow
 let wide_mv = 1e3*wide
 echo "corner: held codes at 11.84 us, codes 31 and 32 at $&narrow_mv mV, 0 and 63 at $&wide_mv mV"

@@ -12,7 +12,7 @@
 * Step reference
 * Set the unit pairs' gate CM at vdd/2 + 0.1 V so their tails see the stage-1 tail's Vds.
 xstep_src step_hi pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=4  ; 10 uA copy of pbias, four fingers for the row's height
-xstep_res step_hi step_lo vss rppd w=1u l=14.65u b=0           ; 3.9 kohm sets the step, 39 mV unit drive at 10 uA
+xstep_res step_hi step_lo vss rppd w=1u l=13.1u b=0            ; 3.5 kohm sets the step, 35 mV unit drive at 10 uA, cut by a tenth for the stage-1 pair's wider fingers
 xbase_res step_lo step_base vss rppd w=1u l=30.5u b=0          ; 8 kohm lifts the CM to cm_ia
 xbase_snk step_base nbias vss vss sg13_lv_nmos w=4u l=1u ng=2   ; returns the 10 uA
 xbase_top vdd step_base vss rhigh w=0.5u l=29u b=0             ; 80 kohm halves vdd

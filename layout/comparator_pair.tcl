@@ -542,7 +542,7 @@ proc bottom {model w l x} {
     return [expr {$bank + $l + 0.48}]
 }
 set vdd_line [expr {$bank + 49.48}]
-set step_top [bottom rppd 1 14.65 1.6]
+set step_top [bottom rppd 1 13.1 1.6]
 set base_top [bottom rppd 1 30.5 4.7]
 set sink_top [bottom rhigh 0.5 29 7.55]
 set bias_top [bottom rhigh 0.5 29 10.15]

@@ -1,0 +1,2 @@
+* A capacitor whose value cannot be read
+C1 a vss tenf
