@@ -18,6 +18,14 @@ xnpref pcopy nbias vss vss sg13_lv_nmos w=4.06u l=1u ng=1   ; 1:1 copy of ibias,
 xnpcas pbias nbias_cascode pcopy vss sg13_lv_nmos w=64u l=4u ng=4       ; a third of the cascode diode
 xppref pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1     ; PMOS unit, 0.41 to 0.54 V at 10 uA
 
+* Bias line decoupling
+* Hold each line with 1 pF, because in the drawn comparator pair every
+* comparator's rail-swinging nodes couple 1 to 4 fF into nbias and pbias,
+* which kicked a line 50 mV for a nanosecond at each output edge through the
+* diodes' 10 to 15 kohm. One such kick stopped an offset run at ff_hot.
+xcdec_n nbias vss cap_cmim w=26u l=26u                      ; 1.0 pF
+xcdec_p pbias vdd cap_cmim w=26u l=26u                      ; 1.0 pF
+
 * Mid-supply reference
 * Keep vcm at 20 kohm Thevenin, so the 1 uA that the stage inputs draw in test moves it by 20 mV at most.
 xrvcm_top vdd vcm vss rppd w=1u l=155u b=0                  ; 40 kohm, 15 uA from 1.2 V

@@ -288,9 +288,8 @@ carries, or the work that is still open.
 
 A third round reviewed the landed corners work: a CI run on a fresh clone,
 the netlists and the layout script, and runs on copies that changed one thing
-at a time. The rows below are the cases that the decks and the logic answer.
-The layout's cases (DR29, DR30) and the folding floor (DR34) are not taken
-yet.
+at a time. The rows below are the cases that the decks, the logic and the
+drawn comparator pair answer. The folding floor (DR34) is not taken yet.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +326,44 @@ yet.
        and 1.84 CPU minutes a run on average in two CI runs, so the
        1.5-minute budget is still missed (the note Offset bench run time).
      - the offset bench's CPU minutes in the README
+   * - DR29
+     - The comparator pair's script was a small placer and router that read
+       the device list, split every device into 0.15 um fingers over rows
+       360 um wide and joined them on Metal3 tracks and Metal4 spines. The
+       pair came to 119,657 um², each stage-1 output carried 153 to 197 fF
+       against 8 fF in the schematic, comparator_delay read 1.40 ns on the
+       extraction and the channels switched 620 ps apart at ss_cold, so the
+       whole-circuit rows ran on the schematic.
+     - high
+     - A short hand-written script draws one comparator and places it twice,
+       the sense channel mirrored. It calls the kit's generators, gives each
+       device group its coordinates and pattern (S5S, CDDC and ABBA, EFFE
+       and GHHG) and draws each row's tracks, each net's column and a few
+       Metal4 straps. Paired rows that hold the same units share one channel
+       of drain and source tracks. The stage-1 pair is eight 0.6 um fingers
+       a side, and the step reference's rppd is 13.1 um, which brings the
+       trim step back to 0.308 to 0.314 mV at tt (the note Wider stage-1
+       fingers raised the trim step). The pair takes 26,635 um², each input
+       4.9 fF and each stage-1 output 35.0 to 36.7 fF, 5 to 7 fF over the
+       aim of 30 fF (the note Hand-drawn pair's stage-1 outputs carried 56
+       fF). channel_delay reads 0 ps at tt and ff_hot and 1 ps at ss_cold.
+     - comparator_pair configuration (DRC, LVS, channel_delay at every
+       corner, the planted pattern slip); every whole-circuit row of
+       wold_phase on the extracted pair
+   * - DR30
+     - The finger merge moved every coupling capacitor under 1 fF between two
+       signal nets to vss on both nets, which removed the crosstalk between
+       the trim wires and the stage-1 outputs that the pair's own notes
+       named as the cause of the channels' difference.
+     - medium
+     - The merge keeps every capacitor as Magic wrote it, 2,129 in the pair,
+       and only merges parallel fingers. The mirrored drawing gives each
+       wire of one channel a twin in the other, and no wire of one channel
+       crosses the other's devices, so channel_delay reads at most 1 ps with
+       the coupling kept. No capacitor is moved, so no run comparing the two
+       netlists is needed.
+     - channel_delay on the extraction with its coupling, in the pair's
+       configuration
    * - DR31
      - The crossings run found the headroom row missed at two crossings and
        recorded the figures without naming them as misses in the results.
@@ -394,7 +431,10 @@ yet.
        at ss_fast_passives and 0.3504 mV at ff_slow_passives. It follows
        rppd, and over the seven corners it spans a ratio of 1.264 against
        the window's 1.25, so no new aim fits. Both are listed as crossing
-       misses.
+       misses. On the drawn pair, with the stage-1 pair's wider fingers and
+       the step resistor at 13.1 um, the step reads 0.2723 and 0.3532 mV
+       there, a ratio of 1.30, and 0.294 to 0.335 mV at the sign-off
+       corners.
      - make crossings runs the offset bench, recorded in the long runs
        (schematic, no mismatch)
    * - DR38

@@ -55,12 +55,12 @@ Sign-off judges the three corners above. Each block's shortest bench also runs o
 
 | Row | Limit | Crossing | Figure | Limiting part | Source | Run |
 |---|---|---|---|---|---|---|
-| headroom | at least 50 mV | ff_hot_low (ff, bcs, 85 C, 1.08 V) | 28.1 mV, crossing miss | the follower's output device, whose drain is vint at the reset level of 0.183 V | schematic, no mismatch | make crossings, headroom |
-| headroom | at least 50 mV | ss_fast_passives (ss, bcs, 0 C, 1.08 V) | 47.7 mV, crossing miss | the instrumentation stages' tails, then the comparators' stage-1 tails at 49.7 mV | schematic, no mismatch | make crossings, headroom |
-| trim_step | 0.28 to 0.35 mV | ss_fast_passives | 0.2773 mV at the major carry, crossing miss | rppd at bcs and 0 C | schematic, no mismatch | make crossings, offset |
-| trim_step | 0.28 to 0.35 mV | ff_slow_passives (ff, wcs, 85 C, 1.32 V) | 0.3504 mV mean, crossing miss | rppd at wcs and 85 C | schematic, no mismatch | make crossings, offset |
+| headroom | at least 50 mV | ff_hot_low (ff, bcs, 85 C, 1.08 V) | 28.1 mV, crossing miss | the follower's output device, whose drain is vint at the reset level of 0.183 V | extracted pair, no mismatch | make crossings, headroom |
+| headroom | at least 50 mV | ss_fast_passives (ss, bcs, 0 C, 1.08 V) | 47.8 mV, crossing miss | the instrumentation stages' tails, then the comparators' stage-1 tails | extracted pair, no mismatch | make crossings, headroom |
+| trim_step | 0.28 to 0.35 mV | ss_fast_passives | 0.2723 mV at the major carry, crossing miss | rppd at bcs and 0 C | extracted pair, no mismatch | make crossings, offset |
+| trim_step | 0.28 to 0.35 mV | ff_slow_passives (ff, wcs, 85 C, 1.32 V) | 0.3532 mV mean, crossing miss | rppd at wcs and 85 C | extracted pair, no mismatch | make crossings, offset |
 
-No sizing inside the follower mends the first miss. At 85 C the output device's Vdsat stays above about 0.13 V at any density, and at the density that would give it 50 mV its Vgs, which holds the mirror copy's drain, lies below the copy's own Vdsat (the note Headroom misses at ff_hot). The second comes from cm_ia, which sits about 10 mV lower with fast passives (the note Headroom misses at ss_cold). Over all seven corners the trim step spans 0.2773 to 0.3504 mV, a ratio of 1.26 against the window's 1.25, so no new aim fits every corner (the note Trim step outside its window at the passive crossings).
+No sizing inside the follower mends the first miss. At 85 C the output device's Vdsat stays above about 0.13 V at any density, and at the density that would give it 50 mV its Vgs, which holds the mirror copy's drain, lies below the copy's own Vdsat (the note Headroom misses at ff_hot). The second comes from cm_ia, which sits about 10 mV lower with fast passives (the note Headroom misses at ss_cold). Over all seven corners the trim step spans 0.2723 to 0.3532 mV, a ratio of 1.30 against the window's 1.25, so no new aim fits every corner (the note Trim step outside its window at the passive crossings).
 
 Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. Its tail is steered by two cascodes whose gates switch between the cascode line and vdd, so no node floats between pulses and the charge of each pulse follows its width down to a 0.5 deg lag (the note Back end added charge to narrow pulses). The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at the three sign-off corners.
 
@@ -145,54 +145,56 @@ The analog outputs hold their figures with the loads below, which the whole-circ
 
 ## Area
 
-Only the comparator pair is drawn, so the macro's area is its drawn area plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to about 0.20 mm² that way and the drawn pair to 0.12 mm², so the macro comes to about 0.32 mm², against the plan's aim of 0.15 mm². The drawn pair is eight times its own estimate of 0.014 mm², because its routing channels and spines take most of its 385 by 311 um. The capacitors take 54% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF. The sequencer's flops and counter are RTL now, and their cells are counted once the flow places them.
+Only the comparator pair is drawn, so the macro's area is the drawn pair plus an estimate of the other blocks from the schematic. `python3 scripts/area.py` gives each device a footprint (a MOS device by its fingers and gate pitch, a resistor by its body at a 0.6 um strip spacing with its contact heads, a cap_cmim by its plate and enclosure, a kit cell by its LEF size), sums them by block and multiplies the sum by a routing factor of 2 for wiring, guard rings and spacing. The other blocks come to 204,540 um² that way and the drawn pair to 26,635 um², so the macro comes to about 0.23 mm², against the plan's aim of 0.15 mm². The drawn pair is 1.9 times its own footprint estimate of 14,300 um². The capacitors take 56% of the device sum, most of it the coupling networks' 12 pF and the integrator's 20 pF. The sequencer's flops and counter are RTL now, and their cells are counted once the flow places them.
 
 | Block | Device footprint (um²) | Of which resistors (um²) |
 |---|---|---|
 | ia, each of two | 17,470 | 12,690 (rppd 9,820, rhigh 2,860) |
 | coupling, each of two | 19,740 | 3,320 |
-| integrator with its follower | 16,260 | 480 |
+| integrator with its follower | 19,200 | 480 |
 | rectifier, each of two | 2,210 | 730 |
-| comparator pair, drawn 119,657 um² (signoff run signoff/comparator_pair.toml) | 7,210 | 1,670 |
-| bias | 2,340 | 770 |
+| comparator pair, drawn 26,635 um² (signoff run signoff/comparator_pair.toml) | 7,150 | 1,670 |
+| bias, with its two 1 pF line decouplers | 3,820 | 770 |
 | sense resistor, test muxes, XOR pair, the sequencer's kit cells, buffers | 410 | 180 |
-| Sum | 105,070 | 36,570 |
-| Macro, the other blocks with the routing factor of 2 and the drawn pair | 315,370 (0.32 mm²) | |
+| Sum | 109,420 | 36,570 |
+| Macro, the other blocks with the routing factor of 2 and the drawn pair | 231,180 (0.23 mm²) | |
 
-Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum width of 0.5 um. Their drawn bodies take 3,910 um² a stage (R w²/Rsh) and their footprints 8,690 um². The units were 1 um wide before, with bodies of 15,560 um² a stage, and the macro came to 0.29 mm² by the same estimate.
+Each stage's feedback network has 40 rppd units of 100 kohm at the kit's minimum width of 0.5 um. Their drawn bodies take 3,910 um² a stage (R w²/Rsh) and their footprints 8,690 um². The units were 1 um wide before, with bodies of 15,560 um² a stage.
 
 The width follows from the matching that the gain row needs. By the kit's mismatch model a 0.5 um unit matches another to about 0.2% (one sigma), and the gain's ratio (4 units in Rf, 16 in Rin) to about 0.12%, or 0.35% at 3 sigma. The gain row allows 3%, and the nominal gain is at most 1.2% low (3.956 at ff_hot). Over 16 mismatch samples at tt the gain spreads by 0.07% (one sigma, 3.966 to 3.976), against 0.03% with the 1 um units (run folders final_gain_mc and base_gain_mc). So the kit's minimum width holds the gain row with room, and a narrower unit also cuts the input capacitance that the input_phase row limits.
 
 ## Comparator pair layout
 
-The two comparators and their trim arrays are drawn as one cell, `comparator_pair`, by a Magic script that reads the comparator's device list from `circuits/comparator.spice`. You build it with `make layout`, which runs Magic in batch and writes `build/layout/comparator_pair.gds` and the `.mag` views beside it. Neither is committed. `make extracted` extracts it through `signoff extract` and merges each device's parallel fingers back into one device of the schematic's size. LVS compares the drawing with a copy of the schematic without its wire-load estimates, which `make extracted` writes under `build/lvs/`.
+`layout/comparator_pair.tcl` draws one comparator by hand as a Magic cell of its own and places it twice in `comparator_pair`, the sense channel as the mirror image of the unknown channel about a line 1 um from each. The script calls the kit's device generators, gives every device group its coordinates and its pattern, and names every net of every device in its own tables, so it reads no netlist and places and routes nothing by search. You build it with `make layout`, which runs Magic in batch and writes `build/layout/comparator_pair.gds`. `make extracted` extracts it through `signoff extract`, merges each device's parallel fingers into one device named as in the schematic (xu_xs2_n for xs2_n of xu) and keeps every capacitor, the coupling between signal nets included. LVS compares the drawing with a copy of the schematic without its wire-load estimates, which `make extracted` writes under `build/lvs/`. Neither the GDS nor the netlists are committed.
 
 ![Comparator pair](doc/comparator_pair.png)
 
-The picture comes from `make layout-picture`. Its bottom row holds the resistors and MIM capacitors, then one row of PMOS and two of NMOS, then the stage-1 array, the two rows of the trim array, and the bias tails on top.
+The picture comes from `make layout-picture`. Each half is one comparator. From the bottom, it holds three pairs of tail rows, two pairs of stage-1 array rows and the row of small trim bits. Above them, the switch rows and the resistor bank with the clean pair's two capacitors over it stand on the outer side, and the stage, clean-copy and rail-converter rows on the inner side.
 
 | Part | How it is drawn |
 |---|---|
-| Stage-1 pairs | 128 single fingers of 0.15/0.5 um in one row, in blocks of unknown p, unknown n, sense p, sense n and back, so every side of both channels has its centroid at each block's centre. Two dummy fingers on vss at each end. |
-| Trim unit pairs | The same blocks of 0.15/1 um fingers in two rows, each bit's blocks placed in mirror order about the rows' centre line. Bit 1, bit 0 and the half-step cell sit at the centres. Two dummy fingers at each end of each row. |
-| Other devices | The unknown channel in the left half of each row and the sense channel mirrored in the right half, all rows centred on one axis. Tails of more than 16 fingers are split into parallel pieces. |
-| Wiring | Each terminal reaches a Metal3 track in the channel beside its row on a Metal2 stub. Nets that meet in more than one channel, and the ports, join on Metal4 spines, each with a free column beside it. The sense channel's tracks and spines mirror the unknown channel's. |
-| Ports | Labels on the Metal4 spines, in the order of `circuits/comparator_pair.spice`. |
+| Rows | Each row has its gate tracks below the devices and its drain and source tracks above, on Metal2. A pair of rows holding the same units in the same order shares one channel of drain and source tracks, its upper row drawn upside down. Nets leave their rows on Metal3 columns at fixed places, and cross the cell on Metal4 where no column serves. |
+| Stage-1 pair | Eight fingers of 0.6/0.5 um a side, in two-finger units ABBA in both rows of the first pair. |
+| Trim units | Bit 5 in eight-finger units CDDC beside the input pair, bit 4 and bit 3 in four- and two-finger units EFFE and GHHG in the second pair, and bits 2 to 0 with the half-step cell in the row above. Every unit is a 0.15/1 um finger, as in the schematic. |
+| Tails | Eight-finger units of 2.25/3 um: the stage-1 tail and bit 5 in S5S, the stage-1 tail and bit 4 in S4S, bits 5 and 3 in 535, and the reference diode beside the small bits. |
+| Switch rows | Each bit's four steering switches and its inverter stand in a group of their own, n under p, with the bit's four columns over the group. |
+| Resistor bank | The loads of stages 1 to 6 and the step reference's four resistors in a bank with their lower heads in line. The clean pair's two 0.38 pF capacitors lie over it. |
+| Pins | Labels on the Metal3 columns, and the shared pins (test, nbias, pbias, vdd, vss) on Metal4 straps across both channels under the switch rows, in the order of `circuits/comparator_pair.spice`. |
 
-Two small steps follow Magic. `layout/resistor_layers.py` adds EXTBlock over every poly resistor and nSD over every rhigh, which Magic does not write. `layout/merge_fingers.py`, besides merging the fingers, moves each coupling capacitor under 1 fF between two signal nets to vss from both of its nets, which keeps every net's total capacitance and halves a bench's time per point.
+Each comparator is drawn common-centroid on its own, and the two channels are mirror images, so every wire of one channel has its twin of equal capacitance in the other and no wire of one channel runs over the other's devices. Two small steps follow Magic. `layout/resistor_layers.py` adds EXTBlock over every poly resistor and nSD over every rhigh, which Magic does not write. `layout/merge_fingers.py` merges the fingers, keeps the schematic's drain of each device so a printed vds has its sign, and fails if any schematic device is missing.
 
-`signoff run signoff/comparator_pair.toml` judges the drawn cell: DRC, LVS and extraction, one row of its own and a planted layout fault (two crossed stage-1 gate wires, which LVS catches). Its row, the delay difference between the two channels at equal inputs, misses at ss_cold and stands in the pending list.
+`signoff run signoff/comparator_pair.toml` judges the drawn cell: DRC, LVS and extraction, the channel_delay row at every corner and a planted layout fault, a slip in the fifth array row's pattern that draws the half-step cell's p unit twice, which LVS catches. `signoff/wold_phase.toml` lists the pair as a cell with its layout, so every whole-circuit bench simulates the extracted pair. The comparator_delay bench holds the pair too, its small input on the unknown channel and its large input on the sense channel.
 
-| Figure | Value | Run |
-|---|---|---|
-| Area, CELL.area_um2 | 119,657 um² | signoff run signoff/comparator_pair.toml |
-| channel_delay, unknown against sense channel at equal 80 mV inputs, at most 278 ps | 148 ps tt, 620 ps ss_cold (missed), 59 ps ff_hot | signoff run signoff/comparator_pair.toml, extracted |
-| Wiring on each stage-1 output | 153 to 197 fF (the schematic's estimate is 8 fF) | make extracted, Magic's netlist, the version before the headroom resize |
-| Wiring on each stage-1 input | 33 to 43 fF (the schematic's estimate is 4 fF) | the same |
-| comparator_delay, 20 against 40 mV, at most 1.1 ns | 1.402 ns at tt, missed (schematic 0.17 ns) | signoff sim comparator_delay at tt on the extracted pair, the version before the headroom resize |
-| function_phase and function_magnitude | 0.540 deg and 2.97% at tt, both met | signoff sim function at tt on the extracted pair, the same version |
+| Figure | Aim or limit | Value | Run |
+|---|---|---|---|
+| Area, CELL.area_um2 | at most 30,000 um² | 26,635 um², 185.2 by 143.8 um | signoff run signoff/comparator_pair.toml |
+| channel_delay, unknown against sense channel at equal 80 mV inputs | at most 278 ps | 0 tt, 1 ss_cold, 0 ff_hot ps | signoff run signoff/comparator_pair.toml, extracted |
+| Wiring on each stage-1 output | at most 30 fF | 35.0 (o1p) and 36.7 fF (o1n), missed, both channels alike | make extracted, then scripts/net_capacitance.py on the merged netlist |
+| Wiring on each comparator input | at most 10 fF | 4.9 (in_p) and 4.5 fF (in_n) | the same |
 
-The whole-circuit rows in the results table still run on the schematic with its estimated wire loads. The stage-1 outputs carry 20 to 25 times the wiring that the schematic estimates, because each joins 95 fingers spread over three rows, and on the extracted pair the comparator_delay row, which the schematic meets, missed. So the pair's layout key stays out of `signoff/wold_phase.toml` until the stage-1 array is drawn more compactly. The notes on the pair in `doc/failures/` give the drawings tried and why the channels still differ.
+The stage-1 outputs carry 5 to 7 fF more than the aim, because each still runs on about 135 um of track over five rows and on a 50 um column to its load resistor (the note Hand-drawn pair's stage-1 outputs carried 56 fF). The extra load costs delay only, and the comparator_delay row holds on the extraction with room. The schematic's wire-load estimates in `circuits/comparator.spice` are now the extracted figures of the drawn pair, for the benches that simulate one comparator's schematic, and `circuits/comparator_pair.spice` has none.
+
+The earlier drawing was a small placer and router that split every device into single fingers over rows 360 um wide. It came to 119,657 um², its stage-1 outputs carried 153 to 197 fF, comparator_delay read 1.40 ns on its extraction and its channels switched 620 ps apart at ss_cold. Its finger merge also moved every coupling capacitor under 1 fF between signal nets to vss (the notes Comparator pair's layout loads stage 1 with about 0.2 pF and Comparator pair's channels switched up to 2.4 ns apart).
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Hand-drawn pair's stage-1 outputs carried 56 fF
 
-The first version of the short hand-written script drew every row with its own gate tracks below and its own drain and source tracks above. Each stage-1 output ran on a Metal2 track over all four rows of the stage-1 array, about 270 um, and on a Metal3 column of about 57 um to its load resistor. Magic's extraction, with its coupling capacitors kept, gave o1p 56.3 fF and o1n 53.2 fF against the aim of 30 fF, 13.3 fF of it between the two outputs. The inputs carried 13.8 and 14.4 fF against 10 fF, because the stage-1 pair's 32 fingers of 0.15 um spread each input's track over 31 um in two rows (make extracted, capacitors summed on each net). comparator_delay still read 0.313 ns at tt, against 1.1 ns, and channel_delay 0 ps.
+The first version of the short hand-written script drew every row with its own gate tracks below and its own drain and source tracks above. Each stage-1 output ran on a Metal2 track over all four rows of the stage-1 array, about 270 um, and on a Metal3 column of about 57 um to its load resistor. Magic's extraction, with its coupling capacitors kept, gave o1p 56.3 fF and o1n 53.2 fF against the aim of 30 fF, 13.3 fF of it between the two outputs. The inputs carried 13.8 and 14.4 fF against 10 fF, because the stage-1 pair's 32 fingers of 0.15 um spread each input's track over 31 um in two rows (make extracted, then scripts/net_capacitance.py on the merged netlist). comparator_delay still read 0.313 ns at tt, against 1.1 ns, and channel_delay 0 ps.
 
 ## Fix
 

@@ -7,3 +7,5 @@ The layout now puts the unknown channel in the left half of each row and the sen
 That is still 20 to 25 times the estimate, because each output joins 95 fingers spread over three rows about 300 um wide, and the bench still misses: the comparator_delay row reads 1.3 ns at tt on the extracted pair, where the schematic read 0.17 ns. Vss shield tracks on both sides of each output were tried and added about 170 fF each, and were removed. The stage-1 load, or a denser trim array with shared diffusions, must change to meet the row; that is a change of the circuit and stays open.
 
 Because the extracted pair misses a row that the schematic meets, the whole-circuit configuration keeps simulating the schematic with its estimates, and the pair's layout key stays out of it. The pair's own configuration judges the drawing meanwhile. Redrawn for the resized comparator (the rail converters' second mirror, the slower clean pair's 0.38 pF capacitors), the pair passes DRC after the PMOS row's well was carried below the devices' own wells, whose lower edges had left two notches under 0.62 um (NW.b), and LVS matched at once.
+
+A short hand-written script replaced this drawing, and its channels read at most 1 ps apart with every coupling capacitor kept (the note Hand-drawn pair's stage-1 outputs carried 56 fF, and DR29 and DR30 in the design review).

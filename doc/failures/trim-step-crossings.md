@@ -20,3 +20,7 @@ Over the seven corners the step spans 0.2773 to 0.3504 mV, a ratio of 1.264, and
 ## What would mend it
 
 The crossings can only be met by a narrower spread, not by a new aim. Bringing the major carry to the mean would leave a span of 0.2831 to 0.3504 mV (a ratio of 1.238), which an aim about 0.5% lower would fit. A step reference whose drop does not follow rppd's process spread would also do it, but the step is set by rppd alone so that the held code does not drift as mobility falls with temperature. Neither is made here, and both crossings are listed as misses in the README's results.
+
+## On the drawn pair
+
+After the comparator pair was drawn, with its stage-1 pair in wider fingers and the step resistor cut to 13.1 um, the crossings read 0.3396 and 0.3322 mV at ss_cold_high, 0.2893 and 0.2835 mV at ff_hot_low, 0.2766 and 0.2723 mV at ss_fast_passives (both missed) and 0.3532 (missed) and 0.3477 mV at ff_slow_passives, mean and major carry (make crossings on the extracted pair, without mismatch). The spread over the seven corners grew to a ratio of 1.30 from 1.26. The ratio of a unit's transconductance to the wide pair's falls at ss and rises at ff, against rppd, so the step spreads less where the transistors and the passives move apart (ss_cold, ff_hot: a ratio of 1.14) and more where they move together (the passive crossings). The aim sits at the geometric centre of the three sign-off corners.
