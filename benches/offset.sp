@@ -144,7 +144,11 @@ cload_ub ub vss 20f
 cload_s s vss 20f
 cload_sb sb vss 20f
 
-.option method=gear reltol=1e-4
+* Set chgtol to 1 fC, a tenth of the default. On the extracted pair two of
+* 30 samples at tt stopped with the default, one 17 ns after test began to
+* fall and one in the corner run, and both ran through at 1 fC: the drawn
+* pair's small nodes swing less charge than the default tolerance watches.
+.option method=gear reltol=1e-4 chgtol=1e-15
 .save v(u) v(ub) v(s) v(sb) v(zin_p) v(zin_n) v(sense_p) v(sense_n) v(vdd) v(nbias)
 + v(xpair.xu.step_hi) v(xpair.xu.step_lo)
 

@@ -184,14 +184,6 @@ proc nearest {net x} {
     if {$best eq ""} {error "no column of $net for the $row_stack stack"}
     return $best
 }
-# Join a point on Metal2 to its net's nearest column
-proc join_column {net x y} {
-    global riser_ys
-    set rx [nearest $net $x]
-    rect metal2 [expr {min($x, $rx) - 0.145}] [expr {$y - 0.1}] [expr {max($x, $rx) + 0.145}] [expr {$y + 0.1}]
-    via via2 metal2 metal3 $rx $y h v
-    lappend riser_ys($net,$rx) $y
-}
 proc finish_row {tap_net} {
     global spans gate_y upper_gate_y sd_y upper_sd_y riser_x riser_ys row_type row_y device_y row_stack stack_y
     set slots {}
@@ -417,8 +409,6 @@ set array_top $stack_y(full)
 # the n switches under the p switches, with the bit's four columns.
 set stack_y(left) $stack_y(full)
 set stack_y(right) $stack_y(full)
-set switch_n {}
-set switch_p {}
 set bits {5 4 3 2 1 0}
 proc each {pattern} {
     global bits

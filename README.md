@@ -2,7 +2,7 @@
 
 wold-phase is a hard macro for IHP SG13G2 that measures the magnitude and phase of a bioimpedance from 50 kHz to 1 MHz. It runs on sg13_lv devices from one supply of 1.08 to 1.32 V over 0 to 85 C, in the front end of a wearable body-composition chip. The system drives a 100 uA-peak excitation current through the unknown and through an on-chip 400 ohm rppd sense resistor in series. Two identical channels, each an instrumentation stage of gain 4 and a clockless comparator, turn the two voltages into square waves whose delays match, so the delay of the analog path cancels in the phase. An XOR pair pulses at both edges, and a Gm-C integrator integrates those pulses over 16 whole periods (Vxor), then the sense comparator's output over another 16 (Vref). The phase is 90 Vxor/Vref. The unknown channel's comparator also drives a switch modulator that rectifies the amplified signal into an rhigh/cap_cmim low-pass, and the magnitude is M = pi Vdc/(2 A I) with A = 4 and I = 100 uA.
 
-This version is the whole circuit on transistors, as hand-written SPICE, with the sequencer's window flop, counter and done as SystemVerilog RTL that the whole-circuit decks co-simulate. Each stage reaches its comparator through a matched AC coupling network, so the stage's own offset never reaches the comparator and the production trim code holds behind any source. A unity-gain follower drives vint. Only the comparator pair is drawn, and every figure below comes from the schematic with estimated wire loads.
+This version is the whole circuit on transistors, as hand-written SPICE, with the sequencer's window flop, counter and done as SystemVerilog RTL that the whole-circuit decks co-simulate. Each stage reaches its comparator through a matched AC coupling network, so the stage's own offset never reaches the comparator and the production trim code holds behind any source. A unity-gain follower drives vint. Only the comparator pair is drawn, by a short hand-written Magic script, and every bench that holds the pair simulates its extraction with all its coupling capacitors. The other blocks are simulated from their schematics.
 
 ```
  zin_p/n ──┬─[test_mux]─[ia: unknown]──┬─[coupling]─[comparator u]──── u, ub ───┐
