@@ -243,8 +243,11 @@ xh_mb hout hb vdd vdd sg13_lv_pmos w=1u l=0.5u            ; sources side b's cur
 * 0.38 V within a few steps as side a turned on.
 xh_bleed_m hm pbias vdd vdd sg13_lv_pmos w=0.15u l=1.25u  ; about 0.1 uA, a tenth of the tail
 xh_bleed_o hout pbias vdd vdd sg13_lv_pmos w=0.15u l=1.25u ; matches the bleed in the sunk copy
-xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum, squares up hout
-xcl1_n clean_m hout vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Give the first inverter 0.5 um gates, so hout's slow ramp does not snap
+* its small output within one time step. With 0.13 um the extracted pair
+* stopped an offset run where the clean copy switched.
+xcl1_p clean_m hout vdd vdd sg13_lv_pmos w=0.3u l=0.5u    ; squares up hout
+xcl1_n clean_m hout vss vss sg13_lv_nmos w=0.15u l=0.5u
 xcl_p clean clean_m vdd vdd sg13_lv_pmos w=1u l=0.13u     ; drives the sequencer's clock line
 xcl_n clean clean_m vss vss sg13_lv_nmos w=0.5u l=0.13u
 

@@ -469,14 +469,14 @@ row right nmos {{o2n hm} {o2p hout} nbias clean_m test} {vss hs {ha hm clean_m} 
 place 47.0 {
     {nmos 1 0.5 1 ha o2n hs} {nmos 1 0.5 1 hb o2p hs} {nmos 0.4 1 1 hs nbias vss}
     {nmos 0.5 0.5 1 hm hm vss} {nmos 0.5 0.5 1 hout hm vss}
-    {nmos 0.15 0.13 1 clean_m hout vss} {nmos 0.5 0.13 1 clean clean_m vss} {nmos 0.15 0.13 1 test_b test vss}
+    {nmos 0.15 0.5 1 clean_m hout vss} {nmos 0.5 0.13 1 clean clean_m vss} {nmos 0.15 0.13 1 test_b test vss}
 }
 finish_row vss
 row right pmos {{ha pbias} {hb test} hout clean_m} {vdd {ha hm} {hb clean} hout clean_m test_b} 2.48
 place 47.0 {
     {pmos 1 0.5 1 ha ha vdd} {pmos 1 0.5 1 hb hb vdd} {pmos 1.8 0.5 1 ha hb vdd} {pmos 1.8 0.5 1 hb ha vdd}
     {pmos 1 0.5 1 hm ha vdd} {pmos 1 0.5 1 hout hb vdd} {pmos 0.15 1.25 1 hm pbias vdd} {pmos 0.15 1.25 1 hout pbias vdd}
-    {pmos 0.3 0.13 1 clean_m hout vdd} {pmos 1 0.13 1 clean clean_m vdd} {pmos 0.3 0.13 1 test_b test vdd}
+    {pmos 0.3 0.5 1 clean_m hout vdd} {pmos 1 0.13 1 clean clean_m vdd} {pmos 0.3 0.13 1 test_b test vdd}
 }
 finish_row vdd
 

@@ -16,16 +16,16 @@ This version is the whole circuit on transistors, as hand-written SPICE, with th
 
 ## Results
 
-Every figure in this table comes from the CI run of this version on a fresh clone (`signoff run signoff/wold_phase.toml`, ended SIGNOFF OPEN), on the schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C). Offset rows hold 8 mismatch samples at each corner and 30 at tt for the sigma, and phase_equal 4 at each corner.
+Every figure in this table comes from the CI run of this version on a fresh clone (`signoff run signoff/wold_phase.toml`, ended SIGNOFF OPEN). A bench that holds the comparator pair simulates its extraction (extracted pair in the Source column), and every other block runs on its schematic. The corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, 0 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C). Offset rows hold 8 mismatch samples at each corner and 30 at tt for the sigma, and phase_equal 4 at each corner.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| phase_equal, 40/40 mV at 1 MHz, 1.0 deg lag | at most 1.0 deg | 0.001 to 0.159 tt, 0.014 to 0.142 ss_cold, 0.004 to 0.236 ff_hot | schematic | CI, phase_equal with samples |
-| phase_equal_stretch | at most 0.5 deg | met, the same figures | schematic | CI, phase_equal with samples |
-| phase_small, 40/20 mV at 1 MHz, 1.0 and 19.4 deg lag | at most 2.5 deg | 0.050 and 0.024 tt, 0.011 and 0.415 ss_cold, 0.187 and 0.192 ff_hot | schematic | CI, phase_small |
-| power at tt, in operation at 1 MHz | at most 2.5 mW | 1.576 mW (1.28 ss_cold, 1.92 ff_hot, reported) | schematic | CI, phase_small |
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.168 at tt (reads 1.181 deg for the load's 1.013 deg), codes 31 and 31 | schematic | CI, function at tt |
-| function_magnitude | at most 5% | 1.31% at tt (reads 197.4 ohm for 200.0 ohm) | schematic | CI, function at tt |
+| phase_equal, 40/40 mV at 1 MHz, 1.0 deg lag | at most 1.0 deg | 0.018 to 0.080 tt, 0.038 to 0.076 ss_cold, 0.040 to 0.131 ff_hot | extracted pair | CI, phase_equal with samples |
+| phase_equal_stretch | at most 0.5 deg | met, the same figures | extracted pair | CI, phase_equal with samples |
+| phase_small, 40/20 mV at 1 MHz, 1.0 and 19.4 deg lag | at most 2.5 deg | 0.104 and 0.122 tt, 0.049 and 0.496 ss_cold, 0.293 and 0.335 ff_hot | extracted pair | CI, phase_small |
+| power at tt, in operation at 1 MHz | at most 2.5 mW | 1.536 mW (1.234 ss_cold, 1.884 ff_hot, reported) | extracted pair | CI, phase_small |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.229 at tt (reads 1.242 deg for the load's 1.013 deg), codes 31 and 31 | extracted pair | CI, function at tt |
+| function_magnitude | at most 5% | 1.40% at tt (reads 197.2 ohm for 200.0 ohm) | extracted pair | CI, function at tt |
 | rectifier_settling, the rectifier's mean in the function deck's window against its settled mean | at most 0.5% | 0.0016 tt, 0.029 ss_cold, 0.00002 ff_hot % | schematic | CI, rectifier_settling |
 | back_end_narrow, back end alone at a 1.0 deg lag | at most 0.05 deg | 0.0014 tt, 0.012 ss_cold, 0.030 ff_hot | schematic | CI, back_end |
 | back end at 0.5, 3.0 and 19.4 deg, reported | none | +0.018, -0.023, -0.029 tt, +0.020, -0.003, -0.003 ss_cold, -0.031, -0.030, -0.032 ff_hot deg | schematic | CI, back_end |
@@ -34,21 +34,22 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 | trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.309 to 0.316 tt, 0.340 to 0.343 ss_cold, 0.287 to 0.289 ff_hot | schematic | CI, offset at each corner |
 | electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0009 tt, 0.0018 ss_cold, 0.0012 ff_hot mV | schematic | CI, offset with samples |
 | offset_drift, reported | none | -0.0003 to 0.0006 tt, -0.078 to 0.063 ss_cold, -0.267 to 0.328 ff_hot mV | schematic | CI, offset with samples |
-| offset_after_electrodes, 2 ms after test falls, reported | none | -0.019 to 0.136 mV over 4 samples at tt | schematic | CI, offset_electrodes at tt |
+| offset_after_electrodes, 2 ms after test falls, reported | none | -0.086 to 0.105 mV over 4 samples at tt | extracted pair | CI, offset_electrodes at tt |
 | ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.971 tt, 3.977 ss_cold, 3.955 ff_hot | schematic | CI, gain |
 | ia_dm_phase_margin | at least 45 deg | 56.9 tt, 61.3 ss_cold, 51.7 ff_hot | schematic | CI, loop |
-| ia_cm_phase_margin | at least 45 deg | 60.6 tt, 59.8 ss_cold, 64.9 ff_hot | schematic | CI, loop |
+| ia_cm_phase_margin | at least 45 deg | 61.6 tt, 60.7 ss_cold, 65.8 ff_hot | schematic | CI, loop |
 | follower_phase_margin, both ends of the range, with and without the reader | at least 45 deg | 67.2 tt, 71.0 ss_cold, 62.2 ff_hot (least of each) | schematic | CI, loop |
 | follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0050 tt, 0.0058 ss_cold, 0.0048 ff_hot | schematic | CI, follower |
 | input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.080 ff_hot | schematic | CI, input_phase |
 | input_phase_stage, the same at the stage outputs, reported | none | 0.084 tt, 0.087 ss_cold, 0.084 ff_hot deg | schematic | CI, input_phase |
-| comparator_delay, 20 against 40 mV | at most 1.1 ns | 0.147 tt, 0.107 ss_cold, 0.412 ff_hot | schematic | CI, comparator_delay |
+| comparator_delay, 20 against 40 mV, both on the drawn pair | at most 1.1 ns | 0.317 tt, 0.280 ss_cold, 0.668 ff_hot | extracted pair | CI, comparator_delay |
+| channel_delay, unknown against sense channel at equal 80 mV inputs (the pair's own configuration) | at most 278 ps | 0 tt, 1 ss_cold, 0 ff_hot ps | extracted pair | CI, signoff run signoff/comparator_pair.toml |
 | integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 2.14 tt, 0.74 ss_cold, 15.1 ff_hot | schematic | CI, integrator_hold |
-| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.0 ss_cold, 57.3 ff_hot | schematic | CI, headroom |
+| headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.1 ss_cold, 57.3 ff_hot | extracted pair | CI, headroom |
 | logic_reset, outputs unknown after reset | at most 0 | 0, and 0 reset_window_failures | RTL in Icarus | CI, logic_bench |
-| clean_hysteresis, reported | none | 1.84 tt, 1.87 ss_cold, 2.12 ff_hot mV at the channel input | schematic | CI, hysteresis |
-| input_noise, 10 kHz to 100 MHz, reported | none | 0.288 tt, 0.260 ss_cold, 0.330 ff_hot mV rms | schematic, .noise estimate | CI, noise |
-| phase_jitter, one measurement at 40 mV, reported | none | 0.103 tt, 0.093 ss_cold, 0.118 ff_hot deg rms | schematic, .noise estimate | CI, noise |
+| clean_hysteresis, reported | none | 2.03 tt, 2.05 ss_cold, 2.34 ff_hot mV at the channel input | schematic with the drawn wire loads | CI, hysteresis |
+| input_noise, 10 kHz to 100 MHz, reported | none | 0.288 tt, 0.260 ss_cold, 0.330 ff_hot mV rms | extracted pair, .noise estimate | CI, noise |
+| phase_jitter, one measurement at 40 mV, reported | none | 0.103 tt, 0.093 ss_cold, 0.118 ff_hot deg rms | extracted pair, .noise estimate | CI, noise |
 | model, agreement, trim_search rows, logic_bench and the flow's rows | | not built | | |
 
 Sign-off judges the three corners above. Each block's shortest bench also runs once at four crossings that the specification's ranges allow (`make crossings`, the document Long runs, section Corner crossings), and four figures miss there, each with codes 31 and 31.
@@ -64,7 +65,7 @@ No sizing inside the follower mends the first miss. At 85 C the output device's 
 
 Each stage reaches its comparator through a matched coupling network of 12 pF cap_cmim and 4.7 Mohm rhigh (corner near 2.8 kHz), so the trim search cancels each comparator's offset alone and the code holds behind the electrodes, where the DC-coupled design moved by up to 1.55 mV. Stage 1 of the comparator is half its former area, and its 22 fF of input capacitance passes the network's ratio of 0.993 or more at every corner. The instrumentation stages have 0.5 um rppd units, 38 fF lead capacitors and a 64/0.5 um input pair, so each input shows about 0.25 pF and the input_phase row is met. The integrator has a 20 pF capacitor, a follower with a PMOS pair that drives vint, and a 4 kohm reset source, and the decks read vint through a switched 1 pF sampling capacitor. Its tail is steered by two cascodes whose gates switch between the cascode line and vdd, so no node floats between pulses and the charge of each pulse follows its width down to a 0.5 deg lag (the note Back end added charge to narrow pulses). The comparator's rail converters, its tails, the bias block's cascode and the integrator's range cells were resized so that the headroom row is met at the three sign-off corners.
 
-Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 10 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt, because the rectifiers' 1 Mohm, 5 pF low-pass had not settled in its window (the note Magnitude low at ss_cold). With 1 pF and the switched cascodes it reads the reference load 1.31% low at tt, 1.22% low at ss_cold and 1.61% low at ff_hot, with phase errors of 0.168, 0.125 and 0.299 deg (signoff sim function with --samples 0 at each corner, schematic, run folder build/s/fn7). The crossings of the block benches are in the document Long runs.
+Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and then its measurement at the corner, each as a transient from a supply ramp, with gear integration at reltol 1e-4. The search limits the step to 5 ns and the measurement to 2 ns. ngspice retries a failed Newton step of the kit's OSDI models from the failed iterate, so any event that had to complete within one time step stops a run for good. The clean pair's regeneration is therefore slowed to about 30 ns, and the harness holds code 63 on the trim pins until test has fallen, so that no comparator sits at balance while its coupling network settles (the note Search stopped while a comparator settled at balance). With that every deck in CI runs through at every corner and mismatch sample. The function deck at ss_cold read 6.2% of magnitude error on an earlier version, outside the 5% that the row sets at tt, because the rectifiers' 1 Mohm, 5 pF low-pass had not settled in its window (the note Magnitude low at ss_cold). With 1 pF and the switched cascodes it reads the reference load 1.31% low at tt, 1.22% low at ss_cold and 1.61% low at ff_hot, with phase errors of 0.168, 0.125 and 0.299 deg (signoff sim function with --samples 0 at each corner, schematic, run folder build/s/fn7). The crossings of the block benches are in the document Long runs.
 
 ### Phase error at 1.0 deg
 
@@ -181,7 +182,7 @@ The picture comes from `make layout-picture`. Each half is one comparator. From 
 | Resistor bank | The loads of stages 1 to 6 and the step reference's four resistors in a bank with their lower heads in line. The clean pair's two 0.38 pF capacitors lie over it. |
 | Pins | Labels on the Metal3 columns, and the shared pins (test, nbias, pbias, vdd, vss) on Metal4 straps across both channels under the switch rows, in the order of `circuits/comparator_pair.spice`. |
 
-Each comparator is drawn common-centroid on its own, and the two channels are mirror images, so every wire of one channel has its twin of equal capacitance in the other and no wire of one channel runs over the other's devices. Two small steps follow Magic. `layout/resistor_layers.py` adds EXTBlock over every poly resistor and nSD over every rhigh, which Magic does not write. `layout/merge_fingers.py` merges the fingers, keeps the schematic's drain of each device so a printed vds has its sign, and fails if any schematic device is missing.
+The script has 718 lines, against the plan's aim of about 300. Its row, column and strap procedures with their checks take about 300 of them, and the comparator's 170 devices, written row by row and pattern by pattern with their nets, most of the rest. Each comparator is drawn common-centroid on its own, and the two channels are mirror images, so every wire of one channel has its twin of equal capacitance in the other and no wire of one channel runs over the other's devices. Two small steps follow Magic. `layout/resistor_layers.py` adds EXTBlock over every poly resistor and nSD over every rhigh, which Magic does not write. `layout/merge_fingers.py` merges the fingers, keeps the schematic's drain of each device so a printed vds has its sign, and fails if any schematic device is missing.
 
 `signoff run signoff/comparator_pair.toml` judges the drawn cell: DRC, LVS and extraction, the channel_delay row at every corner and a planted layout fault, a slip in the fifth array row's pattern that draws the half-step cell's p unit twice, which LVS catches. `signoff/wold_phase.toml` lists the pair as a cell with its layout, so every whole-circuit bench simulates the extracted pair. The comparator_delay bench holds the pair too, its small input on the unknown channel and its large input on the sense channel.
 
@@ -204,7 +205,7 @@ The earlier drawing was a small placer and router that split every device into s
 | `rtl/` | The sequencer's window flop, counter and done in SystemVerilog |
 | `benches/` | ngspice decks, the shared harness, trim search, sequence and window readings, the sequencer's RTL model and its reset testbench, and `long.toml` and `crossings.toml` for runs outside CI |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `scripts/` | The headroom measurement that the headroom bench runs, the generator of its device list, the logic bench's runner and the area estimate |
+| `scripts/` | The headroom measurement that the headroom bench runs, the generator of its device list, the logic bench's runner, the area estimate and the sum of an extracted net's capacitance |
 | `tests/` | Tests of the project's own measurement code and of the co-simulated sequencer, and the planted faults |
 | `layout/` | The comparator pair's Magic script, its resistor layers and finger merge, and the picture script |
 | `doc/` | The design review table, the long runs, the layout picture, and a note for each design failure met (`doc/failures/`) |

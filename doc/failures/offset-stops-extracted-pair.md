@@ -8,6 +8,7 @@ With the whole circuit on the extracted comparator pair, the offset bench stoppe
 | ff_hot sample 17 of a 30-sample run (run folder build/runs/offset_mc.ff_hot) | 5 ns | first run, 12.46 us, while the comparators crossed on the triangle that reads the held code's threshold |
 | tt sample 24 in CI, with the bias decouplers | 5 ns | first run, 10.72 us, 17 ns after test began to fall |
 | tt sample 8 in CI, with the bias decouplers | 10 ns in the corner run | corner run, 15.42 us |
+| tt sample 26 in CI, with chgtol at 1 fC | 10 ns in the corner run | corner run, 16.91 us, as the unknown channel's clean copy switched |
 
 ## Cause
 
@@ -18,3 +19,4 @@ Both stops fell where the comparators switched, the hazard that ngspice's retry 
 - The offset bench's search runs at a 5 ns step limit, as the phase decks' search does. The ff_hot run without mismatch then runs through (run folder build/runs/offset3.ff_hot).
 - The offset bench sets chgtol to 1 fC, a tenth of ngspice's default. Both CI samples then ran through on copies of their runs, where a larger Newton iteration limit (itl4 of 100) had left sample 24 stopping at the same instant. The notes record the same cure for the kit flops' latches, whose inner nodes swung less charge than the default tolerance watches; the extracted pair has many such small nodes.
 - The bias block holds nbias and pbias with 1 pF cap_cmim each, which cuts an edge's kick to a few millivolts. Sample 17 at ff_hot runs through with the decouplers on a copy of its run (one copy with 2 pF ideal capacitors and one with the two cap_cmim). Adding the two devices moves the mismatch draws of the devices after them, so that copy is not the same sample: its codes were 34 and 24 where the stopped run had 27 and 20.
+- With chgtol at 1 fC, tt sample 26 stopped where it had run through before. Its saved nodes showed the event: the clean copy's first inverter, a minimum 0.15/0.13 and 0.3/0.13 um pair driven by hout's slow ramp, took clean_m from 0.003 to 0.39 V in one 1.6 ns step. With 0.5 um gates on that inverter the copy of the run went through, and so did one with 10 fF on clean_m instead. The inverter now has 0.5 um gates in the schematic and the drawing.
