@@ -356,7 +356,7 @@ drawn comparator pair answer. The folding floor (DR34) is not taken yet.
        the trim wires and the stage-1 outputs that the pair's own notes
        named as the cause of the channels' difference.
      - medium
-     - The merge keeps every capacitor as Magic wrote it, 2,129 in the pair,
+     - The merge keeps every capacitor as Magic wrote it, 2,125 in the pair,
        and only merges parallel fingers. The mirrored drawing gives each
        wire of one channel a twin in the other, and no wire of one channel
        crosses the other's devices, so channel_delay reads at most 1 ps with

@@ -20,21 +20,21 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| phase_equal, 40/40 mV at 1 MHz, 1.0 deg lag | at most 1.0 deg | 0.018 to 0.080 tt, 0.038 to 0.076 ss_cold, 0.040 to 0.131 ff_hot | extracted pair | CI, phase_equal with samples |
+| phase_equal, 40/40 mV at 1 MHz, 1.0 deg lag | at most 1.0 deg | 0.005 to 0.133 tt, 0.019 to 0.131 ss_cold, 0.018 to 0.224 ff_hot | extracted pair | CI, phase_equal with samples |
 | phase_equal_stretch | at most 0.5 deg | met, the same figures | extracted pair | CI, phase_equal with samples |
-| phase_small, 40/20 mV at 1 MHz, 1.0 and 19.4 deg lag | at most 2.5 deg | 0.104 and 0.122 tt, 0.049 and 0.496 ss_cold, 0.293 and 0.335 ff_hot | extracted pair | CI, phase_small |
+| phase_small, 40/20 mV at 1 MHz, 1.0 and 19.4 deg lag | at most 2.5 deg | 0.105 and 0.120 tt, 0.051 and 0.502 ss_cold, 0.293 and 0.335 ff_hot | extracted pair | CI, phase_small |
 | power at tt, in operation at 1 MHz | at most 2.5 mW | 1.536 mW (1.234 ss_cold, 1.884 ff_hot, reported) | extracted pair | CI, phase_small |
-| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.229 at tt (reads 1.242 deg for the load's 1.013 deg), codes 31 and 31 | extracted pair | CI, function at tt |
+| function_phase, reference load through electrodes, 1 MHz | at most 1.5 deg | 0.227 at tt (reads 1.240 deg for the load's 1.013 deg), codes 31 and 31 | extracted pair | CI, function at tt |
 | function_magnitude | at most 5% | 1.40% at tt (reads 197.2 ohm for 200.0 ohm) | extracted pair | CI, function at tt |
 | rectifier_settling, the rectifier's mean in the function deck's window against its settled mean | at most 0.5% | 0.0016 tt, 0.029 ss_cold, 0.00002 ff_hot % | schematic | CI, rectifier_settling |
 | back_end_narrow, back end alone at a 1.0 deg lag | at most 0.05 deg | 0.0014 tt, 0.012 ss_cold, 0.030 ff_hot | schematic | CI, back_end |
 | back end at 0.5, 3.0 and 19.4 deg, reported | none | +0.018, -0.023, -0.029 tt, +0.020, -0.003, -0.003 ss_cold, -0.031, -0.030, -0.032 ff_hot deg | schematic | CI, back_end |
-| offset_trimmed, channel input after trim | at most 0.4 mV | at most 0.169 tt, 0.145 ss_cold, 0.241 ff_hot mV | schematic | CI, offset with samples |
-| offset_untrimmed_sigma | at most 2.2 mV | 1.316 mV at tt over 30 samples | schematic | CI, offset at tt |
-| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.309 to 0.316 tt, 0.340 to 0.343 ss_cold, 0.287 to 0.289 ff_hot | schematic | CI, offset at each corner |
-| electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0009 tt, 0.0018 ss_cold, 0.0012 ff_hot mV | schematic | CI, offset with samples |
-| offset_drift, reported | none | -0.0003 to 0.0006 tt, -0.078 to 0.063 ss_cold, -0.267 to 0.328 ff_hot mV | schematic | CI, offset with samples |
-| offset_after_electrodes, 2 ms after test falls, reported | none | -0.086 to 0.105 mV over 4 samples at tt | extracted pair | CI, offset_electrodes at tt |
+| offset_trimmed, channel input after trim | at most 0.4 mV | at most 0.240 tt, 0.283 ss_cold, 0.213 ff_hot mV | extracted pair | CI, offset with samples |
+| offset_untrimmed_sigma | at most 2.2 mV | 1.267 mV at tt over 30 samples | extracted pair | CI, offset at tt |
+| trim_step, mean and major carry, without mismatch | 0.28 to 0.35 mV | 0.309 to 0.314 tt, 0.328 to 0.335 ss_cold, 0.294 to 0.299 ff_hot | extracted pair | CI, offset at each corner |
+| electrode_shift, held code, 100 ohm against 100.5 kohm | at most 0.05 mV | at most 0.0033 tt, 0.0037 ss_cold, 0.0043 ff_hot mV | extracted pair | CI, offset with samples |
+| offset_drift, reported | none | -0.0004 to 0.0007 tt, -0.053 to 0.061 ss_cold, -0.145 to 0.152 ff_hot mV | extracted pair | CI, offset with samples |
+| offset_after_electrodes, 2 ms after test falls, reported | none | -0.122 to 0.075 mV over 3 of 4 samples at tt; sample 1 stopped at 11.04 us (the note Offset bench stopped on the extracted pair) | extracted pair | CI, offset_electrodes at tt |
 | ia_gain at 1 MHz, both channels | 3.88 to 4.12 | 3.971 tt, 3.977 ss_cold, 3.955 ff_hot | schematic | CI, gain |
 | ia_dm_phase_margin | at least 45 deg | 56.9 tt, 61.3 ss_cold, 51.7 ff_hot | schematic | CI, loop |
 | ia_cm_phase_margin | at least 45 deg | 61.6 tt, 60.7 ss_cold, 65.8 ff_hot | schematic | CI, loop |
@@ -42,12 +42,12 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 | follower_error, on a 19.4 deg reading | at most 0.05 deg | 0.0050 tt, 0.0058 ss_cold, 0.0048 ff_hot | schematic | CI, follower |
 | input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.080 ff_hot | schematic | CI, input_phase |
 | input_phase_stage, the same at the stage outputs, reported | none | 0.084 tt, 0.087 ss_cold, 0.084 ff_hot deg | schematic | CI, input_phase |
-| comparator_delay, 20 against 40 mV, both on the drawn pair | at most 1.1 ns | 0.317 tt, 0.280 ss_cold, 0.668 ff_hot | extracted pair | CI, comparator_delay |
+| comparator_delay, 20 against 40 mV, both on the drawn pair | at most 1.1 ns | 0.309 tt, 0.278 ss_cold, 0.667 ff_hot | extracted pair | CI, comparator_delay |
 | channel_delay, unknown against sense channel at equal 80 mV inputs (the pair's own configuration) | at most 278 ps | 0 tt, 1 ss_cold, 0 ff_hot ps | extracted pair | CI, signoff run signoff/comparator_pair.toml |
 | integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 2.14 tt, 0.74 ss_cold, 15.1 ff_hot | schematic | CI, integrator_hold |
 | headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.1 ss_cold, 57.3 ff_hot | extracted pair | CI, headroom |
 | logic_reset, outputs unknown after reset | at most 0 | 0, and 0 reset_window_failures | RTL in Icarus | CI, logic_bench |
-| clean_hysteresis, reported | none | 2.03 tt, 2.05 ss_cold, 2.34 ff_hot mV at the channel input | schematic with the drawn wire loads | CI, hysteresis |
+| clean_hysteresis, reported | none | 2.03 tt, 2.05 ss_cold, 2.35 ff_hot mV at the channel input | schematic with the drawn wire loads | CI, hysteresis |
 | input_noise, 10 kHz to 100 MHz, reported | none | 0.288 tt, 0.260 ss_cold, 0.330 ff_hot mV rms | extracted pair, .noise estimate | CI, noise |
 | phase_jitter, one measurement at 40 mV, reported | none | 0.103 tt, 0.093 ss_cold, 0.118 ff_hot deg rms | extracted pair, .noise estimate | CI, noise |
 | model, agreement, trim_search rows, logic_bench and the flow's rows | | not built | | |
@@ -69,7 +69,7 @@ Every whole-circuit deck runs the six-step search at 27 C and 1.2 V first and th
 
 ### Phase error at 1.0 deg
 
-The table books the whole circuit's phase error at 1.0 deg against the lines of the plan's phase budget (architecture, section Budgets), at each corner without mismatch. Signed figures are in degrees, positive where the circuit reads a larger lag. phase_equal drives both channels at 40 mV, and the function deck drives the sense channel at 40 mV and the unknown at 20 mV through the electrodes.
+The table books the whole circuit's phase error at 1.0 deg against the lines of the plan's phase budget (architecture, section Budgets), at each corner without mismatch. Its whole-circuit figures come from the version before the pair was drawn, on the schematic pair with its estimated wire loads, and were not run again on the extracted pair. On the extracted pair the CI run gives function_phase 0.227 deg at tt and comparator_delay 0.28 to 0.67 ns, which the results table lists. Signed figures are in degrees, positive where the circuit reads a larger lag. phase_equal drives both channels at 40 mV, and the function deck drives the sense channel at 40 mV and the unknown at 20 mV through the electrodes.
 
 | Budget line | Budget, 40/40 and 40/20 | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -216,22 +216,22 @@ The CPU minutes below come from the last CI run of this version on a fresh clone
 
 | Bench | Runs in CI | CPU a run | Budget | Measured on |
 |---|---|---|---|---|
-| phase_equal | 3 corners x 4 samples | 10.1 min on average (9.2 to 12.2), 121 min in all | 16 min, met | CI, rusage |
-| phase_small | 3 | 13.7 to 14.8 min, 42 min in all | 23 min, met | CI, rusage |
-| function | 1 (tt) | 9.4 min | 16 min, met | CI, rusage |
-| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 1.69 min on average (0.94 to 2.50), 83 min in all | 1.5 min, missed by 26 of the 49 runs | CI, rusage |
-| offset_electrodes | 4 samples at tt | 0.7 min | | CI, rusage |
-| headroom | 3 | under 0.6 min | | CI, wall time |
+| phase_equal | 3 corners x 4 samples | 12.0 min on average (10.7 to 13.5), 144 min in all | 16 min, met | CI, rusage |
+| phase_small | 3 | 17.0 to 18.1 min, 53 min in all | 23 min, met | CI, rusage |
+| function | 1 (tt) | 10.9 min | 16 min, met | CI, rusage |
+| offset | 3 corners x 8 samples, 30 at tt, and 3 without mismatch | 2.59 min on average (up to 5.1), 127 min in all | 1.5 min, missed | CI, rusage |
+| offset_electrodes | 4 samples at tt | 0.6 min | | CI, rusage |
+| headroom | 3 | under 0.9 min | | CI, rusage |
 | gain, loop, input_phase, comparator_delay, hysteresis, integrator_hold, follower, noise | 3 each | under 0.5 min | 0.5 min | CI, wall time |
-| back_end | 3 | 2.4 to 2.5 min | | CI, rusage |
+| back_end | 3 | 2.4 to 2.6 min | | CI, rusage |
 | rectifier_settling | 3 | under 0.1 min | | CI, rusage |
 | logic_bench | 1 | under 1 s | 5 min | CI, wall time |
-| comparator pair's configuration (DRC, LVS, extraction, channel_delay, fault) | 1 | about 3 min | | CI, wall time |
+| comparator pair's configuration (DRC, LVS, extraction, channel_delay, fault) | 1 | about 1 min | | CI, wall time |
 | planted faults (gain, layout, logic) | 3, 1 and 1 | under 0.5 min | | CI |
 | window_50k | outside CI | 32 min with the kit-cell sequencer, before the clean pair was slowed | | make window-50k at tt |
 
-The last CI run of this version on a fresh clone with an empty HOME took 37 minutes on 8 cores and about 267 CPU minutes of ngspice analysis, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 172 of them and the offset bench 83. The run before it, one commit earlier with a 10 ns step limit in the trim search, stopped in one phase_equal sample at ff_hot (the note Search stopped at a comparator's decision). The previous version's two CI runs took 40 and 44 minutes and about 285 and 320 CPU minutes, with the offset bench at 1.46 and 1.84 minutes a run on average, so a run's CPU time on this machine varies by up to a quarter between runs. Against the later of those runs, phase_equal, phase_small and function took 17%, 21% and 25% less CPU in this one. Three changes made the whole-circuit decks about four times faster than before (47 CPU minutes for the function deck). The sequencer's flops and counter left the transistor netlist for co-simulated RTL, which cut the circuit's equations from 3,998 to 3,044 and removed the flops' chgtol of 1e-15. The deck keeps trtol at 7, which ngspice otherwise drops to 1 for the XSPICE bridges. The measurement settles 1 us shorter. In nodes saved over 1.7 us of a phase deck's reference window, 45% of the time points were quiet steps held to 2 ns by the step limit, and the rest clustered at the comparators' crossings and at the clean edges about 200 ns after them.
+The last CI run of this version on a fresh clone with an empty HOME took 47 minutes on 8 cores and about 347 CPU minutes of ngspice analysis, against the plan's 65 minutes and 450 CPU minutes. The whole-circuit decks took 208 of them and the offset bench 127. Against the version before, on the schematic pair, the extracted pair with its 2,125 capacitors costs phase_equal 19%, phase_small 21% and function 16% more CPU, and the offset bench about half as much again, partly from its search's 5 ns step limit and 1 fC chgtol. The two CI runs before this one, on earlier commits of the drawn pair, each stopped in offset samples at tt (the note Offset bench stopped on the extracted pair). In this run one of the four samples of offset_electrodes, a reported row, stopped at 11.04 us after the search; a copy of it with chgtol at 1 fC ran through (0.188 mV), and the bench is left as it is, so that row stands on three samples.
 
-The offset bench misses its 1.5 minutes in 26 of its 49 runs in the last CI run, and in 47 and 17 of them in the previous version's two runs. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time, which records five attempts), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
+The offset bench misses its 1.5 minutes on average. Half of each run is its three power-ups and their settling, which the figures at ss_cold need (the note Offset bench run time), and the other half is its eight threshold reads, each about 500 to 700 Newton iterations a crossing and twice that when the two channels cross apart.
 
-Two levers of the plan were not taken, because the decks meet their budgets without them and both change the comparator cell that the drawn pair's script reads and LVS checks. The unknown comparator's clean copy still switches every period only to load its stage 2, and the trim arrays keep their 124 gate switches and inverters, which sit static in every whole-circuit deck and cost about a sixth of the circuit's device evaluations. Both belong to the pair's redraw.
+Two levers of the plan were not taken, because the decks meet their budgets without them. The unknown comparator's clean copy still switches every period only to load its stage 2, and the trim arrays keep their 124 gate switches and inverters, which sit static in every whole-circuit deck and cost about a sixth of the circuit's device evaluations. Moving the extraction's coupling capacitors under 0.05 fF, 938 of them and 16 fF in all, is a third lever, which DR30 allows only with a recorded channel_delay run, and it was not taken.

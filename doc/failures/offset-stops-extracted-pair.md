@@ -20,3 +20,7 @@ Both stops fell where the comparators switched, the hazard that ngspice's retry 
 - The offset bench sets chgtol to 1 fC, a tenth of ngspice's default. Both CI samples then ran through on copies of their runs, where a larger Newton iteration limit (itl4 of 100) had left sample 24 stopping at the same instant. The notes record the same cure for the kit flops' latches, whose inner nodes swung less charge than the default tolerance watches; the extracted pair has many such small nodes.
 - The bias block holds nbias and pbias with 1 pF cap_cmim each, which cuts an edge's kick to a few millivolts. Sample 17 at ff_hot runs through with the decouplers on a copy of its run (one copy with 2 pF ideal capacitors and one with the two cap_cmim). Adding the two devices moves the mismatch draws of the devices after them, so that copy is not the same sample: its codes were 34 and 24 where the stopped run had 27 and 20.
 - With chgtol at 1 fC, tt sample 26 stopped where it had run through before. Its saved nodes showed the event: the clean copy's first inverter, a minimum 0.15/0.13 and 0.3/0.13 um pair driven by hout's slow ramp, took clean_m from 0.003 to 0.39 V in one 1.6 ns step. With 0.5 um gates on that inverter the copy of the run went through, and so did one with 10 fF on clean_m instead. The inverter now has 0.5 um gates in the schematic and the drawing.
+
+## Still open
+
+In the CI run with these fixes one of the four samples of the offset_electrodes bench (tt sample 1), which only reports, stopped at 11.04 us, after its search, where that bench keeps a 2 us step limit and the default chgtol. A copy of the run with chgtol at 1 fC ran through and read 0.188 mV. The bench was not changed after that run, so the reported row stands on three samples.
