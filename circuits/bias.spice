@@ -22,7 +22,8 @@ xppref pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1     ; PMOS unit, 0.41 to
 * Hold each line with 1 pF, because in the drawn comparator pair every
 * comparator's rail-swinging nodes couple 1 to 4 fF into nbias and pbias,
 * which kicked a line 50 mV for a nanosecond at each output edge through the
-* diodes' 10 to 15 kohm. One such kick stopped an offset run at ff_hot.
+* diodes' 10 to 15 kohm. An offset run at ff_hot that stopped at such an
+* edge ran through on a copy with the decouplers.
 xcdec_n nbias vss cap_cmim w=26u l=26u                      ; 1.0 pF
 xcdec_p pbias vdd cap_cmim w=26u l=26u                      ; 1.0 pF
 

@@ -346,7 +346,8 @@ drawn comparator pair answer. The folding floor (DR34) is not taken yet.
        fingers raised the trim step). The pair takes 26,635 um², each input
        4.9 fF and each stage-1 output 35.0 to 36.7 fF, 5 to 7 fF over the
        aim of 30 fF (the note Hand-drawn pair's stage-1 outputs carried 56
-       fF). channel_delay reads 0 ps at tt and ff_hot and 1 ps at ss_cold.
+       fF). channel_delay reads 0 ps at tt and ss_cold and 1 ps at ff_hot
+       (CI, signoff run signoff/comparator_pair.toml, extracted).
      - comparator_pair configuration (DRC, LVS, channel_delay at every
        corner, the planted pattern slip); every whole-circuit row of
        wold_phase on the extracted pair

@@ -43,7 +43,7 @@ Every figure in this table comes from the CI run of this version on a fresh clon
 | input_phase, pins against the load's own phase, 1 MHz | at most 0.10 deg | 0.082 tt, 0.085 ss_cold, 0.080 ff_hot | schematic | CI, input_phase |
 | input_phase_stage, the same at the stage outputs, reported | none | 0.084 tt, 0.087 ss_cold, 0.084 ff_hot deg | schematic | CI, input_phase |
 | comparator_delay, 20 against 40 mV, both on the drawn pair | at most 1.1 ns | 0.309 tt, 0.278 ss_cold, 0.667 ff_hot | extracted pair | CI, comparator_delay |
-| channel_delay, unknown against sense channel at equal 80 mV inputs (the pair's own configuration) | at most 278 ps | 0 tt, 1 ss_cold, 0 ff_hot ps | extracted pair | CI, signoff run signoff/comparator_pair.toml |
+| channel_delay, unknown against sense channel at equal 80 mV inputs (the pair's own configuration) | at most 278 ps | 0 tt, 0 ss_cold, 1 ff_hot ps | extracted pair | CI, signoff run signoff/comparator_pair.toml |
 | integrator_hold, code 1, inner node at 0.5 V | at most 30 pA | 2.14 tt, 0.74 ss_cold, 15.1 ff_hot | schematic | CI, integrator_hold |
 | headroom, least Vds - Vdsat of the judged devices at balance | at least 50 mV | 67.5 tt, 53.1 ss_cold, 57.3 ff_hot | extracted pair | CI, headroom |
 | logic_reset, outputs unknown after reset | at most 0 | 0, and 0 reset_window_failures | RTL in Icarus | CI, logic_bench |
@@ -189,7 +189,7 @@ The script has 718 lines, against the plan's aim of about 300. Its row, column a
 | Figure | Aim or limit | Value | Run |
 |---|---|---|---|
 | Area, CELL.area_um2 | at most 30,000 um² | 26,635 um², 185.2 by 143.8 um | signoff run signoff/comparator_pair.toml |
-| channel_delay, unknown against sense channel at equal 80 mV inputs | at most 278 ps | 0 tt, 1 ss_cold, 0 ff_hot ps | signoff run signoff/comparator_pair.toml, extracted |
+| channel_delay, unknown against sense channel at equal 80 mV inputs | at most 278 ps | 0 tt, 0 ss_cold, 1 ff_hot ps | CI, signoff run signoff/comparator_pair.toml, extracted |
 | Wiring on each stage-1 output | at most 30 fF | 35.0 (o1p) and 36.7 fF (o1n), missed, both channels alike | make extracted, then scripts/net_capacitance.py on the merged netlist |
 | Wiring on each comparator input | at most 10 fF | 4.9 (in_p) and 4.5 fF (in_n) | the same |
 
