@@ -79,8 +79,8 @@ def schematic_names(paths, top="comparator_pair"):
     return names
 
 
-def main(source, target, schematic):
-    names = schematic_names(schematic)
+def main(source, target, schematic, top="comparator_pair"):
+    names = schematic_names(schematic, top)
     with open(source) as handle:
         lines = joined(handle.readlines())
     groups = {}
