@@ -83,7 +83,7 @@ The table books the whole circuit's phase error at 1.0 deg against the lines of 
 
 The back end's share was +0.22 to +0.25 deg before its cascodes were switched, which the function deck read as 0.395 deg at tt. Mismatch adds the folding of the residual offsets and the back end's own spread, which the CI figures of phase_equal with its samples carry. Noise is silent in the transient, and its estimate from .noise is in the results table.
 
-The tolerance is shown converged on the function deck at tt. With the switched cascodes it reads the reference load's 1.0131 deg as 1.1813 deg and its magnitude 1.312% low at reltol 1e-4, and as 1.1843 deg and 1.312% low at 5e-5, 0.003 deg apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function --samples 0 at tt, run folder build/s/fn7, and a copy with reltol 5e-5, 14.2 and 15.5 CPU minutes). The version before read 1.4080 and 1.4111 deg the same way. reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
+The tolerance is shown converged on the function deck at tt. On the extracted pair it reads the load as 1.2397 deg and its magnitude 1.4046% low at reltol 1e-4 (CI) and as 1.2422 deg and 1.4046% low at 5e-5, on a copy of the CI run's deck with only reltol changed, 0.0026 deg apart, 10.9 CPU minutes each. On the schematic pair before the drawing, with the switched cascodes, it read the reference load's 1.0131 deg as 1.1813 deg and its magnitude 1.312% low at reltol 1e-4, and as 1.1843 deg and 1.312% low at 5e-5, 0.003 deg apart, within the 0.02 deg and 0.1% that the phase rows need (signoff sim function --samples 0 at tt, run folder build/s/fn7, and a copy with reltol 5e-5, 14.2 and 15.5 CPU minutes). The version before read 1.4080 and 1.4111 deg the same way. reltol 2e-4 read 1.4080 deg on the deck before the code hold but stopped in a mismatch sample's search, so the decks keep 1e-4.
 
 ## Set-up
 
