@@ -460,3 +460,10 @@ drawn comparator pair answer. The folding floor (DR34) is not taken yet.
        where it read 0.395 deg.
      - back_end bench in CI at every corner, row back_end_narrow (at most
        0.05 deg at 1.0 deg), and phase_equal and function
+   * - DR39
+     - Off the 50 kHz grid the rounded range code moves Vref by up to a
+       third, outside the README's one range.
+     - low
+     - The README's Operation section gives that range on the grid and the
+       scaling between.
+     - documents only, no bench
