@@ -462,7 +462,7 @@ drawn comparator pair answer. The folding floor (DR34) is not taken yet.
        0.05 deg at 1.0 deg), and phase_equal and function
    * - DR39
      - Off the 50 kHz grid the rounded range code moves Vref by up to a
-       third, outside the README's one range.
+       third, outside the README's single range.
      - low
      - The README's Operation section gives that range on the grid and the
        scaling between.

@@ -101,7 +101,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in 
 
 ## Operation
 
-You reset the integrator by holding rst high for at least 1 us, choose the window with sel and the range code with range[4:0] (code = round(f / 50 kHz)). A window opens at the first clean rising edge of the sense comparator after rst falls and closes 16 such edges later, when done rises. Run one window with sel high for Vref and one with sel low for Vxor, each from its own rst. Read vint twice for each window: at its start, with your sampling capacitor connected while rst is still high and the sample taken after rst falls and before the window opens, and at its end, from 0.6 us after done until the next rst. The phase is 90 (Vxor end - Vxor start)/(Vref end - Vref start). At frequencies that are whole multiples of 50 kHz, Vref is about 0.17 to 0.25 V above the reset level of vdd/6, so vint stays inside the follower's input range. That range comes from the schematic integrator and follower at 50 kHz and 1 MHz. Between those frequencies Vref scales by code x 50 kHz / f, because the code is rounded. At 75 kHz, where the code becomes 2, it is a third higher, and just below 75 kHz, at code 1, it is nearly a third lower. Above 100 kHz it moves by at most a fifth, and less at higher codes. No bench runs off the 50 kHz grid, so allow for this scaling when you size the input range of the converter that reads vint.
+You reset the integrator by holding rst high for at least 1 us, choose the window with sel and the range code with range[4:0] (code = round(f / 50 kHz)). A window opens at the first clean rising edge of the sense comparator after rst falls and closes 16 such edges later, when done rises. Run one window with sel high for Vref and one with sel low for Vxor, each from its own rst. Read vint twice for each window: at its start, with your sampling capacitor connected while rst is still high and the sample taken after rst falls and before the window opens, and at its end, from 0.6 us after done until the next rst. The phase is 90 (Vxor end - Vxor start)/(Vref end - Vref start). At frequencies that are whole multiples of 50 kHz, Vref is about 0.17 to 0.25 V above the reset level of vdd/6, so vint stays inside the follower's input range. The follower bench gives 0.173 to 0.252 V at 50 kHz and code 1, with its steering inputs driven ideally, and the back_end bench gives 0.173 to 0.250 V at 1 MHz and code 20 through the sequencer's gating cells, at tt, ss_cold and ff_hot (schematic, signoff sim at each corner). Between those frequencies Vref scales by code x 50 kHz / f, because the code is rounded. At 75 kHz, where the code becomes 2, it is a third higher, and just below 75 kHz, at code 1, it is nearly a third lower. Above 100 kHz it moves by at most a fifth, and less at higher codes. No bench runs a window off the 50 kHz grid, so allow for this scaling when you size the input range of the converter that reads vint.
 
 After power-up, after test falls and after the electrodes change, wait at least 2 ms before you measure. The electrodes' 10 nF charges through about 50 kohm, and the coupling networks pass part of that slow step.
 
